@@ -1,0 +1,182 @@
+"""Reading and checking a sizing file (designs/NAME.json)."""
+
+import json
+import os
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+import yaml
+
+from .grid import DEVICE_GRID, on_grid
+
+
+class DesignError(Exception):
+    """A design file that can't be used; the message says why."""
+
+
+KITS_DRAWN = ("sky130A",)
+
+TOP_KEYS = {"name", "kit", "topology", "clock_hz", "unit_capacitor", "array_rows",
+            "capacitors", "switches"}
+SWITCH_KEYS = {"kind", "w_um", "l_um", "fingers"}
+
+
+@dataclass(frozen=True)
+class Switch:
+    name: str
+    kind: str
+    w_um: float
+    l_um: float
+    fingers: int
+    a: str
+    b: str
+    body: str
+
+    @property
+    def gate(self):
+        return "G_" + self.name.split("_", 1)[1].upper()
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    kit: str
+    topology: dict
+    clock_hz: float
+    unit_w_um: float
+    unit_l_um: float
+    array_rows: int
+    capacitors: tuple          # (name, units), in topology order
+    switches: tuple            # Switch, in topology order
+
+    def cell(self, part):
+        return f"{self.name}_{part}"
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DesignError("PDK_ROOT is not set, so no process kit can be found")
+    return Path(root)
+
+
+def installed_kits():
+    root = pdk_root()
+    if not root.is_dir():
+        return []
+    return sorted(entry.name for entry in root.iterdir()
+                  if (entry / "libs.tech").is_dir() or (entry / "libs.ref").is_dir())
+
+
+def check_kit(kit):
+    kits = installed_kits()
+    if kit not in kits:
+        listed = ", ".join(kits) or "none"
+        raise DesignError(f"kit '{kit}' is not installed under {pdk_root()} (installed: {listed})")
+    if kit not in KITS_DRAWN:
+        raise DesignError(f"kit '{kit}' is installed, but the tiler draws for {', '.join(KITS_DRAWN)} only")
+
+
+def load_topology(name):
+    if not isinstance(name, str) or not name.isidentifier():
+        raise DesignError(f"topology {name!r} is not a topology name")
+    source = resources.files("amapump") / "topologies" / f"{name}.yaml"
+    if not source.is_file():
+        raise DesignError(f"no topology named '{name}'")
+    return yaml.safe_load(source.read_text())
+
+
+def _number(where, value, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where} must be a number, not {value!r}")
+    if positive and not value > 0:
+        raise DesignError(f"{where} must be above zero, not {value!r}")
+    return value
+
+
+def _count(where, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise DesignError(f"{where} must be a whole number of 1 or more, not {value!r}")
+    return value
+
+
+def _keys(where, data, wanted):
+    if not isinstance(data, dict):
+        raise DesignError(f"{where} must be a table")
+    missing = wanted - data.keys()
+    unknown = data.keys() - wanted
+    if missing:
+        raise DesignError(f"{where} lacks {', '.join(sorted(missing))}")
+    if unknown:
+        raise DesignError(f"{where} has unknown keys {', '.join(sorted(unknown))}")
+
+
+def parse(data, origin="design"):
+    _keys(origin, data, TOP_KEYS)
+    name = data["name"]
+    if not isinstance(name, str) or not name.isidentifier():
+        raise DesignError(f"{origin}: name {name!r} is not a cell name")
+    kit = data["kit"]
+    if not isinstance(kit, str):
+        raise DesignError(f"{origin}: kit must be a name")
+    check_kit(kit)
+    topology = load_topology(data["topology"])
+    clock = _number(f"{origin}: clock_hz", data["clock_hz"])
+
+    unit = data["unit_capacitor"]
+    _keys(f"{origin}: unit_capacitor", unit, {"w_um", "l_um"})
+    unit_w = _number(f"{origin}: unit_capacitor.w_um", unit["w_um"])
+    unit_l = _number(f"{origin}: unit_capacitor.l_um", unit["l_um"])
+    for where, value in (("w_um", unit_w), ("l_um", unit_l)):
+        if not on_grid(value) or value < 1.0:
+            raise DesignError(f"{origin}: unit_capacitor.{where} {value} is under 1 um (capm.1) or off the 5 nm grid")
+    rows = _count(f"{origin}: array_rows", data["array_rows"])
+
+    wanted_caps = [cap["name"] for cap in topology["capacitors"]]
+    _keys(f"{origin}: capacitors", data["capacitors"], set(wanted_caps))
+    capacitors = []
+    for cap in wanted_caps:
+        units = _count(f"{origin}: capacitors.{cap}", data["capacitors"][cap])
+        if units % rows or units // rows < 2:
+            raise DesignError(f"{origin}: {cap} has {units} units, which is not two or more whole columns of {rows} rows")
+        capacitors.append((cap, units))
+
+    wanted = {switch["name"]: switch for switch in topology["switches"]}
+    _keys(f"{origin}: switches", data["switches"], set(wanted))
+    switches = []
+    for switch_name, spec in wanted.items():
+        size = data["switches"][switch_name]
+        where = f"{origin}: switches.{switch_name}"
+        _keys(where, size, SWITCH_KEYS)
+        kind = size["kind"]
+        if kind not in DEVICE_GRID:
+            raise DesignError(f"{where}: kind {kind!r} is not one of {', '.join(DEVICE_GRID)}")
+        if kind[0] != spec["kind"][0]:
+            raise DesignError(f"{where}: a {kind} can't replace the topology's {spec['kind']} in its ring")
+        w = _number(f"{where}.w_um", size["w_um"])
+        l = _number(f"{where}.l_um", size["l_um"])
+        grid = DEVICE_GRID[kind]
+        if w not in grid["w_um"] or l not in grid["l_um"]:
+            raise DesignError(f"{where}: {w} x {l} um is not on the {kind} grid "
+                              f"(w {grid['w_um']}, l {grid['l_um']})")
+        fingers = _count(f"{where}.fingers", size["fingers"])
+        switches.append(Switch(switch_name, kind, w, l, fingers, spec["a"], spec["b"], spec["body"]))
+
+    return Design(name, kit, topology, clock, unit_w, unit_l, rows, tuple(capacitors), tuple(switches))
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignError(f"design file {path} not found") from None
+    except OSError as error:
+        raise DesignError(f"design file {path} can't be read: {error.strerror}") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DesignError(f"design file {path} is not valid JSON: {error.msg} at line {error.lineno}, "
+                          f"column {error.colno}") from None
+    return parse(data, origin=str(path))

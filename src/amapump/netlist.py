@@ -1,0 +1,83 @@
+"""Schematic netlists of the pump's cells, from the sizing file alone.
+
+Each cell gets one SPICE file holding its own subcircuit and those of the
+parts under it that are not cells of their own. Arrays are repeated instances.
+"""
+
+from .tile.capacitor import plan_array
+
+KIT_PREFIX = "sky130_fd_pr__"
+MIM = KIT_PREFIX + "cap_mim_m3_1"
+
+
+def _number(value):
+    return f"{value:g}"
+
+
+def header(design, source, cell):
+    return [f"* {cell}: written by amapump netlist from {source}; do not edit"]
+
+
+def unit_cap(design, source):
+    cell = design.cell("unit_cap")
+    lines = header(design, source, cell)
+    lines += [
+        f".subckt {cell} TOP BOT",
+        f"XC1 TOP BOT {MIM} w={_number(design.unit_w_um)} l={_number(design.unit_l_um)}",
+        f".ends {cell}",
+    ]
+    return cell, lines
+
+
+def array_ports(design):
+    ports = []
+    for name, _ in design.capacitors:
+        ports += [f"{name}T", f"{name}B"]
+    return ports + ["VSS"]
+
+
+def cap_array(design, source):
+    cell = design.cell("cap_array")
+    unit = design.cell("unit_cap")
+    plan = plan_array(design.unit_w_um, design.unit_l_um, design.array_rows, list(design.capacitors))
+    lines = header(design, source, cell)
+    lines.append(f".subckt {cell} {' '.join(array_ports(design))}")
+    for name, units in design.capacitors:
+        for index in range(1, units + 1):
+            lines.append(f"X{name}_{index} {name}T {name}B {unit}")
+    # the dummy ring has both plates on VSS
+    for index in range(1, plan.dummies + 1):
+        lines.append(f"XD{index} VSS VSS {unit}")
+    lines.append(f".ends {cell}")
+    return cell, lines
+
+
+def strip_ports(design):
+    nets = list(design.topology["nodes"])
+    return nets + [switch.gate for switch in design.switches]
+
+
+def switch_strip(design, source):
+    cell = design.cell("switch_strip")
+    lines = header(design, source, cell)
+    for switch in design.switches:
+        sub = design.cell(switch.name)
+        lines.append(f".subckt {sub} A B G BODY")
+        for finger in range(1, switch.fingers + 1):
+            lines.append(f"XF{finger} A G B BODY {KIT_PREFIX}{switch.kind} "
+                         f"w={_number(switch.w_um)} l={_number(switch.l_um)}")
+        lines.append(f".ends {sub}")
+    lines.append(f".subckt {cell} {' '.join(strip_ports(design))}")
+    for switch in design.switches:
+        lines.append(f"X{switch.name} {switch.a} {switch.b} {switch.gate} {switch.body} {design.cell(switch.name)}")
+    lines.append(f".ends {cell}")
+    return cell, lines
+
+
+def netlists(design, source):
+    """Every cell's netlist as {cell: text}."""
+    result = {}
+    for writer in (unit_cap, cap_array, switch_strip):
+        cell, lines = writer(design, source)
+        result[cell] = "\n".join(lines) + "\n"
+    return result

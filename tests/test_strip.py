@@ -1,0 +1,80 @@
+import klayout.db as kdb
+import pytest
+
+from layout_facts import island_at, labels, region
+
+
+def strip(which, request):
+    design = request.getfixturevalue(which)
+    drawn = request.getfixturevalue("drawn" if which == "design" else "small_drawn")
+    cell = design.cell("switch_strip")
+    return design, cell, drawn[cell]
+
+
+@pytest.mark.parametrize("which", ["design", "small_design"])
+def test_guard_rings_are_closed_and_hold_every_device(which, request):
+    design, cell, layout = strip(which, request)
+    tap = region(layout, cell, "tap")
+    diff = region(layout, cell, "diff")
+    nwell = region(layout, cell, "nwell")
+    psdm = region(layout, cell, "psdm")
+    nsdm = region(layout, cell, "nsdm")
+    rings = list(tap.each_merged())
+    assert len(rings) == 2
+    for ring in rings:
+        assert ring.holes() == 1, "a guard ring is not closed"
+
+    holes = [kdb.Region(kdb.Polygon(list(ring.each_point_hole(0)))) for ring in rings]
+    p_ring = [h for r, h in zip(rings, holes) if not kdb.Region(r).inside(psdm).is_empty()]
+    n_ring = [h for r, h in zip(rings, holes) if not kdb.Region(r).inside(nsdm).is_empty()]
+    assert len(p_ring) == 1 and len(n_ring) == 1
+
+    nfets = diff.inside(nsdm)
+    pfets = diff.inside(psdm)
+    assert nfets.count() == sum(1 for s in design.switches if s.kind.startswith("nfet"))
+    assert pfets.count() == sum(1 for s in design.switches if s.kind.startswith("pfet"))
+    assert nfets.inside(p_ring[0]).count() == nfets.count()
+    assert pfets.inside(n_ring[0]).count() == pfets.count()
+    assert pfets.inside(nwell).count() == pfets.count()
+    assert nfets.interacting(nwell).is_empty()
+
+
+@pytest.mark.parametrize("which", ["design", "small_design"])
+def test_rings_are_tied_to_their_buses(which, request):
+    design, cell, layout = strip(which, request)
+    tap = region(layout, cell, "tap")
+    licon = region(layout, cell, "licon")
+    met1 = region(layout, cell, "met1")
+    via = region(layout, cell, "via")
+    met2 = region(layout, cell, "met2")
+    via2 = region(layout, cell, "via2")
+    met3 = region(layout, cell, "met3")
+    nsdm = region(layout, cell, "nsdm")
+    bus_labels = labels(layout, cell, "met3")
+    assert tap.count() == 2
+    for ring in tap.each_merged():
+        ring = kdb.Region(ring)
+        body = "VOUT" if not ring.inside(nsdm).is_empty() else "VSS"
+        assert licon.inside(ring).count() > 8
+        ring_metal = met1.interacting(licon.inside(ring))
+        risers = met2.interacting(via.interacting(ring_metal))
+        bus = met3.interacting(via2.interacting(risers))
+        assert bus.count() == 1
+        assert not island_at(bus, bus_labels[body][0]).is_empty(), f"ring reaches a bus other than {body}"
+
+
+def test_every_fet_has_lvtn(design, drawn):
+    cell = design.cell("switch_strip")
+    layout = drawn[cell]
+    diff = region(layout, cell, "diff")
+    lvtn = region(layout, cell, "lvtn")
+    assert diff.inside(lvtn).count() == diff.count()
+
+
+def test_fingers_per_switch(small_design, small_drawn):
+    cell = small_design.cell("switch_strip")
+    layout = small_drawn[cell]
+    poly = region(layout, cell, "poly")
+    diff = region(layout, cell, "diff")
+    gates = (poly & diff).merged()
+    assert gates.count() == sum(s.fingers for s in small_design.switches)
