@@ -36,10 +36,11 @@ Findings of the first review
      - Plate charge as a load-independent Vout term, 20 mV of design margin on
        each Vout limit, about 110 pF of flying capacitance.
      - The starting sizing has 3 x 37.2 pF (540 units of 206.6 fF at tt). The
-       plate term and its hand-calculation test are not built. The extracted
-       unit (``signoff run``, 2026-12-21) has 2.99 fF from the bottom plate
-       and 1.26 fF from the top plate to substrate, 1.45 % and 0.61 % of the
-       unit.
+       plate term and its hand-calculation test are not built. In the
+       extracted array (``signoff run``, 2026-12-21) each bottom plate has
+       288 fF to substrate and VSS (0.77 %) and each top plate 22 fF (0.06 %),
+       and 1.76 pF of met4 over met3 lies in parallel with each capacitor. A
+       lone unit has 1.45 % and 0.61 %.
    * - R3
      - nfet_01v8_lvt leakage per um depends on the width bin, so 7 um fingers
        leak 11.8 nA against the 5 nA row.

@@ -78,3 +78,17 @@ def test_fingers_per_switch(small_design, small_drawn):
     diff = region(layout, cell, "diff")
     gates = (poly & diff).merged()
     assert gates.count() == sum(s.fingers for s in small_design.switches)
+
+
+def test_every_grid_size_can_be_drawn():
+    from amapump.grid import DEVICE_GRID
+    from amapump.tile.draw import new_layout
+    from amapump.tile.switches import draw_finger_array
+    layout = new_layout()
+    for kind, grid in DEVICE_GRID.items():
+        for w in grid["w_um"]:
+            for l in grid["l_um"]:
+                for fingers in (1, 2, 5):
+                    array = draw_finger_array(layout, f"{kind}_{w}_{l}_{fingers}", kind, w, l, fingers)
+                    left, bottom, right, top = array.box
+                    assert left < array.source_x < array.drain_x < right

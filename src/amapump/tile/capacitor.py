@@ -156,6 +156,7 @@ def draw_array(layout, name, plan, unit):
         px0, py0, px1, py1 = unit.plate
         if row == 0 or row == last_row:
             xc = x0 + w // 2
+            xc -= xc % 10
             if row == 0:
                 vy = y0 - via_gap - VIA3
                 canvas.rect("met4", xc - tab // 2, vy - m4, xc + tab // 2, y0 + py0 + 500)
@@ -165,6 +166,7 @@ def draw_array(layout, name, plan, unit):
             canvas.rect("via3", xc - VIA3 // 2, vy, xc + VIA3 // 2, vy + VIA3)
         else:
             yc = y0 + l // 2
+            yc -= yc % 10
             if column == 0:
                 vx = x0 - via_gap - VIA3
                 canvas.rect("met4", vx - m4, yc - tab // 2, x0 + px0 + 500, yc + tab // 2)

@@ -2,7 +2,8 @@
 
 Names are those of the kit's KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc).
 Front-end rules that the deck does not check carry the name that Magic's
-sky130A tech file prints for them. The source of each name is in SOURCE.
+sky130A tech file prints for them. Two that neither deck states carry their
+name in the kit's rule manual. SOURCE gives the source of each name.
 """
 
 GRID_UM = 0.005
@@ -23,6 +24,7 @@ RULES = {
     "lvtn.1a": 0.38,
     "lvtn.2": 0.38,
     "lvtn.3a": 0.36,       # lvt fet to a fet without lvtn
+    "lvtn.4b": 0.18,       # lvtn enclosure of the gate
 
     # diffusion and poly
     "difftap.1_a": 0.15,
@@ -44,6 +46,7 @@ RULES = {
     "licon.8a": 0.08,
     "licon.11": 0.055,     # diffusion licon to gate
     "licon.14": 0.19,      # poly licon to diffusion
+    "licon.15": 0.1,       # npc enclosure of a poly licon
     "npc.1": 0.27,
     "npc.2": 0.27,
     "li.1": 0.17,
@@ -102,7 +105,10 @@ MAGIC_ONLY = {
     "licon.8a", "licon.11", "licon.14", "capm.8",
 }
 
-SOURCE = {name: ("magic" if name in MAGIC_ONLY else "klayout") for name in RULES}
+MANUAL_ONLY = {"lvtn.4b", "licon.15"}
+
+SOURCE = {name: ("magic" if name in MAGIC_ONLY else "manual" if name in MANUAL_ONLY else "klayout")
+          for name in RULES}
 
 
 def rule(name):

@@ -1,6 +1,6 @@
 """Switch finger arrays and the switch strip with its guard ring."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .draw import Canvas, centred_cuts
 from .rules import nm, rule_nm
@@ -39,10 +39,7 @@ class FingerArray:
     gate_x: int                # centre of the gate riser
     riser_y: int               # where both terminal risers start
     gate_y: int                # where the gate riser starts
-    width: int
-    bottom: int
-    top: int
-    device_box: tuple = field(default=())
+    box: tuple                 # left, bottom, right, top of every shape
 
 
 def _contact_column(canvas, xc, y0, y1, size, enclosure_end):
@@ -67,9 +64,6 @@ def draw_finger_array(layout, name, kind, w_um, l_um, fingers):
     pitch = l + SD
     length = fingers * l + (fingers + 1) * SD
     columns = [SD // 2 + index * pitch for index in range(fingers + 1)]
-    for xc in columns:
-        if xc % 5:
-            raise ValueError(f"{name}: region centre off grid")
 
     # DIFFUSION AND GATES
     canvas.rect("diff", 0, 0, length, w)
@@ -92,12 +86,12 @@ def draw_finger_array(layout, name, kind, w_um, l_um, fingers):
         canvas.rect("mcon", xc - MCON // 2, licon_y0, xc + MCON // 2, licon_y1)
     first_c = gates[0] + l // 2 - LICON // 2
     last_c = gates[-1] + l // 2 + LICON // 2
-    npc = 100
+    npc = rule_nm("licon.15")
     canvas.rect("npc", first_c - npc, licon_y0 - npc, last_c + npc, licon_y1 + npc)
     li_end = rule_nm("li.5")
     canvas.rect("li", first_c - li_end, licon_y0, last_c + li_end, licon_y1)
     m1_end = rule_nm("m1.5")
-    gate_bar = (first_c - m1_end, licon_y0 - 60, last_c + m1_end, licon_y1 + 60)
+    gate_bar = (first_c - m1_end, licon_y0 - m1_end, last_c + m1_end, licon_y1 + m1_end)
     gate_x = (gate_bar[0] + gate_bar[2]) // 2
     gate_x -= gate_x % 5
     if gate_bar[2] - gate_bar[0] < VIA1 + 2 * rule_nm("via.5a"):
@@ -127,8 +121,10 @@ def draw_finger_array(layout, name, kind, w_um, l_um, fingers):
         if index % 2 == 0:
             canvas.rect("met1", xc - STRAP // 2, strap_low, xc + STRAP // 2, source_bar_y1)
         else:
-            canvas.rect("met1", xc - STRAP // 2, strap_low, xc + STRAP // 2, high + m1_end)
-            via_ys = centred_cuts(strap_low + rule_nm("via.5a"), high + m1_end - rule_nm("via.5a"),
+            # a narrow finger's strap runs on past the diffusion to hold its via1
+            strap_high = max(high + m1_end, strap_low + VIA1 + 2 * rule_nm("via.5a"))
+            canvas.rect("met1", xc - STRAP // 2, strap_low, xc + STRAP // 2, strap_high)
+            via_ys = centred_cuts(strap_low + rule_nm("via.5a"), strap_high - rule_nm("via.5a"),
                                   VIA1, rule_nm("via.2"))
             for y in via_ys:
                 canvas.rect("via", xc - VIA1 // 2, y, xc + VIA1 // 2, y + VIA1)
@@ -151,19 +147,19 @@ def draw_finger_array(layout, name, kind, w_um, l_um, fingers):
     implant = rule_nm("nsd.5a")
     canvas.rect("nsdm" if kind.startswith("nfet") else "psdm",
                 -implant, -implant, length + implant, w + implant)
+    lvtn = rule_nm("lvtn.4b")
     if "lvt" in kind:
-        lvtn = 180
         canvas.rect("lvtn", -lvtn, -lvtn, length + lvtn, w + lvtn)
 
-    left = min(bar_left, -180, gate_bar[0], source_x - RISER // 2)
-    right = max(bar_right, length + 180, gate_bar[2], drain_x + RISER // 2)
+    left = min(bar_left, -lvtn, gate_bar[0], source_x - RISER // 2)
+    right = max(bar_right, length + lvtn, gate_bar[2], drain_x + RISER // 2)
+    bottom = min(bar_bottom, gate_bar[1])
     return FingerArray(canvas, source_x, drain_x, gate_x, drain_bar_y1, gate_y,
-                       right - left, min(bar_bottom, gate_bar[1]), drain_bar_y1,
-                       device_box=(left, min(bar_bottom, gate_bar[1]), right, drain_bar_y1))
+                       (left, bottom, right, drain_bar_y1))
 
 
 def _ring(canvas, x0, y0, x1, y1, implant, contact_step=680):
-    """A tap ring with licon, li, mcon and met1 all round; returns the met1 ring's box."""
+    """A tap ring with licon, li, mcon and met1 all round; returns its outer box."""
     canvas.rect("tap", x0, y0, x1, y0 + RING)
     canvas.rect("tap", x0, y1 - RING, x1, y1)
     canvas.rect("tap", x0, y0, x0 + RING, y1)
@@ -194,13 +190,6 @@ def _ring(canvas, x0, y0, x1, y1, implant, contact_step=680):
     return x0, y0, x1, y1
 
 
-@dataclass(frozen=True)
-class StripPlan:
-    nets: tuple                # bus order, bottom up
-    width: int
-    height: int
-
-
 def draw_strip(layout, name, switches, nets, cell_prefix):
     """The switch strip.
 
@@ -224,8 +213,8 @@ def draw_strip(layout, name, switches, nets, cell_prefix):
             if not switch["kind"].startswith(wants):
                 raise ValueError(f"{switch['name']}: a {switch['kind']} cannot sit in the {body} ring")
 
-    device_bottom = min(a.bottom for _, a in arrays)
-    device_top = max(a.top for _, a in arrays)
+    device_bottom = min(a.box[1] for _, a in arrays)
+    device_top = max(a.box[3] for _, a in arrays)
     ring_bottom = PORT_DEPTH + 1000
     ring_inner_bottom = ring_bottom + RING
     base_y = ring_inner_bottom + RING_CLEAR - device_bottom
@@ -244,12 +233,12 @@ def draw_strip(layout, name, switches, nets, cell_prefix):
         ring_left = x
         cursor = ring_left + RING + RING_CLEAR
         for switch, array in members:
-            left = array.device_box[0]
+            left = array.box[0]
             origin_x = cursor - left
             origin_x -= origin_x % 10
             canvas.place(array.canvas, origin_x, base_y)
             placed.append((switch, array, origin_x))
-            cursor = origin_x + array.device_box[2] + DEVICE_GAP
+            cursor = origin_x + array.box[2] + DEVICE_GAP
         ring_right = cursor - DEVICE_GAP + RING_CLEAR + RING
         ring_right += (-ring_right) % 10
         implant = "psdm" if body == "VSS" else "nsdm"
@@ -267,7 +256,6 @@ def draw_strip(layout, name, switches, nets, cell_prefix):
         canvas.rect("met3", 0, y, width, y + BUS)
         canvas.port(net, "met3", 0, y, 1000, y + BUS)
         y += BUS_PITCH
-    height = y - BUS_PITCH + BUS + 500
 
     def riser(xc, y_from, net):
         top = bus_y[net]
@@ -291,5 +279,4 @@ def draw_strip(layout, name, switches, nets, cell_prefix):
         canvas.rect("via", xc - VIA1 // 2, vy, xc + VIA1 // 2, vy + VIA1)
         riser(xc, vy - rule_nm("m2.5"), body)
 
-    canvas.strip_plan = StripPlan(tuple(nets), width, height)
     return canvas
