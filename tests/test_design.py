@@ -92,21 +92,16 @@ def test_bad_designs(change, message):
         parse(data)
 
 
-def test_nfet_finger_limit_of_one_um():
+@pytest.mark.parametrize("switch, key, inside, past, grid", [
+    ("S_top1", "w_um", 1.0, 1.5, "nfet_01v8_lvt"),   # nfet fingers stop at 1 um
+    ("S_out1", "l_um", 0.35, 0.3, "pfet_01v8_lvt"),  # pfets are 0.35 um long or more
+])
+def test_device_grid_edges(switch, key, inside, past, grid):
     data = committed()
-    data["switches"]["S_top1"]["w_um"] = 1.0
+    data["switches"][switch][key] = inside
     parse(data)
-    data["switches"]["S_top1"]["w_um"] = 1.5
-    with pytest.raises(DesignError, match="not on the nfet_01v8_lvt grid"):
-        parse(data)
-
-
-def test_pfet_length_floor():
-    data = committed()
-    data["switches"]["S_out1"]["l_um"] = 0.35
-    parse(data)
-    data["switches"]["S_out1"]["l_um"] = 0.3
-    with pytest.raises(DesignError, match="not on the pfet_01v8_lvt grid"):
+    data["switches"][switch][key] = past
+    with pytest.raises(DesignError, match=f"not on the {grid} grid"):
         parse(data)
 
 
