@@ -1,10 +1,10 @@
 Design review table
 ===================
 
-The indoor pump's plan (*Indoor solar charge pump: architecture*) was reviewed
-before any design work, and the findings R1 to R14 are those of *Design review
-of the indoor pump plan*. This table keeps, for each finding, what the project
-does about it and which test or run shows it. Most parts that the findings touch
+The findings R1 to R14 of *Design review of the indoor pump plan* were raised
+against the plan (*Indoor solar charge pump: architecture*) before any design
+work. This table keeps, for each finding, what the project does about it and
+which test or run shows it. Most parts that the findings touch
 are not built yet. Those rows say so, and each such part has a row in
 ``signoff/pending``.
 

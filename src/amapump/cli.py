@@ -30,7 +30,7 @@ def _write_all(directory, files):
     return [final for _, final in staged]
 
 
-def _gds_bytes(layout, cell):
+def _gds_bytes(layout):
     handle, temporary = tempfile.mkstemp(suffix=".gds")
     os.close(handle)
     try:
@@ -44,7 +44,7 @@ def tile(args):
     from .tile import layouts
 
     design = load(args.design)
-    files = {f"{cell}.gds": _gds_bytes(layout, cell) for cell, layout in layouts(design).items()}
+    files = {f"{cell}.gds": _gds_bytes(layout) for cell, layout in layouts(design).items()}
     for path in _write_all(args.output, files):
         print(f"wrote {path}")
 
