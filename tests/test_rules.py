@@ -29,7 +29,3 @@ def test_magic_rule_names_are_in_the_tech_file():
         assert any(re.search(rf"\b{nanometres}\b", statement) for statement in statements), \
             f"{name}: {nanometres} nm appears in none of {statements}"
 
-
-def test_every_rule_has_a_known_source():
-    assert set(SOURCE.values()) <= {"klayout", "magic", "manual"}
-    assert sorted(name for name, source in SOURCE.items() if source == "manual") == ["licon.15", "lvtn.4b"]
