@@ -21,6 +21,13 @@ def design():
 
 
 @pytest.fixture(scope="session")
+def hand_design():
+    """The hand sizing that came before amapump size, kept fixed for the hand calculations."""
+    from amapump.design import load
+    return load(CASES / "hand_pump.json")
+
+
+@pytest.fixture(scope="session")
 def small_design():
     from amapump.design import load
     return load(CASES / "small_pump.json")

@@ -93,7 +93,7 @@ def test_floorplan_area_is_the_drawn_area(design, drawn):
     assert width * height == pytest.approx(plan.area_um2)
 
 
-def test_floorplan_against_a_hand_calculation(design):
+def test_floorplan_against_a_hand_calculation(hand_design):
     # 10 um units, 0.84 um apart in a band; 1.2 um between plates of other
     # nets plus 0.14 um of met3 each side; 0.5 um of met3 below each band for
     # its via2 row and outside the ring for the dummies' shorts
@@ -101,7 +101,7 @@ def test_floorplan_against_a_hand_calculation(design):
     across = 1.2 + 2 * 0.14
     width = 0.5 + 10 + across + 3 * band + 2 * across + across + 10 + 0.5
     height = 0.5 + 10 + (0.5 + 1.2 + 0.14) + 18 * 10 + 17 * 0.84 + across + 10 + 0.5
-    plan = array_plan(design)
+    plan = array_plan(hand_design)
     assert plan.width / 1000 == pytest.approx(width, abs=0.001)
     assert plan.height / 1000 == pytest.approx(height, abs=0.001)
     assert plan.area_um2 == pytest.approx(76423, abs=1)

@@ -9,6 +9,18 @@ LICON = rule_nm("licon.3")
 MCON = rule_nm("ct.1_a")
 VIA1 = rule_nm("via.1a_a")
 VIA2 = rule_nm("via2.1a_a")
+CONTACT_SPACE = rule_nm("ct.2")
+POLY_MARGIN = rule_nm("licon.8")
+POLY_CONTACT_END = rule_nm("licon.8a")
+NPC_ENCLOSURE = rule_nm("licon.15")
+DIFF_ENCLOSURE = rule_nm("licon.5c")
+LI_END = rule_nm("li.5")
+M1_END = rule_nm("m1.5")
+M1_VIA = rule_nm("via.5a")
+M2_VIA = rule_nm("m2.5")
+VIA1_SPACE = rule_nm("via.2")
+IMPLANT = rule_nm("nsd.5a")
+LVTN = rule_nm("lvtn.4b")
 
 SD = 340                       # source or drain region between gates
 STRAP = 260                    # met1 over each region, wide enough for via1
@@ -29,137 +41,158 @@ BUS = 500
 BUS_PITCH = 1000
 BUS_CLEAR = 1500               # top of the rings to the first bus
 PORT_DEPTH = 500
+WELL = rule_nm("difftap.10") + 200   # n-well past the n+ ring
 
 
-@dataclass
-class FingerArray:
-    canvas: Canvas
+@dataclass(frozen=True)
+class FingerPlan:
+    """Every shape of one finger array, in nm from the array's origin."""
     source_x: int              # centre of the source riser
     drain_x: int               # centre of the drain riser
     gate_x: int                # centre of the gate riser
     riser_y: int               # where both terminal risers start
     gate_y: int                # where the gate riser starts
-    box: tuple                 # left, bottom, right, top of every shape
+    box: tuple                 # left, bottom, right, top that the strip places by
+    extent: tuple              # bounding box of the shapes
+    shapes: tuple              # (layer, x0, y0, x1, y1) in drawing order
 
 
-def _contact_column(canvas, xc, y0, y1, size, enclosure_end):
-    """Cuts of one size in a column between y0 and y1; returns their y range."""
-    # mcon sits on every licon, so the column takes mcon's larger spacing
-    ys = centred_cuts(y0 + enclosure_end, y1 - enclosure_end, size, rule_nm("ct.2"))
-    for y in ys:
-        canvas.rect("licon", xc - size // 2, y, xc + size // 2, y + size)
-    return ys
+@dataclass
+class FingerArray:
+    canvas: Canvas
+    source_x: int
+    drain_x: int
+    gate_x: int
+    riser_y: int
+    gate_y: int
+    box: tuple
 
 
-def draw_finger_array(layout, name, kind, w_um, l_um, fingers):
+def plan_finger_array(kind, w_um, l_um, fingers):
     """Fingers with shared diffusion: sources on even regions, drains on odd ones.
 
     The gate bar runs below the diffusion; the source bar (met1) and drain bar
     (met2) lie above it, and the risers leave upward.
     """
     if fingers < 1:
-        raise ValueError(f"{name}: needs one finger or more")
-    canvas = Canvas(layout, name)
+        raise ValueError("needs one finger or more")
+    shapes = []
+    add = shapes.append
     w, l = nm(w_um), nm(l_um)
     pitch = l + SD
     length = fingers * l + (fingers + 1) * SD
     columns = [SD // 2 + index * pitch for index in range(fingers + 1)]
 
     # DIFFUSION AND GATES
-    canvas.rect("diff", 0, 0, length, w)
+    add(("diff", 0, 0, length, w))
     bar_top = -BAR_GAP
     bar_bottom = bar_top - BAR
     gates = [SD + index * pitch for index in range(fingers)]
     for x in gates:
-        canvas.rect("poly", x, bar_top, x + l, w + POLY_END)
-    poly_margin = rule_nm("licon.8")
-    bar_left = min(gates[0], gates[0] + l // 2 - LICON // 2 - poly_margin)
-    bar_right = max(gates[-1] + l, gates[-1] + l // 2 + LICON // 2 + poly_margin)
-    canvas.rect("poly", bar_left, bar_bottom, bar_right, bar_top)
+        add(("poly", x, bar_top, x + l, w + POLY_END))
+    bar_left = min(gates[0], gates[0] + l // 2 - LICON // 2 - POLY_MARGIN)
+    bar_right = max(gates[-1] + l, gates[-1] + l // 2 + LICON // 2 + POLY_MARGIN)
+    add(("poly", bar_left, bar_bottom, bar_right, bar_top))
 
     # GATE CONTACTS: licon, li, mcon, met1 bar
-    licon_y0 = bar_bottom + rule_nm("licon.8a")
+    licon_y0 = bar_bottom + POLY_CONTACT_END
     licon_y1 = licon_y0 + LICON
     for x in gates:
         xc = x + l // 2
-        canvas.rect("licon", xc - LICON // 2, licon_y0, xc + LICON // 2, licon_y1)
-        canvas.rect("mcon", xc - MCON // 2, licon_y0, xc + MCON // 2, licon_y1)
+        add(("licon", xc - LICON // 2, licon_y0, xc + LICON // 2, licon_y1))
+        add(("mcon", xc - MCON // 2, licon_y0, xc + MCON // 2, licon_y1))
     first_c = gates[0] + l // 2 - LICON // 2
     last_c = gates[-1] + l // 2 + LICON // 2
-    npc = rule_nm("licon.15")
-    canvas.rect("npc", first_c - npc, licon_y0 - npc, last_c + npc, licon_y1 + npc)
-    li_end = rule_nm("li.5")
-    canvas.rect("li", first_c - li_end, licon_y0, last_c + li_end, licon_y1)
-    m1_end = rule_nm("m1.5")
-    gate_bar = (first_c - m1_end, licon_y0 - m1_end, last_c + m1_end, licon_y1 + m1_end)
+    npc = NPC_ENCLOSURE
+    add(("npc", first_c - npc, licon_y0 - npc, last_c + npc, licon_y1 + npc))
+    add(("li", first_c - LI_END, licon_y0, last_c + LI_END, licon_y1))
+    gate_bar = (first_c - M1_END, licon_y0 - M1_END, last_c + M1_END, licon_y1 + M1_END)
     gate_x = (gate_bar[0] + gate_bar[2]) // 2
     gate_x -= gate_x % 5
-    if gate_bar[2] - gate_bar[0] < VIA1 + 2 * rule_nm("via.5a"):
+    if gate_bar[2] - gate_bar[0] < VIA1 + 2 * M1_VIA:
         gate_bar = (gate_x - 160, gate_bar[1], gate_x + 160, gate_bar[3])
-    canvas.rect("met1", *gate_bar)
+    add(("met1",) + gate_bar)
     gate_y = gate_bar[1]
     via_y = (gate_bar[1] + gate_bar[3]) // 2 - VIA1 // 2
     via_y -= via_y % 5
-    canvas.rect("via", gate_x - VIA1 // 2, via_y, gate_x + VIA1 // 2, via_y + VIA1)
-    canvas.rect("met2", gate_x - RISER // 2, via_y - rule_nm("m2.5"), gate_x + RISER // 2, via_y + VIA1 + rule_nm("m2.5"))
+    add(("via", gate_x - VIA1 // 2, via_y, gate_x + VIA1 // 2, via_y + VIA1))
+    add(("met2", gate_x - RISER // 2, via_y - M2_VIA, gate_x + RISER // 2, via_y + VIA1 + M2_VIA))
 
     # SOURCE AND DRAIN REGIONS
     source_bar_y0 = w + SOURCE_BAR_GAP
     source_bar_y1 = source_bar_y0 + SOURCE_BAR
     drain_bar_y0 = source_bar_y1 + DRAIN_BAR_GAP
     drain_bar_y1 = drain_bar_y0 + DRAIN_BAR
-    enclosure = rule_nm("licon.5c")
+    # mcon sits on every licon, so the column takes mcon's larger spacing
+    ys = centred_cuts(DIFF_ENCLOSURE, w - DIFF_ENCLOSURE, LICON, CONTACT_SPACE)
+    if not ys:
+        raise ValueError(f"finger width {w_um} um holds no contact")
+    low, high = ys[0], ys[-1] + LICON
+    strap_low = low - M1_END
+    # a narrow finger's strap runs on past the diffusion to hold its via1
+    strap_high = max(high + M1_END, strap_low + VIA1 + 2 * M1_VIA)
+    via_ys = centred_cuts(strap_low + M1_VIA, strap_high - M1_VIA, VIA1, VIA1_SPACE)
     for index, xc in enumerate(columns):
-        ys = _contact_column(canvas, xc, 0, w, LICON, enclosure)
-        if not ys:
-            raise ValueError(f"{name}: finger width {w_um} um holds no contact")
         for y in ys:
-            canvas.rect("mcon", xc - MCON // 2, y, xc + MCON // 2, y + MCON)
-        low, high = ys[0], ys[-1] + LICON
-        canvas.rect("li", xc - LICON // 2, low - li_end, xc + LICON // 2, high + li_end)
-        strap_low = low - m1_end
+            add(("licon", xc - LICON // 2, y, xc + LICON // 2, y + LICON))
+        for y in ys:
+            add(("mcon", xc - MCON // 2, y, xc + MCON // 2, y + MCON))
+        add(("li", xc - LICON // 2, low - LI_END, xc + LICON // 2, high + LI_END))
         if index % 2 == 0:
-            canvas.rect("met1", xc - STRAP // 2, strap_low, xc + STRAP // 2, source_bar_y1)
+            add(("met1", xc - STRAP // 2, strap_low, xc + STRAP // 2, source_bar_y1))
         else:
-            # a narrow finger's strap runs on past the diffusion to hold its via1
-            strap_high = max(high + m1_end, strap_low + VIA1 + 2 * rule_nm("via.5a"))
-            canvas.rect("met1", xc - STRAP // 2, strap_low, xc + STRAP // 2, strap_high)
-            via_ys = centred_cuts(strap_low + rule_nm("via.5a"), strap_high - rule_nm("via.5a"),
-                                  VIA1, rule_nm("via.2"))
+            add(("met1", xc - STRAP // 2, strap_low, xc + STRAP // 2, strap_high))
             for y in via_ys:
-                canvas.rect("via", xc - VIA1 // 2, y, xc + VIA1 // 2, y + VIA1)
-            canvas.rect("met2", xc - STRAP // 2, via_ys[0] - rule_nm("m2.5"), xc + STRAP // 2, drain_bar_y1)
+                add(("via", xc - VIA1 // 2, y, xc + VIA1 // 2, y + VIA1))
+            add(("met2", xc - STRAP // 2, via_ys[0] - M2_VIA, xc + STRAP // 2, drain_bar_y1))
 
     # the risers stand off the ends of the diffusion, clear of every region's strap
     sources = columns[0::2]
     drains = columns[1::2]
     source_x = columns[0] - RISER_OFFSET
     drain_x = columns[-1] + RISER_OFFSET
-    canvas.rect("met1", source_x - RISER // 2, source_bar_y0, sources[-1] + STRAP // 2, source_bar_y1)
-    canvas.rect("met2", drains[0] - STRAP // 2, drain_bar_y0, drain_x + RISER // 2, drain_bar_y1)
+    add(("met1", source_x - RISER // 2, source_bar_y0, sources[-1] + STRAP // 2, source_bar_y1))
+    add(("met2", drains[0] - STRAP // 2, drain_bar_y0, drain_x + RISER // 2, drain_bar_y1))
 
     via_y = (source_bar_y0 + source_bar_y1) // 2 - VIA1 // 2
     via_y -= via_y % 5
-    canvas.rect("via", source_x - VIA1 // 2, via_y, source_x + VIA1 // 2, via_y + VIA1)
-    canvas.rect("met2", source_x - RISER // 2, via_y - rule_nm("m2.5"), source_x + RISER // 2, drain_bar_y1)
+    add(("via", source_x - VIA1 // 2, via_y, source_x + VIA1 // 2, via_y + VIA1))
+    add(("met2", source_x - RISER // 2, via_y - M2_VIA, source_x + RISER // 2, drain_bar_y1))
 
     # IMPLANTS
-    implant = rule_nm("nsd.5a")
-    canvas.rect("nsdm" if kind.startswith("nfet") else "psdm",
-                -implant, -implant, length + implant, w + implant)
-    lvtn = rule_nm("lvtn.4b")
+    add(("nsdm" if kind.startswith("nfet") else "psdm",
+         -IMPLANT, -IMPLANT, length + IMPLANT, w + IMPLANT))
     if "lvt" in kind:
-        canvas.rect("lvtn", -lvtn, -lvtn, length + lvtn, w + lvtn)
+        add(("lvtn", -LVTN, -LVTN, length + LVTN, w + LVTN))
 
-    left = min(bar_left, -lvtn, gate_bar[0], source_x - RISER // 2)
-    right = max(bar_right, length + lvtn, gate_bar[2], drain_x + RISER // 2)
+    left = min(bar_left, -LVTN, gate_bar[0], source_x - RISER // 2)
+    right = max(bar_right, length + LVTN, gate_bar[2], drain_x + RISER // 2)
     bottom = min(bar_bottom, gate_bar[1])
-    return FingerArray(canvas, source_x, drain_x, gate_x, drain_bar_y1, gate_y,
-                       (left, bottom, right, drain_bar_y1))
+    # every shape above is written lower left first
+    _, lefts, bottoms, rights, tops = zip(*shapes)
+    extent = (min(lefts), min(bottoms), max(rights), max(tops))
+    return FingerPlan(source_x, drain_x, gate_x, drain_bar_y1, gate_y,
+                      (left, bottom, right, drain_bar_y1), extent, tuple(shapes))
+
+
+def _draw_planned(layout, name, plan):
+    canvas = Canvas(layout, name)
+    for layer, x0, y0, x1, y1 in plan.shapes:
+        canvas.rect(layer, x0, y0, x1, y1)
+    return FingerArray(canvas, plan.source_x, plan.drain_x, plan.gate_x, plan.riser_y,
+                       plan.gate_y, plan.box)
+
+
+def draw_finger_array(layout, name, kind, w_um, l_um, fingers):
+    try:
+        plan = plan_finger_array(kind, w_um, l_um, fingers)
+    except ValueError as error:
+        raise ValueError(f"{name}: {error}") from None
+    return _draw_planned(layout, name, plan)
 
 
 def _ring(canvas, x0, y0, x1, y1, implant, contact_step=680):
-    """A tap ring with licon, li, mcon and met1 all round; returns its outer box."""
+    """A tap ring with licon, li, mcon and met1 all round."""
     canvas.rect("tap", x0, y0, x1, y0 + RING)
     canvas.rect("tap", x0, y1 - RING, x1, y1)
     canvas.rect("tap", x0, y0, x0 + RING, y1)
@@ -187,96 +220,186 @@ def _ring(canvas, x0, y0, x1, y1, implant, contact_step=680):
         for y in centred_cuts(y0 + end + RING, y1 - end - RING, LICON, contact_step - LICON):
             canvas.rect("licon", xc - LICON // 2, y, xc + LICON // 2, y + LICON)
             canvas.rect("mcon", xc - MCON // 2, y, xc + MCON // 2, y + MCON)
-    return x0, y0, x1, y1
 
 
-def draw_strip(layout, name, switches, nets, cell_prefix):
-    """The switch strip.
+@dataclass(frozen=True)
+class PlacedArray:
+    switch: str
+    a: str                     # net of the drain riser
+    b: str                     # net of the source riser
+    gate: str                  # gate port
+    plan: FingerPlan
+    x: int
+    y: int
+
+
+@dataclass(frozen=True)
+class StripPlan:
+    """Where everything in the switch strip sits, in nm from the cell's origin."""
+    arrays: tuple              # PlacedArray, VSS ring first
+    rings: tuple               # (body, implant, (x0, y0, x1, y1)) of each tap ring
+    wells: tuple               # n-well boxes
+    buses: tuple               # (net, y) of each met3 bus, bottom up
+    bus_width: int
+    risers: tuple              # (x, y0, y1, via2 y) of each met2 riser to a bus
+    gates: tuple               # (port, x, top) of each gate riser from the bottom edge
+    ties: tuple                # (x, via1 y, riser) of each ring's tie to its bus
+    box: tuple                 # left, bottom, right, top of the drawn cell
+
+    @property
+    def width(self):
+        return self.box[2] - self.box[0]
+
+    @property
+    def height(self):
+        return self.box[3] - self.box[1]
+
+
+def _riser(x, y_from, bus_y):
+    via_y = bus_y + (BUS - VIA2) // 2
+    return x, y_from, via_y + VIA2 + 90, via_y
+
+
+def plan_strip(switches, nets):
+    """Floorplan of the switch strip.
 
     switches: list of dicts with name, kind, w_um, l_um, fingers, a, b (nets),
     gate (port name) and body (VSS or VOUT). nfets go in the p ring on the
-    left, pfets in the n-well ring on the right.
+    left, pfets in the n-well ring on the right. nets are the met3 buses,
+    bottom up.
     """
-    canvas = Canvas(layout, name)
-    arrays = []
+    if not switches:
+        raise ValueError("the switch strip needs one switch or more")
+    groups = {"VSS": [], "VOUT": []}
     for switch in switches:
-        array = draw_finger_array(layout, f"{cell_prefix}{switch['name']}", switch["kind"],
-                                  switch["w_um"], switch["l_um"], switch["fingers"])
-        arrays.append((switch, array))
-    groups = {
-        "VSS": [(s, a) for s, a in arrays if s["body"] == "VSS"],
-        "VOUT": [(s, a) for s, a in arrays if s["body"] == "VOUT"],
-    }
-    for body, members in groups.items():
-        for switch, _ in members:
-            wants = "nfet" if body == "VSS" else "pfet"
-            if not switch["kind"].startswith(wants):
-                raise ValueError(f"{switch['name']}: a {switch['kind']} cannot sit in the {body} ring")
+        body = switch["body"]
+        if body not in groups:
+            raise ValueError(f"{switch['name']}: body {body} has no ring in the switch strip")
+        wants = "nfet" if body == "VSS" else "pfet"
+        if not switch["kind"].startswith(wants):
+            raise ValueError(f"{switch['name']}: a {switch['kind']} cannot sit in the {body} ring")
+        try:
+            plan = plan_finger_array(switch["kind"], switch["w_um"], switch["l_um"], switch["fingers"])
+        except ValueError as error:
+            raise ValueError(f"{switch['name']}: {error}") from None
+        groups[body].append((switch, plan))
 
-    device_bottom = min(a.box[1] for _, a in arrays)
-    device_top = max(a.box[3] for _, a in arrays)
+    plans = [plan for members in groups.values() for _, plan in members]
+    device_bottom = min(plan.box[1] for plan in plans)
+    device_top = max(plan.box[3] for plan in plans)
     ring_bottom = PORT_DEPTH + 1000
     ring_inner_bottom = ring_bottom + RING
     base_y = ring_inner_bottom + RING_CLEAR - device_bottom
     ring_top = base_y + device_top + RING_CLEAR + RING
 
+    # RINGS, left to right
     x = 0
-    rings = {}
-    placed = []
+    rings = []
+    wells = []
+    arrays = []
     for body in ("VSS", "VOUT"):
         members = groups[body]
         if not members:
             continue
-        well = rule_nm("difftap.10") + 200 if body == "VOUT" else 0
+        well = WELL if body == "VOUT" else 0
         if body == "VOUT":
             x += WELL_GAP + well
         ring_left = x
         cursor = ring_left + RING + RING_CLEAR
-        for switch, array in members:
-            left = array.box[0]
-            origin_x = cursor - left
+        for switch, plan in members:
+            origin_x = cursor - plan.box[0]
             origin_x -= origin_x % 10
-            canvas.place(array.canvas, origin_x, base_y)
-            placed.append((switch, array, origin_x))
-            cursor = origin_x + array.box[2] + DEVICE_GAP
+            arrays.append(PlacedArray(switch["name"], switch["a"], switch["b"], switch["gate"],
+                                      plan, origin_x, base_y))
+            cursor = origin_x + plan.box[2] + DEVICE_GAP
         ring_right = cursor - DEVICE_GAP + RING_CLEAR + RING
         ring_right += (-ring_right) % 10
         implant = "psdm" if body == "VSS" else "nsdm"
-        rings[body] = _ring(canvas, ring_left, ring_bottom, ring_right, ring_top, implant)
+        rings.append((body, implant, (ring_left, ring_bottom, ring_right, ring_top)))
         if body == "VOUT":
-            canvas.rect("nwell", ring_left - well, ring_bottom - well, ring_right + well, ring_top + well)
+            wells.append((ring_left - well, ring_bottom - well, ring_right + well, ring_top + well))
         x = ring_right + well
 
     # BUSES (met3), bottom up in the order given
-    bus_y = {}
-    y = ring_top + (rule_nm("difftap.10") + 200) + BUS_CLEAR
-    width = x
+    buses = []
+    y = ring_top + WELL + BUS_CLEAR
     for net in nets:
-        bus_y[net] = y
-        canvas.rect("met3", 0, y, width, y + BUS)
-        canvas.port(net, "met3", 0, y, 1000, y + BUS)
+        buses.append((net, y))
         y += BUS_PITCH
+    bus_y = dict(buses)
 
-    def riser(xc, y_from, net):
-        top = bus_y[net]
-        vy = top + (BUS - VIA2) // 2
-        canvas.rect("met2", xc - RISER // 2, y_from, xc + RISER // 2, vy + VIA2 + 90)
-        canvas.rect("via2", xc - VIA2 // 2, vy, xc + VIA2 // 2, vy + VIA2)
+    def bus(owner, net):
+        if net not in bus_y:
+            raise ValueError(f"{owner}: net {net} has no bus in the switch strip")
+        return bus_y[net]
 
-    for switch, array, origin_x in placed:
-        riser(origin_x + array.source_x, base_y + array.riser_y - 100, switch["b"])
-        riser(origin_x + array.drain_x, base_y + array.riser_y - 100, switch["a"])
-        gx = origin_x + array.gate_x
-        canvas.rect("met2", gx - RISER // 2, 0, gx + RISER // 2, base_y + array.gate_y + 100)
-        canvas.port(switch["gate"], "met2", gx - RISER // 2, 0, gx + RISER // 2, PORT_DEPTH)
+    risers = []
+    gates = []
+    for placed in arrays:
+        plan = placed.plan
+        risers.append(_riser(placed.x + plan.source_x, base_y + plan.riser_y - 100, bus(placed.switch, placed.b)))
+        risers.append(_riser(placed.x + plan.drain_x, base_y + plan.riser_y - 100, bus(placed.switch, placed.a)))
+        gates.append((placed.gate, placed.x + plan.gate_x, base_y + plan.gate_y + 100))
 
     # ring ties: via1 on the top side of each ring, met2 to its bus
-    for body, (x0, y0, x1, y1) in rings.items():
+    ties = []
+    for body, _, (x0, y0, x1, y1) in rings:
         xc = x0 + RING // 2 + 500
         xc -= xc % 10
         vy = y1 - RING // 2 - VIA1 // 2
         vy -= vy % 5
-        canvas.rect("via", xc - VIA1 // 2, vy, xc + VIA1 // 2, vy + VIA1)
-        riser(xc, vy - rule_nm("m2.5"), body)
+        ties.append((xc, vy, _riser(xc, vy - M2_VIA, bus(f"{body} ring", body))))
+
+    # EXTENT: every top-level shape and every placed array
+    boxes = [(x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT) for _, _, (x0, y0, x1, y1) in rings]
+    boxes += wells
+    boxes += [(0, y, x, y + BUS) for _, y in buses]
+    boxes += [(xc - RISER // 2, y0, xc + RISER // 2, y1) for xc, y0, y1, _ in risers]
+    boxes += [(xc - RISER // 2, y0, xc + RISER // 2, y1) for _, _, (xc, y0, y1, _) in ties]
+    boxes += [(xc - RISER // 2, 0, xc + RISER // 2, top) for _, xc, top in gates]
+    for placed in arrays:
+        left, bottom, right, top = placed.plan.extent
+        boxes.append((placed.x + left, placed.y + bottom, placed.x + right, placed.y + top))
+    box = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+           max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    return StripPlan(tuple(arrays), tuple(rings), tuple(wells), tuple(buses), x,
+                     tuple(risers), tuple(gates), tuple(ties), box)
+
+
+def _draw_riser(canvas, riser):
+    x, y0, y1, via_y = riser
+    canvas.rect("met2", x - RISER // 2, y0, x + RISER // 2, y1)
+    canvas.rect("via2", x - VIA2 // 2, via_y, x + VIA2 // 2, via_y + VIA2)
+
+
+def draw_strip(layout, name, switches, nets, cell_prefix):
+    """The switch strip, drawn from plan_strip; see there for the arguments."""
+    plan = plan_strip(switches, nets)
+    canvas = Canvas(layout, name)
+
+    # ARRAYS, RINGS AND WELL
+    for placed in plan.arrays:
+        array = _draw_planned(layout, f"{cell_prefix}{placed.switch}", placed.plan)
+        canvas.place(array.canvas, placed.x, placed.y)
+    for _, implant, box in plan.rings:
+        _ring(canvas, *box, implant)
+    for box in plan.wells:
+        canvas.rect("nwell", *box)
+
+    # BUSES AND RISERS
+    for net, y in plan.buses:
+        canvas.rect("met3", 0, y, plan.bus_width, y + BUS)
+        canvas.port(net, "met3", 0, y, 1000, y + BUS)
+    for riser in plan.risers:
+        _draw_riser(canvas, riser)
+    for port, x, top in plan.gates:
+        canvas.rect("met2", x - RISER // 2, 0, x + RISER // 2, top)
+        canvas.port(port, "met2", x - RISER // 2, 0, x + RISER // 2, PORT_DEPTH)
+
+    # ring ties
+    for x, via_y, riser in plan.ties:
+        canvas.rect("via", x - VIA1 // 2, via_y, x + VIA1 // 2, via_y + VIA1)
+        _draw_riser(canvas, riser)
 
     return canvas
