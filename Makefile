@@ -4,8 +4,9 @@ PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo pyth
 AMAPUMP = PYTHONPATH=src $(PYTHON) -m amapump
 DESIGN ?= designs/indoor_pump.json
 CONFIG ?= signoff/indoor_pump.toml
+SPEC ?= specs/indoor_pump.yaml
 
-.PHONY: all setup layout netlist test signoff pending clean
+.PHONY: all setup layout netlist test signoff pending clean characterise size check-size
 
 all: layout netlist
 
@@ -26,6 +27,16 @@ test:
 
 signoff: all
 	signoff run $(CONFIG)
+
+characterise: all
+	$(AMAPUMP) characterise --config $(CONFIG)
+
+size:
+	$(AMAPUMP) size $(SPEC) --corners tt,ss,ff --temps 0,27,60 -o build/size
+
+# the committed sizing must be what the tool makes of the specification today
+check-size: size
+	cmp build/size/pump.json $(DESIGN)
 
 pending:
 	@cat signoff/pending

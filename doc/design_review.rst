@@ -1,12 +1,12 @@
 Design review table
 ===================
 
-The findings R1 to R14 of *Design review of the indoor pump plan* were raised
-against the plan (*Indoor solar charge pump: architecture*) before any design
-work. This table keeps, for each finding, what the project does about it and
-which test or run shows it. Most parts that the findings touch
-are not built yet. Those rows say so, and each such part has a row in
-``signoff/pending``.
+*Design review of the indoor pump plan* raised findings R1 to R14 against the
+plan (*Indoor solar charge pump: architecture*) before any design work, and
+R15 to R23 in its later reviews. These tables keep, for each finding, what the
+project does about it and which test or run shows it. Many parts that the
+findings touch are not built yet. Those rows say so, and each such part has a
+row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -35,32 +35,44 @@ Findings of the first review
      - mismatch_yield at risk
      - Plate charge as a load-independent Vout term, 20 mV of design margin on
        each Vout limit, about 110 pF of flying capacitance.
-     - The starting sizing has 3 x 37.2 pF (540 units of 206.6 fF at tt). The
-       plate term and its hand-calculation test are not built. In the
+     - ``amapump size`` carries the plate charge through the charge-flow
+       injection responses as a load-independent drop and as input charge.
+       ``test_plate_drop_and_loss_against_a_hand_calculation`` gives the
+       review's 16.8 mV at VIN 0.40 V by hand, and a time-stepping run in
+       ``tests/test_chargeflow.py`` agrees within 1.6 %. The sizing holds
+       20 mV over each Vout limit at every corner. The ratios come from the
+       lone unit (1.45 % bottom, 0.61 % top), which is pessimistic: in the
        extracted array (``signoff run``, 2026-12-21) each bottom plate has
-       288 fF to substrate and VSS (0.77 %) and each top plate 22 fF (0.06 %),
-       and 1.76 pF of met4 over met3 lies in parallel with each capacitor. A
-       lone unit has 1.45 % and 0.61 %.
+       0.77 % and each top plate 0.06 %. The model proof is not built.
    * - R3
      - nfet_01v8_lvt leakage per um depends on the width bin, so 7 um fingers
        leak 11.8 nA against the 5 nA row.
      - reverse_leakage fails at ff_60
      - Finger width is a grid variable; nfet fingers stop at 1 um at L 0.15 or
        0.18 um.
-     - ``test_nfet_finger_limit_of_one_um`` refuses a 1.5 um finger. The
-       per-size characterisation and the leak bench are not built.
+     - ``test_nfet_finger_limit_of_one_um`` refuses a 1.5 um finger.
+       ``amapump characterise`` writes a table per finger size;
+       ``test_nfet_leakage_per_um_depends_on_width`` reads it (52.9 pA/um at
+       0.42 um and 55.7 pA/um at 1.0 um, ff_60, 1.2 V, the 2026-12-21 run).
+       The widths of the grid differ little, so the finding's 3 and 7 um
+       bins stay off the grid. The leak bench is not built.
    * - R4
      - A pfet_01v8_lvt of 0.55 by 0.9 um or longer aborts ngspice at ff.
      - Voids every ff run
      - ``amapump characterise`` drops every size that fails at a corner.
-     - None yet; the characterisation is not built. A probe here simulated
-       1.0 x 1.0, 0.84 x 1.0, 0.42 x 1.0 and 1.0 x 0.9 um at ff, ss and tt
-       at 60 C without error.
+     - ``amapump characterise`` (2026-12-21) dropped pfet_01v8_lvt
+       0.55 x 1.0 and 0.55 x 1.5 um at ff ("Pclm is not positive") and
+       pfet_01v8_hvt 0.42 x 0.5 um at ss ("Dsub is negative"), and names them
+       in the table. ``test_every_grid_size_is_kept_or_dropped`` checks that
+       no dropped size is offered to the optimiser.
    * - R5
      - One nominal MIM value made R_SSL 14.5 % low at the four extreme corners.
      - vout_ratio3 margin
      - MIM per corner from the kit's model; size at exactly the locked corners.
-     - None yet; the per-corner test belongs to the device tables.
+     - ``test_mim_unit_against_the_kit_formula`` compares the table's
+       10 x 10 um unit at cap low, typ and high with the kit formula by hand
+       (179.96, 206.05 and 234.06 fF). The sizing tool takes each corner's own
+       value.
    * - R6
      - ``amapump views`` both feeds sign-off and reads its output.
      - CI fails or ships a stale datasheet
@@ -78,17 +90,26 @@ Findings of the first review
      - The fault is never caught
      - Keep the entry on every design and list it as a miss; never widen the
        switch.
-     - None yet; the entry stands in ``signoff/pending`` as unbuilt.
+     - The entry stands in ``signoff/pending`` as unbuilt. The committed
+       S_out2 is one finger of the grid's smallest width (0.42 x 0.5 um), so
+       the grid holds no narrower size for the fault.
    * - R9
      - Long dead-time chains double the control current.
      - Cuts Vout and efficiency margins
      - Dead time from the extracted driver skew plus a few ns.
-     - None yet; the logic strip and the load bench are not built.
+     - The sizing tool counts the gate and driver charge of every toggling
+       switch from the device tables, and the clock generator, latches and
+       decoder as 24 unit gates and a 30 fF phase bus. That is an estimate
+       until the logic strip is extracted. The load bench is not built.
    * - R10
      - Half of C1 moves vout_ratio3 too little to be caught there.
      - The fault's item would not fail
      - The half-C1 entry fails spec:mismatch_yield.
-     - None yet; the entry and the mc bench are not built.
+     - The entry and the mc bench are not built. With the committed sizing,
+       whose C1 is its largest capacitor, ``amapump size`` predicts 1.105 V at
+       tt with C1 halved (2026-12-21), 5 mV above the row's 1.10 V, so the
+       fault is predicted to escape. ``test_predicted_faults`` checks only that
+       it lowers Vout by over 10 mV.
    * - R11
      - EN rising in phase B after a long disable puts nodes at 2.2 V.
      - Devices past 1.95 V
@@ -109,8 +130,83 @@ Findings of the first review
        C3 or the ratio-2 and ratio-4 switches.
      - Margins; a datasheet that misleads
      - Each ratio's range in the datasheet; two design points in the optimiser.
-     - The optimiser test is not built. The stage probe below gives the
-       starting sizing's charging current at both design points.
+     - The specification gives three design points (ratio 4 from 0.35 V
+       into 1.2 V, ratio 2 from 0.60 V into 1.0 V, ratio 3 from 0.60 V into
+       1.2 V). Each must reach half the current of ideal switches and 100 nA
+       net at every corner. ``test_design_points_bind_the_ratio4_parts``
+       shows that C3 at its lower bound fails the ratio-4 point while the
+       binding rows don't move. The datasheet sweep is not built.
+
+Findings of the later reviews
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Test or run
+   * - R15
+     - S_top and S_in get only VOUT - VIN of gate drive, so no ratio charges
+       the rail at VIN 0.6 V in the slow cold corner.
+     - Pump dead at VIN 0.6 V, ss 0 C
+     - Bootstrapped S_top and S_in; a third design point, ratio 3 from
+       0.60 V into 1.2 V.
+     - The sizing tool gives a boosted switch VOUT - VIN (1 - k) of drive,
+       k being the boost capacitor's share against the gate, sizes each boost
+       capacitor, and holds every charge-carrying nfet at 0.5 V or more at
+       the slow corners. Each design point must reach half the current of
+       ideal switches at every corner (see ``build/size/report.md``). The
+       boost circuits and the transistor-level check are not built.
+   * - R16
+     - A RATIO change in phase B skips the dead time.
+     - Short and overstress
+     - RATIO latched on the rising edge of phase A.
+     - None yet; the logic strip is not built.
+   * - R17
+     - The power-good override runs the pump backwards in the dark.
+     - Rail collapses at night
+     - Override only while the input can charge the rail at ratio 4.
+     - None yet; the start-up path is not built.
+   * - R18
+     - The overridden pump has no clock at cold start.
+     - Stretch row passes on the bench only
+     - The override clocks the pump from the start-up oscillator.
+     - None yet; the start-up path is not built.
+   * - R19
+     - The override lets go below the cold-start row's 1.20 V.
+     - Stretch row unreachable
+     - Release above 1.25 V, re-arm below the sustaining level.
+     - None yet; the start-up path is not built.
+   * - R20
+     - A boosted gate at VIN + VOUT overstresses a plain pull-down.
+     - Device rating
+     - Cascoded pull-down, boost pfet in a well on the capacitor's top,
+       junctions rated at 3.3 V.
+     - The sizing report lists each switch's stress at ideal node voltages
+       (boost well up to 2.40 V against 3.3 V). The stress check on extracted
+       runs is not built.
+   * - R21
+     - A parked S_top's boost decays and the parked capacitor drifts.
+     - Overstress at a ratio change
+     - A parked switch's gate is held at VOUT without boost.
+     - The sizing tool takes a parked boosted switch at VOUT - VIN of drive
+       and draws no boost charge for it. The RATIO-change stress run is not
+       built.
+   * - R22
+     - A boost at once after a long disable puts 2.37 V on S_top's oxide.
+     - Oxide rating
+     - Close at VOUT, boost one delay later.
+     - None yet; the logic strip and the stress check are not built. The
+       sizing tool does not model the delay.
+   * - R23
+     - Below VIN 0.32 V the override never releases.
+     - Block stuck in override
+     - Release also at the first rising edge of EN.
+     - None yet; the start-up path is not built.
 
 Cases of the second review
 --------------------------

@@ -118,3 +118,30 @@ def test_installed_kit_the_tiler_cannot_draw(monkeypatch, tmp_path):
     data["kit"] = "otherkit"
     with pytest.raises(DesignError, match="draws for sky130A only"):
         parse(data)
+
+
+def test_committed_design_holds_boost_drivers_and_clocks(design):
+    assert [name for name, _, _ in design.boost] == ["S_top1", "S_top2", "S_top3", "S_in"]
+    assert [name for name, _ in design.drivers] == [s.name for s in design.switches]
+    assert all(stages and min(stages) >= 1 for _, stages in design.drivers)
+    assert [load for load, _ in design.load_clocks] == [100e-9, 10e-9]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["boost_capacitors"]["S_in"].update(w_um=0.995), "under 1 um"),
+    (lambda d: d["boost_capacitors"].pop("S_top2"), "boost_capacitors lacks S_top2"),
+    (lambda d: d["boost_capacitors"].update(S_bot1={"w_um": 2, "l_um": 2}), "unknown keys S_bot1"),
+    (lambda d: d.pop("driver_unit"), "drivers and driver_unit come together"),
+    (lambda d: d["drivers"].update(S_out2=[]), "one stage or more"),
+    (lambda d: d["drivers"].update(S_out2=[1, 0]), "whole number of 1 or more"),
+    (lambda d: d["driver_unit"]["pfet"].update(kind="nfet_01v8"), "must name a pfet"),
+    (lambda d: d.update(load_clocks=[{"iload_a": 1e-7}]), "lacks clock_hz"),
+    (lambda d: d.update(load_clocks=[{"iload_a": "1e-7", "clock_hz": 95000}]), "must be a number"),
+    (lambda d: d.update(load_clocks=[]), "one load or more"),
+    (lambda d: d.update(extra=1), "unknown keys extra"),
+])
+def test_garbled_sizing_sections_are_refused(change, message):
+    data = committed()
+    change(data)
+    with pytest.raises(DesignError, match=message):
+        parse(data)

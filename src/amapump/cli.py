@@ -66,6 +66,40 @@ def floorplan(args):
         print(f"{cell}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
 
 
+def characterise(args):
+    from .devices import characterise as run
+
+    output, table = run(args.limits, args.config, args.jobs, args.work, args.output,
+                        report=lambda line: print(line, flush=True))
+    dropped = [(kind, entry) for kind, device in table["devices"].items() for entry in device["dropped"]]
+    for kind, entry in dropped:
+        print(f"dropped {kind} {entry['w_um']:g} x {entry['l_um']:g} um at {entry['corner']}: {entry['reason']}")
+    print(f"wrote {output} ({output.stat().st_size} bytes, {len(dropped)} dropped size corners)")
+
+
+def size(args):
+    import json
+
+    from .size import run
+
+    def progress(generation, generations, evaluations, best):
+        if generation % 10 == 0 or generation == generations:
+            print(f"generation {generation}/{generations}, {evaluations} sizings, best fitness {best:.6f}", flush=True)
+
+    processes = [word for word in args.corners.split(",") if word]
+    try:
+        temps = [float(word) if "." in word else int(word) for word in args.temps.split(",") if word]
+    except ValueError:
+        raise DesignError(f"--temps {args.temps!r} is not a list of temperatures") from None
+    content, report, _, result = run(args.spec, args.spec, processes, temps, progress)
+    files = {"pump.json": (json.dumps(content, indent=2) + "\n").encode(), "report.md": report.encode()}
+    for path in _write_all(args.output, files):
+        print(f"wrote {path}")
+    print(f"worst-corner efficiency at the binding point: {-100 * result.fitness:.1f} %"
+          if result.fitness < 0 else "amapump: no sizing met every constraint; see the report", flush=True)
+    return 0 if result.fitness < 0 else 1
+
+
 def parser():
     top = argparse.ArgumentParser(prog="amapump", description=__doc__)
     top.add_argument("--version", action="version", version=f"amapump {__version__}")
@@ -84,14 +118,29 @@ def parser():
     command = commands.add_parser("floorplan", help="print each cell's size from the tiler's floorplan")
     command.add_argument("design")
     command.set_defaults(run=floorplan)
+
+    command = commands.add_parser("characterise", help="measure the device tables in ngspice")
+    command.add_argument("--limits", default="signoff/indoor_pump.limits.toml")
+    command.add_argument("--config", default="signoff/indoor_pump.toml")
+    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--work", default="build/characterise")
+    command.add_argument("-o", "--output", default="data/devices/sky130.json")
+    command.set_defaults(run=characterise)
+
+    command = commands.add_parser("size", help="size the pump against its specification")
+    command.add_argument("spec")
+    command.add_argument("--corners", default="tt,ss,ff", help="process corners, each with its locked res and cap")
+    command.add_argument("--temps", default="0,27,60", help="temperatures in C")
+    command.add_argument("-o", "--output", default="build/size")
+    command.set_defaults(run=size)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        args.run(args)
+        status = args.run(args)
     except DesignError as error:
         print(f"amapump: error: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0

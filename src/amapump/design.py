@@ -19,6 +19,7 @@ KITS_DRAWN = ("sky130A",)
 
 TOP_KEYS = {"name", "kit", "topology", "clock_hz", "unit_capacitor", "array_rows",
             "capacitors", "switches"}
+OPTIONAL_KEYS = {"generator", "boost_capacitors", "driver_unit", "drivers", "load_clocks"}
 SWITCH_KEYS = {"kind", "w_um", "l_um", "fingers"}
 
 
@@ -49,6 +50,10 @@ class Design:
     array_rows: int
     capacitors: tuple          # (name, units), in topology order
     switches: tuple            # Switch, in topology order
+    boost: tuple = ()          # (switch name, w_um, l_um) of each boost capacitor
+    driver_unit: dict = None   # {"nfet": {kind, w_um, l_um}, "pfet": {...}}
+    drivers: tuple = ()        # (switch name, (stage sizes in unit inverters, first to last))
+    load_clocks: tuple = ()    # (load current in A, clock in Hz)
 
     def cell(self, part):
         return f"{self.name}_{part}"
@@ -101,11 +106,11 @@ def _count(where, value):
     return value
 
 
-def _keys(where, data, wanted):
+def _keys(where, data, wanted, optional=frozenset()):
     if not isinstance(data, dict):
         raise DesignError(f"{where} must be a table")
     missing = wanted - data.keys()
-    unknown = data.keys() - wanted
+    unknown = data.keys() - wanted - optional
     if missing:
         raise DesignError(f"{where} lacks {', '.join(sorted(missing))}")
     if unknown:
@@ -113,7 +118,7 @@ def _keys(where, data, wanted):
 
 
 def parse(data, origin="design"):
-    _keys(origin, data, TOP_KEYS)
+    _keys(origin, data, TOP_KEYS, OPTIONAL_KEYS)
     name = data["name"]
     if not isinstance(name, str) or not name.isidentifier():
         raise DesignError(f"{origin}: name {name!r} is not a cell name")
@@ -163,7 +168,68 @@ def parse(data, origin="design"):
         fingers = _count(f"{where}.fingers", size["fingers"])
         switches.append(Switch(switch_name, kind, w, l, fingers, spec["a"], spec["b"], spec["body"]))
 
-    return Design(name, kit, topology, clock, unit_w, unit_l, rows, tuple(capacitors), tuple(switches))
+    boost = _boost(origin, data, topology)
+    driver_unit, drivers = _drivers(origin, data, topology)
+    load_clocks = _load_clocks(origin, data)
+    return Design(name, kit, topology, clock, unit_w, unit_l, rows, tuple(capacitors), tuple(switches),
+                  boost, driver_unit, drivers, load_clocks)
+
+
+def _boost(origin, data, topology):
+    if "boost_capacitors" not in data:
+        return ()
+    wanted = {s["name"] for s in topology["switches"] if s.get("drive") == "boost"}
+    table = data["boost_capacitors"]
+    _keys(f"{origin}: boost_capacitors", table, wanted)
+    result = []
+    for switch in (s["name"] for s in topology["switches"] if s["name"] in wanted):
+        size = table[switch]
+        where = f"{origin}: boost_capacitors.{switch}"
+        _keys(where, size, {"w_um", "l_um"})
+        w, l = _number(f"{where}.w_um", size["w_um"]), _number(f"{where}.l_um", size["l_um"])
+        if not (on_grid(w) and on_grid(l)) or min(w, l) < 1.0:
+            raise DesignError(f"{where}: {w} x {l} um is under 1 um (capm.1) or off the 5 nm grid")
+        result.append((switch, w, l))
+    return tuple(result)
+
+
+def _drivers(origin, data, topology):
+    if ("drivers" in data) != ("driver_unit" in data):
+        raise DesignError(f"{origin}: drivers and driver_unit come together")
+    if "drivers" not in data:
+        return None, ()
+    unit = data["driver_unit"]
+    _keys(f"{origin}: driver_unit", unit, {"nfet", "pfet"})
+    for side in ("nfet", "pfet"):
+        where = f"{origin}: driver_unit.{side}"
+        _keys(where, unit[side], {"kind", "w_um", "l_um"})
+        if not isinstance(unit[side]["kind"], str) or not unit[side]["kind"].startswith(side):
+            raise DesignError(f"{where}.kind must name a {side}")
+        _number(f"{where}.w_um", unit[side]["w_um"])
+        _number(f"{where}.l_um", unit[side]["l_um"])
+    names = [s["name"] for s in topology["switches"]]
+    _keys(f"{origin}: drivers", data["drivers"], set(names))
+    drivers = []
+    for switch in names:
+        stages = data["drivers"][switch]
+        if not isinstance(stages, list) or not stages:
+            raise DesignError(f"{origin}: drivers.{switch} must list one stage or more")
+        drivers.append((switch, tuple(_count(f"{origin}: drivers.{switch}", size) for size in stages)))
+    return unit, tuple(drivers)
+
+
+def _load_clocks(origin, data):
+    if "load_clocks" not in data:
+        return ()
+    entries = data["load_clocks"]
+    if not isinstance(entries, list) or not entries:
+        raise DesignError(f"{origin}: load_clocks must list one load or more")
+    result = []
+    for index, entry in enumerate(entries):
+        where = f"{origin}: load_clocks[{index}]"
+        _keys(where, entry, {"iload_a", "clock_hz"})
+        result.append((_number(f"{where}.iload_a", entry["iload_a"]), _number(f"{where}.clock_hz", entry["clock_hz"])))
+    return tuple(result)
 
 
 def load(path):
