@@ -73,6 +73,15 @@ def test_gate_charge_is_drawn_once_a_period_for_each_toggling_switch(spec):
     assert point["control_gates"][0, 0] == pytest.approx(per_period * 100e3, rel=1e-6)
 
 
+def test_clock_input_power_against_a_hand_calculation(spec):
+    # one unit inverter on CLK: nfet and pfet gates of 1 fF/V each, swung to the rail every period
+    control = dict(spec.control, clock_input_gates=1)
+    model = Model(replace(spec, control=control), load_topology("series_parallel"),
+                  Devices(table(gate_f=1e-15), [CORNER]))
+    point = model.operate(one_sizing(), 3, 0.45, 1.2, np.array([100e3]))
+    assert point["clock_power"][0, 0] == pytest.approx(2e-15 * 1.2 ** 2 * 100e3, rel=1e-6)
+
+
 def test_disabled_leakage_against_a_hand_calculation(spec):
     # Every off finger leaks 1 nA once its drain-source voltage passes a few tens of mV.
     # Each S_out feeds one flying top plate; its other paths settle so that exactly one

@@ -111,3 +111,36 @@ def test_a_size_off_the_table_counts_as_a_shortfall(space):
     found = passing(space.spec)
     found["valid"][0] = False
     assert total(space, found) > 0
+
+
+def light_load_space(spec, efficiency, vout):
+    """A stand-in space whose model gives the efficiency and Vout listed for each clock."""
+    clocks = np.array([5000.0, 6000.0, 7000.0])
+
+    def decode(trials):
+        chosen = clocks[trials[:, 0]]
+        return SimpleNamespace(clock_hz=chosen), None, None, None
+
+    def load_point(candidates, ratio, vin, iload, clock):
+        index = [int(np.nonzero(clocks == c)[0][0]) for c in clock]
+        return {"efficiency": np.array([[efficiency[i]] * 2 for i in index]),
+                "vout": np.array([[vout[i]] * 2 for i in index]), "converged": np.ones((len(index), 2), bool)}
+
+    model = SimpleNamespace(load_point=load_point, devices=SimpleNamespace(corners=CORNERS))
+    return SimpleNamespace(spec=spec, model=model, clocks=clocks, position={"clock": 0}, decode=decode)
+
+
+@pytest.mark.parametrize("efficiency, best", [([0.50, 0.60, 0.55], 6000.0), ([0.60, 0.50, 0.55], 5000.0)])
+def test_light_load_clock_takes_the_best_efficiency(space, efficiency, best):
+    from amapump.optimise import light_load_clock
+
+    stand_in = light_load_space(space.spec, efficiency, [1.25, 1.25, 1.25])
+    assert light_load_clock(stand_in, np.array([0]), 10e-9) == best
+
+
+def test_light_load_clock_keeps_vout(space):
+    from amapump.optimise import light_load_clock
+
+    # the best efficiency comes with a Vout just under 1.20 V + 20 mV, so the next one is taken
+    stand_in = light_load_space(space.spec, [0.50, 0.60, 0.55], [1.25, 1.2199, 1.2201])
+    assert light_load_clock(stand_in, np.array([0]), 10e-9) == 7000.0
