@@ -40,6 +40,8 @@ def test_spec_refuses_missing_and_garbled_files(root, tmp_path):
         load(garbled)
     with pytest.raises(SpecError, match="limits file .* not found"):
         load(variant(root, tmp_path, limits=tmp_path / "none.toml"))
+    with pytest.raises(SpecError, match="not valid TOML"):
+        load(variant(root, tmp_path, limits=root / "tests" / "cases" / "corners_garbled.toml"))
 
 
 def test_spec_refuses_a_missing_key_and_an_unknown_one(root, tmp_path):

@@ -32,10 +32,11 @@ def _number(where, value):
     return value
 
 
-def locked_corners(limits_path):
+def read_limits(limits_path):
+    """The limits file as parsed TOML."""
     path = Path(limits_path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise KitError(f"limits file {path} not found") from None
     except OSError as error:
@@ -43,6 +44,12 @@ def locked_corners(limits_path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise KitError(f"limits file {path} is not valid TOML: {error}") from None
 
+
+def locked_corners(limits_path, data=None):
+    """The [[corner]] tables of a limits file; data is the file already parsed, if it is."""
+    path = Path(limits_path)
+    if data is None:
+        data = read_limits(path)
     tables = data.get("corner")
     if not isinstance(tables, list) or not tables:
         raise KitError(f"limits file {path} has no [[corner]] tables")

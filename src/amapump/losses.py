@@ -356,6 +356,7 @@ class Model:
             fingers = cand.fingers[:, index][:, None]
             on = flow.conducting[switch["name"]]
             drive = switch["drive"]
+            share = self._boost_share(cand, index, rail) if drive == "boost" else None
 
             # conduction in each phase that carries charge
             for phase in on:
@@ -364,7 +365,6 @@ class Model:
                 if table.polarity == "n":
                     source = np.minimum(va, vb)
                     if drive == "boost" and on != {"A", "B"}:
-                        share = self._boost_share(cand, index, rail)
                         vgs = rail - source * (1 - share)
                     else:
                         vgs = rail - source
@@ -406,7 +406,6 @@ class Model:
                 extra_stages = cand.driver_stages[:, index][:, None]
                 q_gate = q_gate + gate + extra_stages * (cin_unit + cout_unit) * rail
                 if drive == "boost":
-                    share = self._boost_share(cand, index, rail)
                     boost_c = self.devices.mim_capacitance(cand.boost_side_um[:, index])
                     gate_c = gate / np.maximum(rail, 0.3) + self.spec.boost_wiring_f
                     lift = share * gate_c * vin

@@ -146,7 +146,6 @@ class Space:
 
     def area(self, candidates, rows):
         """(S,) um2 of the whole pump from the tiler's floorplan."""
-        layout = self.spec.layout
         result = np.zeros(candidates.count)
         cache = {}
         for s in range(candidates.count):

@@ -1,13 +1,12 @@
 """The sizing specification (specs/NAME.yaml) joined with its locked limits file."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
-from .corners import Corner, locked_corners
+from .corners import Corner, KitError, locked_corners, read_limits
 from .design import DesignError
 
 TOP_KEYS = {"name", "kit", "topology", "limits", "devices", "rows", "design_points", "operating",
@@ -127,11 +126,7 @@ def _pair(where, value, kind=_number):
     return low, high
 
 
-def _limit_rows(path, text, wanted):
-    try:
-        limits = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"limits file {path} is not valid TOML: {error}") from None
+def _limit_rows(path, limits, wanted):
     rows = {}
     for entry in limits.get("spec", []):
         if not isinstance(entry, dict) or "name" not in entry or "figure" not in entry:
@@ -164,10 +159,10 @@ def load(path):
 
     limits_path = (base / data["limits"]).resolve()
     try:
-        limits_text = limits_path.read_text()
-    except FileNotFoundError:
-        raise SpecError(f"{path}: limits file {limits_path} not found") from None
-    corners = tuple(locked_corners(limits_path))
+        limits = read_limits(limits_path)
+        corners = tuple(locked_corners(limits_path, limits))
+    except KitError as error:
+        raise SpecError(f"{path}: {error}") from None
     if not corners:
         raise SpecError(f"limits file {limits_path} locks no corner")
 
@@ -175,7 +170,7 @@ def load(path):
     how = data["rows"]
     if not isinstance(how, dict):
         raise SpecError(f"{path}: rows must be a table")
-    entries = _limit_rows(limits_path, limits_text, how)
+    entries = _limit_rows(limits_path, limits, how)
     rows = []
     for name, entry in entries.items():
         plan = how[name]
