@@ -6,7 +6,7 @@ DESIGN ?= designs/indoor_pump.json
 CONFIG ?= signoff/indoor_pump.toml
 SPEC ?= specs/indoor_pump.yaml
 
-.PHONY: all setup layout netlist test signoff pending clean characterise size check-size
+.PHONY: all setup layout netlist test signoff pending clean characterise size check-size extract logic-runs logic-check
 
 all: layout netlist
 
@@ -37,6 +37,20 @@ size:
 # the committed sizing must be what the tool makes of the specification today
 check-size: size
 	cmp build/size/pump.json $(DESIGN)
+
+EXTRACTED = indoor_pump_logic_strip indoor_pump_switch_strip indoor_pump_cap_array
+
+extract: all
+	signoff extract $(CONFIG) $(EXTRACTED)
+
+# every transistor-level run of the logic strip; about 40 minutes of ngspice on one core
+logic-runs: extract
+	$(AMAPUMP) logic-runs $(DESIGN) --spec $(SPEC) -o build/logic --work build/logic
+
+# the dead-time check at the fast corner and the top rail, and the strip's leakage with EN low
+logic-check: extract
+	$(AMAPUMP) logic-runs $(DESIGN) --spec $(SPEC) --only deadtime,leak --corners ff_60 --rails 1.8 --check \
+		-o build/logic-check --work build/logic-check
 
 pending:
 	@cat signoff/pending

@@ -83,8 +83,10 @@ Findings of the first review
      - CI time limit
      - The capacitor array and the switch strip are cells of their own in the
        configuration, and their faults run one cell's LVS.
-     - ``c1_strap_cut`` fails lvs of the array and ``guard_ring_removed``
-       fails lvs of the strip. The logic strip and its fault are not built.
+     - ``c1_strap_cut`` fails lvs of the array, ``guard_ring_removed``
+       fails lvs of the switch strip and ``phase_bus_spacing`` fails drc of
+       the logic strip, each on its own cell. CI's wall time is recorded in
+       the closing note of each landing.
    * - R8
      - A tenth-width S_out can't fail efficiency_ratio3.
      - The fault is never caught
@@ -97,24 +99,37 @@ Findings of the first review
      - Long dead-time chains double the control current.
      - Cuts Vout and efficiency margins
      - Dead time from the extracted driver skew plus a few ns.
-     - The sizing tool counts the gate and driver charge of every toggling
-       switch from the device tables, and the clock generator, latches and
-       decoder as 24 unit gates and a 30 fF phase bus. That is an estimate
-       until the logic strip is extracted. The load bench is not built.
+     - The dead time comes from one delay cell in each feedback path of
+       the NOR latch, whose pull-down is a 0.42 x 5 um nfet, and no chain.
+       The dead-time runs of ``amapump logic-runs`` (``doc/logic_strip.md``)
+       measure every pair at tt, ss_0 and ff_60, and CI's ``make
+       logic-check`` holds ff_60 at a 1.8 V rail to 2 ns. The sizing tool's
+       control estimate is still the pre-layout one. ``amapump logic-runs``
+       reports the extracted strip's wiring in the tool's terms and compares
+       the strip's measured control current with the tool's prediction at
+       one point, and the shortfall stands in ``signoff/pending``. The load
+       bench's ictrl is not built.
    * - R10
      - Half of C1 moves vout_ratio3 too little to be caught there.
      - The fault's item would not fail
      - The half-C1 entry fails spec:mismatch_yield.
-     - The entry and the mc bench are not built. With the committed sizing,
-       whose C1 is its largest capacitor, ``amapump size`` predicts 1.105 V at
-       tt with C1 halved (2026-12-21), 5 mV above the row's 1.10 V, so the
-       fault is predicted to escape. ``test_predicted_faults`` checks only that
-       it lowers Vout by over 10 mV.
+     - The entry and the mc bench are not built. With the committed sizing
+       ``amapump size`` predicts 1.104 V at tt with C1 halved (2026-12-22),
+       4 mV above the row's 1.10 V, so the fault is predicted to escape.
+       ``test_predicted_faults`` checks only that it lowers Vout by over
+       10 mV.
    * - R11
      - EN rising in phase B after a long disable puts nodes at 2.2 V.
      - Devices past 1.95 V
      - EN synchronised; resume in phase A with S_bot one dead time before S_top.
-     - None yet; the logic strip and the stress check are not built.
+     - EN is synchronised by a flop cleared while EN is low and set on the
+       rising edge of phase A. The switches that close late (S_top) are
+       enabled one delay after the others. ``test_every_switch_is_off_while_disabled``
+       checks the decoder with EN low, and the stress runs of
+       ``amapump logic-runs`` give the boosted gates' peaks in the first
+       period after a long disable at VOUT 1.8 V with every flying
+       capacitor at 0 V. The voltage-stress check over every device is not
+       built.
    * - R12
      - A native start-up device blocked by a level detector drains the rail.
      - Rail drains in the dark
@@ -160,12 +175,19 @@ Findings of the later reviews
        capacitor, and holds every charge-carrying nfet at 0.5 V or more at
        the slow corners. Each design point must reach half the current of
        ideal switches at every corner (see ``build/size/report.md``). The
-       boost circuits and the transistor-level check are not built.
+       boost circuits are built in the logic strip, and the design-point
+       runs of ``amapump logic-runs`` measure the charging current at ss_0
+       with these drivers against ideal switches (``doc/logic_strip.md``).
+       The crossings are not run.
    * - R16
      - A RATIO change in phase B skips the dead time.
      - Short and overstress
      - RATIO latched on the rising edge of phase A.
-     - None yet; the logic strip is not built.
+     - Two flops take RATIO[1:0] on the rising edge of phase A.
+       The dead-time runs change RATIO in phase A and in phase B through
+       every ratio and check every pair under the latched ratio
+       (``doc/logic_strip.md``). The stress run changing RATIO at a 1.8 V
+       rail belongs to the stress check, which is not built.
    * - R17
      - The power-good override runs the pump backwards in the dark.
      - Rail collapses at night
@@ -187,21 +209,32 @@ Findings of the later reviews
      - Cascoded pull-down, boost pfet in a well on the capacitor's top,
        junctions rated at 3.3 V.
      - The sizing report lists each switch's stress at ideal node voltages
-       (boost well up to 2.40 V against 3.3 V). The stress check on extracted
-       runs is not built.
+       (boost well up to 2.40 V against 3.3 V). The boost cell has the
+       cascoded pull-down, and X follows the capacitor's bottom so the boost
+       pfet never sees more than VOUT. The stress runs of
+       ``amapump logic-runs`` give the boosted switches' peak gate-source and
+       gate-drain voltages at VOUT 1.8 V and VIN 0.6 V. The stress check over
+       every device is not built.
    * - R21
      - A parked S_top's boost decays and the parked capacitor drifts.
      - Overstress at a ratio change
      - A parked switch's gate is held at VOUT without boost.
      - The sizing tool takes a parked boosted switch at VOUT - VIN of drive
-       and draws no boost charge for it. The RATIO-change stress run is not
-       built.
+       and draws no boost charge for it. In the logic strip a parked switch
+       keeps its capacitor's bottom at VSS (``test_parked_switches_are_held_without_boost``),
+       and the boost runs give its gate-source voltage. The RATIO-change
+       stress run is not built.
    * - R22
      - A boost at once after a long disable puts 2.37 V on S_top's oxide.
      - Oxide rating
      - Close at VOUT, boost one delay later.
-     - None yet; the logic strip and the stress check are not built. The
-       sizing tool does not model the delay.
+     - The boost cell closes the switch with the charged capacitor on the
+       gate and lets the capacitor's bottom follow the switch's far
+       terminal, so the boost waits on that terminal by itself and the
+       gate-drain voltage stays near VOUT. The stress runs measure it in the
+       first phase A after a long disable with the capacitors at 0 V, at a
+       time step of 1 ns or less. The stress check over every device is not
+       built, and the sizing tool does not model the boost's delay.
    * - R23
      - Below VIN 0.32 V the override never releases.
      - Block stuck in override
@@ -228,8 +261,10 @@ source (``benches/probes/stage_body.sp``). Each case held for the plan.
    so a new code can reach the decoder in phase B, close S_ser[2] before
    S_bot[3] opens and short VOUT to VSS, or lift C3's top to 2.25 V. Both
    RATIO bits must be latched so that a new code takes effect in phase A,
-   and the stress check needs ratio changes at a 1.8 V rail. Not simulated,
-   since the logic strip is not built.
+   and the stress check needs ratio changes at a 1.8 V rail. The logic strip
+   latches both bits on the rising edge of phase A, and the dead-time runs
+   change RATIO in each phase at every corner and rail with every pair at
+   2.39 ns or more (``doc/logic_strip.md``). The stress run is not built.
 3. *S_top and S_in get too little gate drive at ratio 2.* At the ratio-2
    design point their nfets see VOUT - VIN = 0.40 V. At ss and 0 C one
    1 x 0.15 um finger measured about 870 MOhm there, against 42 kOhm at the
@@ -240,7 +275,10 @@ source (``benches/probes/stage_body.sp``). Each case held for the plan.
    1.95 V, and the charging current must be checked at both design points at
    ss_0. The same run gives 220 nA at ratio 4 from 0.35 V into 1.2 V, and
    414 nA at the binding point, which a hand figure of 0.15 V over
-   2/(C f) = 358 kOhm puts at 419 nA. The drivers are not built.
+   2/(C f) = 358 kOhm puts at 419 nA. The logic strip bootstraps S_top and
+   S_in, and at ss_0 the extracted strip and stage charge the 1.0 V rail
+   from 0.60 V at ratio 2 with 867 nA, 0.67 of the same stage with ideal
+   switches (``doc/logic_strip.md``).
 4. *The main pump has no clock at cold start.* CLK comes from the unpowered
    system, so the override enables a pump whose clock stands still. The main
    pump must run from the start-up oscillator while the override holds, and

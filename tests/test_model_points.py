@@ -103,6 +103,7 @@ def test_charging_current_against_ngspice(committed, tmp_path):
     simulated = run(tmp_path, stage_deck(design, tmp_path, corner, body))      # into the held rail
     model, candidates = bare_model(spec, design, table, corner)
     predicted = model.held_point(candidates, ratio, vin, rail, candidates.clock_hz)["gross"][0, 0]
+    print(f"charging current: {simulated * 1e9:.1f} nA simulated, {predicted * 1e9:.1f} nA predicted")
     assert simulated == pytest.approx(predicted, rel=0.15), (simulated, predicted)
 
 
@@ -118,4 +119,5 @@ def test_disabled_leakage_against_ngspice(committed, tmp_path):
     model, candidates = bare_model(spec, design, table, corner)
     drawn, _, settled = model.disabled(candidates, [0.0], 1.2)
     assert settled.all()
+    print(f"disabled leakage: {simulated * 1e9:.3f} nA simulated, {drawn[0, 0, 0] * 1e9:.3f} nA predicted")
     assert simulated == pytest.approx(drawn[0, 0, 0], rel=0.25), (simulated, drawn[0, 0, 0])

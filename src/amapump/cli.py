@@ -100,6 +100,40 @@ def size(args):
     return 0 if result.fitness < 0 else 1
 
 
+def logic_runs(args):
+    from . import logicruns
+    from .spec import load as load_spec
+
+    design = load(args.design)
+    spec = load_spec(args.spec)
+    which = [word for word in args.only.split(",") if word]
+    unknown = sorted(set(which) - {"deadtime", "boost", "stress", "leak", "points"})
+    if unknown:
+        raise DesignError(f"--only names no run kind {', '.join(unknown)}")
+    corners = [word for word in args.corners.split(",") if word]
+    runs = logicruns.run_set(design, which, corners)
+    if args.rails:
+        rails = {float(word) for word in args.rails.split(",")}
+        runs = [run for run in runs if not run.name.startswith("deadtime") or run.vout in rails]
+    if not runs:
+        raise DesignError("no run was chosen")
+    print(f"{len(runs)} runs, {args.jobs} at a time", flush=True)
+    try:
+        outputs = logicruns.execute(design, runs, spec.limits_path, args.extracted, args.work, args.jobs,
+                                    progress=lambda line: print(line, flush=True))
+        generator = "amapump logic-runs " + " ".join(sys.argv[2:]) if sys.argv[1:2] == ["logic-runs"] else \
+            "amapump logic-runs"
+        text, misses = logicruns.report(design, runs, outputs, spec.limits_path, args.spec, spec.logic, generator,
+                                        args.extracted)
+    except (logicruns.RunError, ValueError) as error:
+        raise DesignError(str(error)) from None
+    for path in _write_all(args.output, {"report.md": text.encode()}):
+        print(f"wrote {path}")
+    for miss in misses:
+        print(f"miss: {miss}")
+    return 1 if (args.check and misses) else 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="amapump", description=__doc__)
     top.add_argument("--version", action="version", version=f"amapump {__version__}")
@@ -133,6 +167,19 @@ def parser():
     command.add_argument("--temps", default="0,27,60", help="temperatures in C")
     command.add_argument("-o", "--output", default="build/size")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("logic-runs", help="transistor-level runs of the extracted logic strip")
+    command.add_argument("design")
+    command.add_argument("--spec", default="specs/indoor_pump.yaml")
+    command.add_argument("--extracted", default="build/extracted")
+    command.add_argument("--only", default="deadtime,boost,stress,leak,points")
+    command.add_argument("--corners", default=",".join(("tt_27", "ss_0", "ff_60")))
+    command.add_argument("--rails", default="", help="VOUT of the dead-time runs, all three when empty")
+    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--work", default="build/logic")
+    command.add_argument("--check", action="store_true", help="exit non-zero on any miss")
+    command.add_argument("-o", "--output", default="build/logic")
+    command.set_defaults(run=logic_runs)
     return top
 
 

@@ -19,7 +19,8 @@ KITS_DRAWN = ("sky130A",)
 
 TOP_KEYS = {"name", "kit", "topology", "clock_hz", "unit_capacitor", "array_rows",
             "capacitors", "switches"}
-OPTIONAL_KEYS = {"generator", "boost_capacitors", "driver_unit", "drivers", "load_clocks"}
+OPTIONAL_KEYS = {"generator", "boost_capacitors", "driver_unit", "drivers", "load_clocks", "logic"}
+LOGIC_KEYS = {"delay_l_um", "phase_bus_pitch_um"}
 SWITCH_KEYS = {"kind", "w_um", "l_um", "fingers"}
 
 
@@ -54,6 +55,7 @@ class Design:
     driver_unit: dict = None   # {"nfet": {kind, w_um, l_um}, "pfet": {...}}
     drivers: tuple = ()        # (switch name, (stage sizes in unit inverters, first to last))
     load_clocks: tuple = ()    # (load current in A, clock in Hz)
+    logic: dict = None         # {delay_l_um, phase_bus_pitch_um} of the logic strip
 
     def cell(self, part):
         return f"{self.name}_{part}"
@@ -171,8 +173,22 @@ def parse(data, origin="design"):
     boost = _boost(origin, data, topology)
     driver_unit, drivers = _drivers(origin, data, topology)
     load_clocks = _load_clocks(origin, data)
+    logic = _logic(origin, data)
     return Design(name, kit, topology, clock, unit_w, unit_l, rows, tuple(capacitors), tuple(switches),
-                  boost, driver_unit, drivers, load_clocks)
+                  boost, driver_unit, drivers, load_clocks, logic)
+
+
+def _logic(origin, data):
+    if "logic" not in data:
+        return None
+    _keys(f"{origin}: logic", data["logic"], LOGIC_KEYS)
+    result = {}
+    for key in sorted(LOGIC_KEYS):
+        value = _number(f"{origin}: logic.{key}", data["logic"][key])
+        if not on_grid(value):
+            raise DesignError(f"{origin}: logic.{key} {value} um is off the 5 nm grid")
+        result[key] = value
+    return result
 
 
 def _boost(origin, data, topology):

@@ -364,8 +364,12 @@ class Model:
                 va, vb = nodes[phase][switch["a"]], nodes[phase][switch["b"]]
                 if table.polarity == "n":
                     source = np.minimum(va, vb)
+                    # the boost capacitor closes the gate by sharing its charge with it, so a
+                    # boosted gate sits at k (rail + source) and a parked one near k rail
                     if drive == "boost" and on != {"A", "B"}:
-                        vgs = rail - source * (1 - share)
+                        vgs = share * rail - source * (1 - share)
+                    elif drive == "boost":
+                        vgs = share * rail - source
                     else:
                         vgs = rail - source
                     vsb = source

@@ -77,7 +77,71 @@ def switch_strip(design, source):
 def netlists(design, source):
     """Every cell's netlist as {cell: text}."""
     result = {}
-    for writer in (unit_cap, cap_array, switch_strip):
+    writers = [unit_cap, cap_array, switch_strip]
+    # a hand-written sizing without drivers has no logic strip
+    if design.drivers and design.logic:
+        writers.append(logic_strip)
+    for writer in writers:
         cell, lines = writer(design, source)
         result[cell] = "\n".join(lines) + "\n"
     return result
+
+
+def logic_cell_lines(cell, params, name):
+    """Subcircuit of one row cell of the logic strip, renamed."""
+    from . import logic_cells
+    from .flop_cell import dffr_subckt
+    writers = {"dffr": dffr_subckt,"inv": logic_cells.inv_subckt, "nand": logic_cells.nand_subckt, "nor": logic_cells.nor_subckt,
+               "nfet": logic_cells.nfet_subckt, "pfet": logic_cells.pfet_subckt, "mim": logic_cells.mim_subckt,
+               "boost": logic_cells.boost_subckt}
+    lines = writers[cell](**_cell_arguments(cell, params))
+    first = lines[0].split()
+    return [" ".join([first[0], name] + first[2:])] + lines[1:-1] + [f".ends {name}"]
+
+
+def _cell_arguments(cell, params):
+    p = dict(params)
+    if cell in ("inv", "nand", "nor"):
+        extra = {"fingers": p["fingers"]} if cell == "inv" else {"inputs": p["inputs"]}
+        return dict(wn_um=p["wn"], wp_um=p["wp"], l_um=p["l"], **extra)
+    if cell == "nfet":
+        return dict(w_um=p["w"], l_um=p["l"], fingers=p["fingers"], source_to_vss=p["source_to_vss"])
+    if cell == "pfet":
+        return dict(w_um=p["w"], l_um=p["l"], fingers=p["fingers"], source_to_vout=p["source_to_vout"],
+                    own_well=p["own_well"])
+    if cell == "mim":
+        return dict(w_um=p["w"], l_um=p["l"])
+    if cell == "dffr":
+        return {}
+    if cell == "boost":
+        return dict(parkable=p["parkable"])
+    raise ValueError(f"no subcircuit for a {cell} cell")
+
+
+def logic_cell_name(design, plan):
+    return design.cell(plan.name)
+
+
+def logic_strip(design, source):
+    """The logic strip: one subcircuit per distinct row cell, then the strip."""
+    from . import logic
+    from .tile.logic_strip import cell_plan
+
+    strip = logic.build(design)
+    cell = strip.name
+
+    lines = header(design, source, cell)
+    written = set()
+    instances = []
+    for gate in strip.gates:
+        plan = cell_plan(gate)
+        name = logic_cell_name(design, plan)
+        if name not in written:
+            lines += logic_cell_lines(gate.cell, gate.params, name)
+            written.add(name)
+        nets = [gate.net[pin] for pin in plan.pins]
+        instances.append(f"X{gate.name} {' '.join(nets)} VOUT VSS {name}")
+    lines.append(f".subckt {cell} {' '.join(strip.ports)}")
+    lines += instances
+    lines.append(f".ends {cell}")
+    return cell, lines

@@ -41,7 +41,8 @@ def run(spec_path, spec_name, processes, temps, progress=None):
     main_clock = int(found_full["candidates"].clock_hz[0])
     clocks = [(load, main_clock if clock is None else int(clock)) for load, clock in clocks]
     content = space.design(result.x, stages, clocks)
-    content = {"generator": GENERATOR.format(spec=spec_name), **content}
+    content = {"generator": GENERATOR.format(spec=spec_name), **content,
+               "logic": {key: spec.logic[key] for key in ("delay_l_um", "phase_bus_pitch_um")}}
     parse(json.loads(json.dumps(content)), origin="amapump size result")
 
     faults = fault_predictions(space, result.x, clocks)

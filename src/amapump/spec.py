@@ -11,7 +11,7 @@ from .design import DesignError
 
 TOP_KEYS = {"name", "kit", "topology", "limits", "devices", "rows", "design_points", "operating",
             "ratings", "unit_capacitor", "dead_time_ns", "boost_capacitor_sides_um", "boost_wiring_ff",
-            "driver", "control", "layout", "load_points_a", "clock_hz", "bounds", "search"}
+            "driver", "control", "layout", "logic", "load_points_a", "clock_hz", "bounds", "search"}
 PREDICTIONS = {"vout", "efficiency", "disabled_leakage", "reach", "area", "none"}
 
 
@@ -74,6 +74,7 @@ class Spec:
     driver: dict
     control: dict
     layout: dict
+    logic: dict
     load_points_a: tuple
     clock_min_hz: int
     clock_max_hz: int
@@ -211,6 +212,10 @@ def load(path):
         _need(f"{path}: driver.{side}", driver[side], {"kind", "w_um", "l_um"})
     control = data["control"]
     _need(f"{path}: control", control, {"logic_gates", "wiring_ff_per_gate", "phase_bus_ff", "clock_input_gates"})
+    logic = data["logic"]
+    _need(f"{path}: logic", logic, {"delay_l_um", "phase_bus_pitch_um", "dead_time_min_ns", "leakage_budget_na"})
+    for key in ("delay_l_um", "phase_bus_pitch_um", "dead_time_min_ns", "leakage_budget_na"):
+        _number(f"{path}: logic.{key}", logic[key], 0.0)
     layout = data["layout"]
     _need(f"{path}: layout", layout, {"logic_fixed_um", "boost_spacing_um", "channel_um", "gap_um", "margin_um"})
     clock = data["clock_hz"]
@@ -246,7 +251,7 @@ def load(path):
         dead_time_s=_number(f"{path}: dead_time_ns", data["dead_time_ns"], 0.0) * 1e-9,
         boost_sides_um=sides,
         boost_wiring_f=_number(f"{path}: boost_wiring_ff", data["boost_wiring_ff"], 0.0) * 1e-15,
-        driver=driver, control=control, layout=layout, load_points_a=loads,
+        driver=driver, control=control, layout=layout, logic=logic, load_points_a=loads,
         clock_min_hz=clock_min, clock_max_hz=clock_max, clock_step_hz=clock_step,
         bounds={"array_rows": _pair(f"{path}: bounds.array_rows", bounds["array_rows"], _integer),
                 "columns": _pair(f"{path}: bounds.columns", bounds["columns"], _integer),

@@ -2,8 +2,10 @@
 
 from .capacitor import draw_array, draw_unit, plan_array
 from .draw import new_layout
+from .rules import nm
 from .floorplan import (BUS_ORDER, PumpPlan, array_plan, bus_nets, floorplan, plan_pump, strip_plan,
                         switch_rows)
+from .logic_strip import draw_strip as draw_logic_strip
 from .switches import draw_strip, plan_finger_array, plan_strip
 
 
@@ -24,4 +26,13 @@ def layouts(design):
     layout = new_layout()
     draw_strip(layout, design.cell("switch_strip"), switch_rows(design), bus_nets(design), design.cell(""))
     result[design.cell("switch_strip")] = layout
+
+    # a hand-written sizing without drivers has no logic strip
+    if not (design.drivers and design.logic):
+        return result
+    from ..logic import build
+    layout = new_layout()
+    draw_logic_strip(layout, design.cell("logic_strip"), build(design), design.cell(""),
+                     nm(design.logic["phase_bus_pitch_um"]))
+    result[design.cell("logic_strip")] = layout
     return result

@@ -25,6 +25,8 @@ RULES = {
     "lvtn.2": 0.38,
     "lvtn.3a": 0.36,       # lvt fet to a fet without lvtn
     "lvtn.4b": 0.18,       # lvtn enclosure of the gate
+    "hvtp.1": 0.38,
+    "hvtp.2": 0.38,
 
     # diffusion and poly
     "difftap.1_a": 0.15,
@@ -46,6 +48,7 @@ RULES = {
     "licon.8a": 0.08,
     "licon.11": 0.055,     # diffusion licon to gate
     "licon.14": 0.19,      # poly licon to diffusion
+    "licon.9": 0.235,      # poly licon to pdiff, psdm.5a included
     "licon.15": 0.1,       # npc enclosure of a poly licon
     "npc.1": 0.27,
     "npc.2": 0.27,
@@ -92,6 +95,7 @@ RULES = {
     "capm.1": 1.0,
     "capm.2a": 0.84,
     "capm.2b": 1.2,
+    "capm.2b_a": 1.2,      # bottom plate to other met3
     "capm.3": 0.14,
     "capm.4": 0.14,
     "capm.5": 0.14,
@@ -102,7 +106,7 @@ RULES = {
 MAGIC_ONLY = {
     "difftap.8", "difftap.9", "difftap.10", "difftap.11", "nsd.5a", "lvtn.3a",
     "poly.4", "poly.7", "poly.8", "licon.5a", "licon.5c", "licon.7", "licon.8",
-    "licon.8a", "licon.11", "licon.14", "capm.8",
+    "licon.8a", "licon.9", "licon.11", "licon.14", "capm.8",
 }
 
 MANUAL_ONLY = {"lvtn.4b", "licon.15"}

@@ -1,0 +1,70 @@
+import pytest
+
+from amapump.logic import build
+from amapump.tile.logic_strip import (MIN_PITCH, STUB, STUB_PITCH, TRACK, RoutingError, _assign_tracks,
+                                      plan_strip)
+from amapump.tile.rules import nm
+
+
+@pytest.fixture(scope="module")
+def strip(design):
+    netlist = build(design)
+    return netlist, plan_strip(netlist, design.cell(""), nm(design.logic["phase_bus_pitch_um"]))
+
+
+def test_tracks_keep_their_spacing(strip):
+    _, plan = strip
+    by_y = {}
+    for track in plan.tracks:
+        by_y.setdefault(track.y, []).append(track)
+    for tracks in by_y.values():
+        tracks.sort(key=lambda t: t.x0)
+        for left, right in zip(tracks, tracks[1:]):
+            assert right.x0 - left.x1 >= 140
+    ys = sorted(by_y)
+    assert min(b - a for a, b in zip(ys, ys[1:])) >= MIN_PITCH
+
+
+def test_stubs_of_different_nets_never_touch(strip):
+    _, plan = strip
+    stubs = sorted(plan.stubs, key=lambda s: s[1])
+    for i, (net, x, y0, y1, _) in enumerate(stubs):
+        for other, x2, v0, v1, _ in stubs[i + 1:]:
+            if x2 - x >= STUB_PITCH:
+                break
+            if other != net:
+                assert y1 + 300 <= v0 or v1 + 300 <= y0, (net, other, x, x2)
+
+
+def test_every_pin_reaches_its_own_track(strip):
+    netlist, plan = strip
+    track = {t.net: t for t in plan.tracks}
+    for net, x, _, _, via_y in plan.stubs:
+        assert track[net].x0 <= x - STUB // 2 and x + STUB // 2 <= track[net].x1
+        assert track[net].y <= via_y and via_y + 200 <= track[net].y + TRACK
+    counts = {}
+    for p in plan.placed:
+        for _, net in p.gate.pins:
+            if net not in ("VOUT", "VSS"):
+                counts[net] = counts.get(net, 0) + 1
+    routed = sum(n for net, n in counts.items() if n > 1 or net in netlist.ports)
+    assert len(plan.stubs) == routed
+
+
+def test_phase_bus_runs_on_neighbouring_tracks(strip, design):
+    netlist, plan = strip
+    ys = sorted({t.y for t in plan.tracks})
+    index = {t.net: ys.index(t.y) for t in plan.tracks}
+    rows = sorted(index[net] for net in netlist.bus)
+    assert rows == list(range(rows[0], rows[0] + len(rows)))
+    assert ys[1] - ys[0] == nm(design.logic["phase_bus_pitch_um"])
+
+
+def test_constraint_cycle_and_short_pitch_are_refused(design):
+    spans = {"a": (0, 1000), "b": (0, 1000)}
+    with pytest.raises(RoutingError, match="cycle"):
+        _assign_tracks(spans, {"a": {"b"}, "b": {"a"}})
+    assert _assign_tracks(spans, {"a": {"b"}}) == [("b",), ("a",)]
+    assert _assign_tracks(spans, {"b": {"a"}}) == [("a",), ("b",)]
+    with pytest.raises(RoutingError, match="pitch"):
+        plan_strip(build(design), design.cell(""), MIN_PITCH - 10)

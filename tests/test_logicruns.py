@@ -1,0 +1,154 @@
+import numpy as np
+import pytest
+
+from amapump import logicruns
+from amapump.deadtime import WaveformError
+from amapump.logic import conduction
+
+
+def write(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{v:.12e}" for v in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ratio_windows_switch_at_phase_a_of_the_next_period(design):
+    period = 1 / design.clock_hz
+    run = logicruns.Run("w", "tt_27", 1.2, 0.45, 3, [(0.0, 2), (period * 0.5, 3)], 0.0)
+    windows = logicruns.ratio_windows(design, run)
+    first_edge = period / 4
+    # RATIO changes after the first phase A begins, so it is taken at the second
+    assert windows[0][2] == 2 and windows[1][2] == 3
+    assert windows[0][1] == pytest.approx(first_edge + period + period / 4)
+    assert windows[1][0] == windows[0][1]
+
+
+def test_average_current_against_a_hand_figure(tmp_path):
+    t = np.linspace(0, 10e-6, 1001)
+    current = np.where((t >= 2e-6) & (t < 4e-6), -30e-9, -10e-9)   # drawn from the source
+    path = write(tmp_path / "w.txt", ["time", "i(vlog)"], [t, current])
+    # 10 nA for 6 us and 30 nA for 2 us of the 8 us from 1 to 9 us: 15 nA
+    assert logicruns.average_current(path, "i(vlog)", 1e-6, 9e-6) == pytest.approx(15e-9, rel=0.01)
+
+
+def test_average_current_refuses_a_short_or_missing_file(tmp_path):
+    t = np.linspace(0, 5e-6, 11)
+    path = write(tmp_path / "w.txt", ["time", "i(vlog)"], [t, np.zeros_like(t)])
+    with pytest.raises(WaveformError, match="span"):
+        logicruns.average_current(path, "i(vlog)", 1e-6, 9e-6)
+    with pytest.raises(WaveformError):
+        logicruns.average_current(tmp_path / "none.txt", "i(vlog)", 1e-6, 2e-6)
+    with pytest.raises(WaveformError):
+        logicruns.average_current(path, "i(vout)", 1e-6, 2e-6)
+
+
+def ideal_waves(design, ratio, dead_ns, periods=2, vout=1.2, vin=0.45):
+    """Gate and node waveforms of ideal phases with a given dead time."""
+    period = 1 / design.clock_hz
+    t = np.arange(0, periods * period, 0.1e-9 * 50)
+    extra = np.concatenate([np.arange(k * period / 2 + period / 4 - 20e-9, k * period / 2 + period / 4 + 20e-9, 0.05e-9)
+                            for k in range(2 * periods)])
+    t = np.unique(np.round(np.concatenate([t, extra]), 12))
+    dead = dead_ns * 1e-9
+    phase = ((t - period / 4) % period)
+    in_a = (phase >= dead / 2) & (phase < period / 2 - dead / 2)
+    in_b = (phase >= period / 2 + dead / 2) & (phase < period - dead / 2)
+    table = conduction(design.topology)
+    columns = {"time": t, "v(vin)": np.full_like(t, vin), "v(vout)": np.full_like(t, vout)}
+    for node in design.topology["nodes"]:
+        if node not in ("VIN", "VOUT", "VSS"):
+            columns[f"v({node.lower()})"] = np.full_like(t, vin)
+    for switch in design.switches:
+        phases = table[switch.name].get(ratio, set())
+        on = np.zeros_like(t, dtype=bool)
+        if "A" in phases:
+            on |= in_a
+        if "B" in phases:
+            on |= in_b
+        if phases == {"A", "B"}:
+            on[:] = True
+        if switch.kind.startswith("nfet"):
+            columns[f"v({switch.gate.lower()})"] = np.where(on, vout + vin, 0.0)
+        else:
+            columns[f"v({switch.gate.lower()})"] = np.where(on, 0.0, vout)
+    return list(columns), list(columns.values())
+
+
+@pytest.mark.parametrize("dead_ns, passes", [(2.5, True), (1.5, False)])
+def test_dead_time_of_ideal_phases(design, tmp_path, dead_ns, passes):
+    names, columns = ideal_waves(design, 3, dead_ns)
+    path = write(tmp_path / "w.txt", names, columns)
+    run = logicruns.Run("d", "ff_60", 1.2, 0.45, 1, [(0.0, 3)], 1e-12)
+    results = logicruns.dead_time_results(design, path, run)
+    verdict = logicruns.deadtime.check(results, 2.0)
+    assert verdict.passed is passes
+    assert verdict.worst.least_ns == pytest.approx(dead_ns, abs=0.1)
+
+
+def test_dead_time_refuses_a_run_cut_short(design, tmp_path):
+    names, columns = ideal_waves(design, 3, 2.5, periods=1)
+    path = write(tmp_path / "w.txt", names, columns)
+    run = logicruns.Run("d", "ff_60", 1.2, 0.45, 2, [(0.0, 3)], 1e-12)
+    with pytest.raises(WaveformError, match="before the run's stop"):
+        logicruns.dead_time_results(design, path, run)
+
+
+def test_boosted_gate_source_voltage_by_hand(design, tmp_path):
+    names, columns = ideal_waves(design, 3, 5.0)
+    path = write(tmp_path / "w.txt", names, columns)
+    run = logicruns.Run("b", "tt_27", 1.2, 0.45, 1, [(0.0, 3)], 1e-12)
+    figures = logicruns.boost_figures(design, path, run)
+    # the ideal gate sits at VIN + VOUT with both terminals at VIN: 1.2 V
+    assert figures["S_top1"]["vgs_on_min"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["S_top3"]["parked"] is True
+    assert figures["S_in"]["vgd_peak_later"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_deck_needs_the_extracted_cells(design, tmp_path):
+    run = logicruns.Run("x", "tt_27", 1.2, 0.45, 1, [(0.0, 3)], 1e-6)
+    corner = logicruns.corner_table(logicruns.Path(__file__).parent.parent / "signoff" / "indoor_pump.limits.toml")
+    with pytest.raises(logicruns.RunError, match="signoff extract"):
+        logicruns.deck(design, run, corner["tt_27"], tmp_path, tmp_path)
+    with pytest.raises(logicruns.RunError, match="nokit_corner"):
+        logicruns.execute(design, [logicruns.Run("y", "nokit_corner", 1.2, 0.45, 1, [(0.0, 3)], 1e-6)],
+                          logicruns.Path(__file__).parent.parent / "signoff" / "indoor_pump.limits.toml",
+                          tmp_path, tmp_path)
+
+
+def test_run_set_covers_every_rail_and_corner(design):
+    runs = logicruns.run_set(design, ["deadtime", "boost", "stress", "leak", "points"], ["tt_27", "ss_0", "ff_60"])
+    dead = [r for r in runs if r.name.startswith("deadtime")]
+    assert {(r.corner, r.vout) for r in dead} == {(c, v) for c in ("tt_27", "ss_0", "ff_60") for v in (0.9, 1.2, 1.8)}
+    for run in dead:
+        ratios = [ratio for _, ratio in run.ratios]
+        # ratio 2 never reaches a 1.8 V rail
+        assert set(ratios) == ({3, 4} if run.vout == 1.8 else {2, 3, 4})
+        changes = [(a, b) for (_, a), (_, b) in zip(run.ratios, run.ratios[1:])]
+        assert all(a != b for a, b in changes) and len(changes) >= 4
+        # every ratio charges the rail from its VIN
+        assert all(ratio * run.vins[ratio] >= run.vout - 1e-9 for ratio in ratios)
+    points = [r for r in runs if r.name.startswith("point")]
+    assert len(points) == 6 and {r.corner for r in points} == {"ss_0"}
+
+
+def test_wiring_sums_each_card_on_both_nets(tmp_path):
+    path = tmp_path / "strip.spice"
+    path.write_text(".subckt strip A B VSS\nCw0 A B 2e-15\nCw1 A VSS 3e-15\nX0 A B VSS VSS fet\n.ends\n")
+    caps = logicruns.wiring(path)
+    assert caps["A"] == pytest.approx(5e-15) and caps["B"] == pytest.approx(2e-15)
+    path.write_text(".subckt strip A B\nCw0 A\n.ends\n")
+    with pytest.raises(logicruns.RunError, match="garbled"):
+        logicruns.wiring(path)
+    path.write_text(".subckt strip A B\n.ends\n")
+    with pytest.raises(logicruns.RunError, match="no wiring"):
+        logicruns.wiring(path)
+
+
+def test_toggling_nets_follow_the_phases_not_the_latches(design):
+    from amapump.logic import build, toggling
+    busy = toggling(build(design), 3)
+    assert {"phase_a", "phase_b", "pa", "pb"} <= busy
+    assert not {"r1", "r0", "en_s", "en_t"} & busy
+    # ratio 4 switches S_top3, which ratio 3 parks
+    assert toggling(build(design), 4) - busy

@@ -50,33 +50,35 @@ The clock for the 10 nA stretch row is then chosen as the one with the best wors
 
 ## The committed sizing
 
-The run of `make size` on 2026-12-21 (its `build/size/report.md`) gave the committed `designs/indoor_pump.json`:
+The run of `make size` on 2026-12-22 (its `build/size/report.md`) gave the committed `designs/indoor_pump.json`. It is the first sizing made with what the extracted logic strip taught: 25 fF of wiring on each boosted gate and its capacitor's top (2 fF before), and a boosted gate that sits at k (VOUT + VIN) when on and near k VOUT when parked, k being the boost capacitor's share, because the boost capacitor itself closes the gate (`doc/logic_strip.md`). Both raised the boost capacitors to 6 to 10 um.
 
 | Part | Size |
 |---|---|
-| C1, C2, C3 | 288, 144 and 72 units (61.7, 30.9 and 15.4 pF at tt) in 24 rows |
-| S_bot1, S_bot2, S_bot3 | 2 x 0.5/0.15, 3 x 0.42/0.15, 2 x 0.42/0.15 um nfet_01v8_lvt |
-| S_top1, S_top2, S_top3, S_in | 1 x 0.6/0.15, 3 x 0.42/0.15, 2 x 0.42/0.15, 2 x 0.6/0.15 um nfet_01v8_lvt, boosted |
-| S_ser1, S_ser2 | 1 x 0.84/0.5, 2 x 0.6/1.5 um pfet_01v8_lvt |
-| S_out1, S_out2, S_out3 | 1 x 0.6/1.5, 1 x 0.42/0.5, 1 x 0.42/1.5 um pfet_01v8_lvt |
-| Boost capacitors | 4, 3, 2 and 2 um square MIM |
-| Clock | 109 kHz at 100 nA, 8 kHz at 10 nA |
+| C1, C2, C3 | 273, 147 and 84 units (58.5, 31.5 and 18.0 pF at tt) in 21 rows |
+| S_bot1, S_bot2, S_bot3 | 2, 1 and 1 x 0.42/0.15 um nfet_01v8_lvt |
+| S_top1, S_top2, S_top3, S_in | 2, 6, 5 and 2 x 0.42/0.15 um nfet_01v8_lvt, boosted |
+| S_ser1, S_ser2 | 4 x 0.42/0.5, 1 x 0.6/1.5 um pfet_01v8_lvt |
+| S_out1, S_out2, S_out3 | 2 x 0.42/1.5, 1 x 0.42/0.5, 1 x 0.6/1.5 um pfet_01v8_lvt |
+| Boost capacitors | 10, 8, 6 and 10 um square MIM (S_top1, S_top2, S_top3, S_in) |
+| Clock | 125 kHz at 100 nA, 9 kHz at 10 nA |
 
-Its predicted worst corners are 1.268 V for vout_ratio3 (ff_60), 52.3 % for efficiency_ratio3 (tt_60), 1.120 V at VIN 0.40 V (ss_0), 0.33 nA of reverse leakage (ff_60, VIN 0) and 88,737 um2 of area. The ratio-4 design point binds at ss_0 (100 nA net), and the mismatch row binds at its 20 mV margin. Plate and junction charge is the largest loss at the binding point (73 to 84 nW of 233 to 244 nW in), then the control current (20 nA, of which 16 nA is the estimated logic).
+Its predicted worst corners are 1.267 V for vout_ratio3 (ff_60), 45.2 % for efficiency_ratio3 (tt_60), 1.120 V at VIN 0.40 V (ss_0), 0.50 nA of reverse leakage (ff_60, VIN 0) and 90,171 um2 of area. The ratio-4 design point binds at ss_0 (100 nA net) and the ratio-2 one at half of ideal at ss_0, and the mismatch row binds at its 20 mV margin. Plate and junction charge is the largest loss at the binding point (84 to 95 nW of 268 to 282 nW in), then control and boost (49 to 51 nW).
+
+The control estimate (24 unit gates, 1.5 fF of wiring each, 30 fF of phase bus) is the one the first sizing was made with. The drawn logic strip draws about twice the control current that the tool predicts with it (`doc/logic_strip.md`). With the strip's extracted figures in its place (23 gates of 5.9 fF and 138 fF of phase bus) a sizing run with the earlier boost model met no row set within the area: the best needed 102,990 um2 for 35.7 % at the binding point. The estimate is kept, and the miss is listed in `signoff/pending`.
 
 Two predictions bear on later planted faults:
 
-- With C1 halved, Vout at VIN 0.40 V is 1.105 V at tt, above the 1.10 V of the mismatch row, which runs at tt. The fault is predicted to escape that row by 5 mV, where the plan's finding R10 expected 1.075 V with three equal capacitors. The optimiser made C1 the largest capacitor, because the capacitors higher in the stack have the larger bottom-plate swing.
+- With C1 halved, Vout at VIN 0.40 V is 1.104 V at tt, above the 1.10 V of the mismatch row, which runs at tt. The fault is predicted to escape that row by 4 mV, where the plan's finding R10 expected 1.075 V with three equal capacitors.
 - S_out2 is one finger of the grid's smallest width, 0.42 x 0.5 um, so the tenth-width fault has no narrower size to go to.
 
 ## Checks against ngspice
 
-`tests/test_model_points.py` runs the schematic stage of the committed sizing with ideal phase sources and boosted gates at VIN + VOUT, and compares ngspice with the model with plates, wiring and control set to zero. The charging current into a 1.2 V rail at VIN 0.45 V and ratio 3 (tt, 27 C) and the disabled-state leakage at VIN 0 (ff, 60 C) must agree within 15 % and 25 %. On the committed sizing they gave 317.7 nA simulated against 314.6 nA predicted, and 0.241 nA against 0.239 nA (runs of 2026-12-21). The model proof on the extracted pump is not built.
+`tests/test_model_points.py` runs the schematic stage of the committed sizing with ideal phase sources and boosted gates at VIN + VOUT, and compares ngspice with the model with plates, wiring and control set to zero. The charging current into a 1.2 V rail at VIN 0.45 V and ratio 3 (tt, 27 C) and the disabled-state leakage at VIN 0 (ff, 60 C) must agree within 15 % and 25 %. On the committed sizing they gave 366.1 nA simulated against 361.0 nA predicted, and 0.314 nA against 0.312 nA (runs of 2026-12-22). The model proof on the extracted pump is not built.
 
 ## Weaknesses
 
 - The plate ratios of the lone unit are pessimistic. In the extracted array (`signoff run`, 2026-12-21) each bottom plate has 0.77 % and each top plate 0.06 %. Plate loss is the largest loss at the binding point, so the predicted efficiency is probably low by several points.
-- The control logic, phase bus and boost circuits are estimates, and the boost delay (R22) is not modelled.
+- The control logic and phase bus are the pre-layout estimate, about half of what the drawn strip draws, and the boost's wait on the far terminal (R22) is not modelled.
 - The impedance combination is the usual approximation. Its error at the sizing's ratio of fast- to slow-switching impedance (about 0.3) awaits the model proof.
-- The search is not exhaustive. Runs with other search settings and the 50 nA design points of a first draft ended between 51.7 % and 53.3 % worst-corner efficiency.
+- The search is not exhaustive. Runs of the first sizing with other search settings and the 50 nA design points of a first draft ended between 51.7 % and 53.3 % worst-corner efficiency.
 - Stress is checked at ideal node voltages only. Edges, enable after disable and ratio changes belong to the stress check on extracted runs.
