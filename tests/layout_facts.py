@@ -31,3 +31,17 @@ def island_at(islands, point):
 
 def pieces(region):
     return list(region.each_merged())
+
+
+def check_row_cell_pins(plan):
+    """A row cell's pins: on the 10 nm grid, clear of the edges and of each other, each on a met3 stub."""
+    from amapump.tile import logic_cells as cells
+    assert plan.width % 50 == 0
+    xs = sorted(plan.pins.values())
+    for x in xs:
+        assert x % 10 == 0
+        assert cells.PIN_EDGE <= x <= plan.width - cells.PIN_EDGE
+    assert all(right - left >= cells.PIN_SPACE for left, right in zip(xs, xs[1:]))
+    stubs = [(x0, x1) for layer, x0, _, x1, y1 in plan.shapes
+             if layer == "met3" and y1 == cells.ROW_HEIGHT and x1 - x0 == cells.STUB]
+    assert sorted(stubs) == [(x - cells.STUB // 2, x + cells.STUB // 2) for x in xs]

@@ -11,6 +11,7 @@ from amapump.tile import logic_cells as cells
 from amapump.tile.draw import new_layout
 from amapump.tile.flop_cell import plan_dffr
 from amapump.tile.layers import DRAWING
+from layout_facts import check_row_cell_pins
 
 PORTS = ["D", "CK", "CLRB", "Q", "QB", "VOUT", "VSS"]
 STRIPES = {"tap", "psdm", "nsdm", "hvtp", "nwell"}
@@ -34,16 +35,7 @@ def drawn(plan):
 def test_pins_keep_their_spacing_and_leave_on_met3_stubs():
     plan = plan_dffr()
     assert list(plan.pins) == PORTS[:5]
-    assert plan.width % 50 == 0
-    xs = sorted(plan.pins.values())
-    for x in xs:
-        assert x % 10 == 0
-        assert cells.PIN_EDGE <= x <= plan.width - cells.PIN_EDGE
-    assert all(right - left >= cells.PIN_SPACE for left, right in zip(xs, xs[1:]))
-
-    stubs = [(x0, x1) for layer, x0, _, x1, y1 in plan.shapes
-             if layer == "met3" and y1 == cells.ROW_HEIGHT and x1 - x0 == cells.STUB]
-    assert sorted(stubs) == [(x - cells.STUB // 2, x + cells.STUB // 2) for x in xs]
+    check_row_cell_pins(plan)
 
 
 def test_cell_has_the_row_height_and_full_width_rails():

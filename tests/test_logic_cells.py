@@ -5,6 +5,7 @@ from amapump import logic_cells as spice
 from amapump.tile import logic_cells as cells
 from amapump.tile.draw import new_layout
 from amapump.tile.layers import DRAWING
+from layout_facts import check_row_cell_pins
 
 CASES = [
     ("inv", (0.42, 0.84, 0.15, 1)),
@@ -60,16 +61,7 @@ def region(layout, cell, name):
 @pytest.mark.parametrize("kind, args", CASES)
 def test_pins_keep_their_spacing_and_leave_on_met3_stubs(kind, args):
     plan = plan_of(kind, args)
-    assert plan.width % 50 == 0
-    xs = sorted(plan.pins.values())
-    for x in xs:
-        assert x % 10 == 0
-        assert cells.PIN_EDGE <= x <= plan.width - cells.PIN_EDGE
-    assert all(right - left >= cells.PIN_SPACE for left, right in zip(xs, xs[1:]))
-
-    stubs = [(x0, x1) for layer, x0, _, x1, y1 in plan.shapes
-             if layer == "met3" and y1 == cells.ROW_HEIGHT and x1 - x0 == cells.STUB]
-    assert sorted(stubs) == [(x - cells.STUB // 2, x + cells.STUB // 2) for x in xs]
+    check_row_cell_pins(plan)
 
 
 @pytest.mark.parametrize("kind, args", CASES)

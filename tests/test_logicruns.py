@@ -152,3 +152,25 @@ def test_toggling_nets_follow_the_phases_not_the_latches(design):
     assert not {"r1", "r0", "en_s", "en_t"} & busy
     # ratio 4 switches S_top3, which ratio 3 parks
     assert toggling(build(design), 4) - busy
+
+
+class Finished:
+    def __init__(self, stdout, returncode=0):
+        self.stdout, self.stderr, self.returncode = stdout, "", returncode
+
+
+@pytest.mark.parametrize("stdout, returncode, message", [
+    ("Warning: source stepping failed\ni(vlog) = -2.0e-06\n", 0, "did not converge"),
+    ("Error: unknown subckt\n", 0, "ngspice failed"),
+    ("", 1, "ngspice failed"),
+    ("no figure here\n", 0, "no operating point"),
+])
+def test_a_run_that_fails_is_never_a_figure(design, tmp_path, monkeypatch, stdout, returncode, message):
+    root = logicruns.Path(__file__).parent.parent
+    for cell in logicruns.CELLS:
+        (tmp_path / f"{design.cell(cell)}.spice").write_text(f".subckt {design.cell(cell)} VOUT VSS\n.ends\n")
+    corner = logicruns.corner_table(root / "signoff" / "indoor_pump.limits.toml")["ff_60"]
+    run = logicruns.Run("leak", "ff_60", 1.2, 0.0, 0, [(0.0, 3)], 1.0, kind="op")
+    monkeypatch.setattr(logicruns.subprocess, "run", lambda *a, **k: Finished(stdout, returncode))
+    with pytest.raises(logicruns.RunError, match=message):
+        logicruns.simulate(design, run, corner, tmp_path, tmp_path / "work")
