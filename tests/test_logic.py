@@ -2,7 +2,8 @@ import dataclasses
 
 import pytest
 
-from amapump.logic import LogicError, _ratio_terms, build, conduction, phase_levels, settle
+from amapump.chargeflow import conduction
+from amapump.logic import LogicError, _ratio_terms, build, phase_levels, settle
 
 
 def evaluate(netlist, fixed):
@@ -77,8 +78,6 @@ def test_every_port_and_phase_bus_net_is_used(design):
     used = netlist.nets()
     assert set(netlist.ports) - {"VSS"} <= used | {"VOUT"}
     assert netlist.bus and set(netlist.bus) <= used
-    for gate in netlist.gates:
-        assert "m" not in dict(gate.params) or True
 
 
 def test_a_sizing_without_drivers_or_logic_is_refused(design):

@@ -3,7 +3,7 @@ import pytest
 
 from amapump import logicruns
 from amapump.deadtime import WaveformError
-from amapump.logic import conduction
+from amapump.chargeflow import conduction
 
 
 def write(path, names, columns):
@@ -116,8 +116,11 @@ def test_deck_needs_the_extracted_cells(design, tmp_path):
                           tmp_path, tmp_path)
 
 
-def test_run_set_covers_every_rail_and_corner(design):
-    runs = logicruns.run_set(design, ["deadtime", "boost", "stress", "leak", "points"], ["tt_27", "ss_0", "ff_60"])
+def test_run_set_covers_every_rail_and_corner(design, root):
+    from amapump.spec import load as load_spec
+    spec = load_spec(root / "specs" / "indoor_pump.yaml")
+    runs = logicruns.run_set(design, ["deadtime", "boost", "stress", "leak", "points"], ["tt_27", "ss_0", "ff_60"],
+                             spec)
     dead = [r for r in runs if r.name.startswith("deadtime")]
     assert {(r.corner, r.vout) for r in dead} == {(c, v) for c in ("tt_27", "ss_0", "ff_60") for v in (0.9, 1.2, 1.8)}
     for run in dead:
@@ -129,7 +132,9 @@ def test_run_set_covers_every_rail_and_corner(design):
         # every ratio charges the rail from its VIN
         assert all(ratio * run.vins[ratio] >= run.vout - 1e-9 for ratio in ratios)
     points = [r for r in runs if r.name.startswith("point")]
-    assert len(points) == 6 and {r.corner for r in points} == {"ss_0"}
+    assert len(points) == 2 * len(spec.design_points) and {r.corner for r in points} == {"ss_0"}
+    assert {(r.ratios[0][1], r.vin, r.vout) for r in points} == {(p.ratio, p.vin, p.vout) for p in spec.design_points}
+    assert all(r.dead_s == spec.dead_time_s for r in points if r.ideal)
 
 
 def test_wiring_sums_each_card_on_both_nets(tmp_path):
@@ -164,6 +169,7 @@ class Finished:
     ("Error: unknown subckt\n", 0, "ngspice failed"),
     ("", 1, "ngspice failed"),
     ("no figure here\n", 0, "no operating point"),
+    ("i(vlog) = -1e-10\n", 0, "no operating point"),
 ])
 def test_a_run_that_fails_is_never_a_figure(design, tmp_path, monkeypatch, stdout, returncode, message):
     root = logicruns.Path(__file__).parent.parent
@@ -174,3 +180,19 @@ def test_a_run_that_fails_is_never_a_figure(design, tmp_path, monkeypatch, stdou
     monkeypatch.setattr(logicruns.subprocess, "run", lambda *a, **k: Finished(stdout, returncode))
     with pytest.raises(logicruns.RunError, match=message):
         logicruns.simulate(design, run, corner, tmp_path, tmp_path / "work")
+
+
+def test_ratio_pins_and_vin_step_together(design):
+    run = logicruns.Run("s", "tt_27", 1.2, 0.6, 1, [(0.0, 2), (1e-6, 4)], 0.0, vins={2: 0.6, 4: 0.35})
+    # ratio 2 is code 01 and ratio 4 code 11; each step holds the old level up to its time
+    assert logicruns._bit(run, 0) == "PWL(0 0 1e-06 0 1.001e-06 1.2)"
+    assert logicruns._bit(run, 1) == "PWL(0 1.2 1e-06 1.2 1.001e-06 1.2)"
+    assert logicruns._steps(run, lambda ratio: run.vins[ratio]) == "PWL(0 0.6 1e-06 0.6 1.001e-06 0.35)"
+
+
+def test_leakage_is_the_return_to_vss_less_the_inputs():
+    # 150 pA into VSS, of which the RATIO1 source delivers 5 pA (its reading is -5 pA)
+    currents = {"i(vlog)": 2.6e-9, "i(vss)": 150e-12, "i(ven)": 0.0, "i(vclk)": 0.0, "i(vr1)": -5e-12, "i(vr0)": 0.0}
+    assert logicruns.leakage(currents) == pytest.approx(145e-12)
+    with pytest.raises(KeyError):
+        logicruns.leakage({"i(vlog)": -1e-10})

@@ -103,6 +103,17 @@ def _check(topology, ratio):
     return conducting
 
 
+def conduction(topology):
+    """{switch: {ratio: set of phases}} of a checked topology, over all its ratios."""
+    if not isinstance(topology, dict) or not isinstance(topology.get("ratios"), list):
+        raise TopologyError("a topology must be a table with a list of ratios")
+    table = {}
+    for ratio in topology["ratios"]:
+        for switch, phases in _check(topology, ratio).items():
+            table.setdefault(switch, {})[ratio] = phases
+    return table
+
+
 def _values(where, names, given, default=None):
     if given is None:
         if default is None:

@@ -111,7 +111,7 @@ def logic_runs(args):
     if unknown:
         raise DesignError(f"--only names no run kind {', '.join(unknown)}")
     corners = [word for word in args.corners.split(",") if word]
-    runs = logicruns.run_set(design, which, corners)
+    runs = logicruns.run_set(design, which, corners, spec)
     if args.rails:
         rails = {float(word) for word in args.rails.split(",")}
         runs = [run for run in runs if not run.name.startswith("deadtime") or run.vout in rails]
@@ -121,10 +121,9 @@ def logic_runs(args):
     try:
         outputs = logicruns.execute(design, runs, spec.limits_path, args.extracted, args.work, args.jobs,
                                     progress=lambda line: print(line, flush=True))
-        generator = "amapump logic-runs " + " ".join(sys.argv[2:]) if sys.argv[1:2] == ["logic-runs"] else \
-            "amapump logic-runs"
-        text, misses = logicruns.report(design, runs, outputs, spec.limits_path, args.spec, spec.logic, generator,
-                                        args.extracted)
+        generator = (f"amapump logic-runs {args.design} --spec {args.spec} --only {args.only} "
+                     f"--corners {args.corners}" + (f" --rails {args.rails}" if args.rails else ""))
+        text, misses = logicruns.report(design, runs, outputs, spec, args.spec, generator, args.extracted)
     except (logicruns.RunError, ValueError) as error:
         raise DesignError(str(error)) from None
     for path in _write_all(args.output, {"report.md": text.encode()}):
@@ -173,7 +172,8 @@ def parser():
     command.add_argument("--spec", default="specs/indoor_pump.yaml")
     command.add_argument("--extracted", default="build/extracted")
     command.add_argument("--only", default="deadtime,boost,stress,leak,points")
-    command.add_argument("--corners", default=",".join(("tt_27", "ss_0", "ff_60")))
+    from .logicruns import RUN_CORNERS
+    command.add_argument("--corners", default=",".join(RUN_CORNERS))
     command.add_argument("--rails", default="", help="VOUT of the dead-time runs, all three when empty")
     command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     command.add_argument("--work", default="build/logic")

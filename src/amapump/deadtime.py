@@ -144,11 +144,13 @@ def forbidden_pairs(topology, ratios):
     if not ratios:
         raise ValueError("forbidden pairs need at least one ratio")
 
+    table = chargeflow.conduction(topology)
     pairs = set()
     for ratio in ratios:
-        phases = chargeflow._check(topology, ratio)
-        only_a = [name for name, phase in phases.items() if phase == {"A"}]
-        only_b = [name for name, phase in phases.items() if phase == {"B"}]
+        if ratio not in topology["ratios"]:
+            raise chargeflow.TopologyError(f"{topology.get('name', 'topology')} has no ratio {ratio!r}")
+        only_a = [name for name, phases in table.items() if phases[ratio] == {"A"}]
+        only_b = [name for name, phases in table.items() if phases[ratio] == {"B"}]
         pairs.update(tuple(sorted((first, second))) for first in only_a for second in only_b)
     return sorted(pairs)
 

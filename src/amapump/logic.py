@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass, field
 
+from .chargeflow import conduction
+
 # RATIO[1:0] codes of each ratio, as the block's port table gives them
 RATIO_CODES = {2: ("00", "01"), 3: ("10",), 4: ("11",)}
 
@@ -19,7 +21,7 @@ class LogicError(ValueError):
 class Gate:
     name: str
     cell: str                  # inv, nand, nor, nfet, pfet, mim, boost, dffr
-    params: tuple              # (key, value) pairs, sorted
+    params: tuple              # (argument, value) pairs of the cell's plan and subcircuit, sorted
     pins: tuple                # (pin, net) pairs, in the cell's port order
     group: str                 # clock, flops, decode, drivers, boost
 
@@ -68,12 +70,12 @@ class _Builder:
         self.gates.append(gate)
         return gate
 
-    def logic_size(self, l_um=None):
+    def logic_size(self):
         n, p = self.unit["nfet"], self.unit["pfet"]
-        return {"wn": n["w_um"], "wp": p["w_um"], "l": l_um or n["l_um"]}
+        return {"wn_um": n["w_um"], "wp_um": p["w_um"], "l_um": n["l_um"]}
 
-    def inv(self, a, y, fingers=1, l_um=None, logic=True):
-        self.add("inv", "inv", dict(self.logic_size(l_um), fingers=fingers), [("A", a), ("Y", y)])
+    def inv(self, a, y, fingers=1, logic=True):
+        self.add("inv", "inv", dict(self.logic_size(), fingers=fingers), [("A", a), ("Y", y)])
         # delay and driver stages are never taken as a net's inverse
         if logic:
             self.polarity.setdefault(a, y)
@@ -104,9 +106,9 @@ class _Builder:
         middle = f"{y}_m"
         self.inv(a, middle, logic=False)
         n, p = self.unit["nfet"], self.unit["pfet"]
-        self.add("dlp", "pfet", {"w": p["w_um"], "l": p["l_um"], "fingers": 1, "source_to_vout": True,
+        self.add("dlp", "pfet", {"w_um": p["w_um"], "l_um": p["l_um"], "fingers": 1, "source_to_vout": True,
                                  "own_well": False}, [("D", y), ("G", middle)])
-        self.add("dln", "nfet", {"w": n["w_um"], "l": self.delay_l_um, "fingers": 1, "source_to_vss": True},
+        self.add("dln", "nfet", {"w_um": n["w_um"], "l_um": self.delay_l_um, "fingers": 1, "source_to_vss": True},
                  [("D", y), ("G", middle)])
         return y
 
@@ -114,14 +116,6 @@ class _Builder:
         """Edge-triggered D flop with an asynchronous clear, active low."""
         self.add(f"{prefix}_dff", "dffr", {}, [("D", d), ("CK", clock), ("CLRB", clear), ("Q", q), ("QB", qb)])
         self.polarity[q], self.polarity[qb] = qb, q
-
-
-def conduction(topology):
-    """{switch: {ratio: set of phases}} from the topology's conduction table."""
-    table = {}
-    for switch in topology["switches"]:
-        table[switch["name"]] = {int(ratio): set(str(code)) for ratio, code in switch["conducts"].items()}
-    return table
 
 
 def _ratio_terms(ratios):
@@ -226,12 +220,8 @@ def build(design, name=None):
             return positive(chosen)
         return b.inverse(positive(rest))
 
-    def product(phase, select, enable):
-        """The term phase AND select, or enable AND select for a parked one, as (first, select)."""
-        return (phase if phase else enable), select
-
     def term(first, select, high):
-        """Net of one term, high or low while it holds."""
+        """Net of the term first AND select, high or low while it holds."""
         if select is None:
             return first if high else b.inverse(first)
         out = f"t_{first}_{select}_{'p' if high else 'n'}"
@@ -263,20 +253,17 @@ def build(design, name=None):
         on_a = {r for r in ratios if phases.get(r, set()) == {"A"}}
         on_b = {r for r in ratios if phases.get(r, set()) == {"B"}}
         parked = {r for r in ratios if phases.get(r, set()) == {"A", "B"}}
-        terms = []
-        # a phase term may take in the parked ratios where that leaves no select at all
-        if on_a:
-            terms.append(product(phase_a, ratio_select(on_a | parked if on_a | parked == set(ratios) else on_a), None))
-        if on_b:
-            terms.append(product("pb", ratio_select(on_b | parked if on_b | parked == set(ratios) else on_b), None))
-        # the boost follows the phase terms of the switching ratios alone, never widened
-        boosted = []
-        if on_a:
-            boosted.append(product(phase_a, ratio_select(on_a), None))
-        if on_b:
-            boosted.append(product("pb", ratio_select(on_b), None))
+        # a term is (phase or enable, ratio select); a phase term may take in the
+        # parked ratios where that leaves no select at all, but the boost follows
+        # the switching ratios alone
+        terms, boosted = [], []
+        for phase, switching in ((phase_a, on_a), ("pb", on_b)):
+            if switching:
+                widened = switching | parked
+                terms.append((phase, ratio_select(widened if widened == set(ratios) else switching)))
+                boosted.append((phase, ratio_select(switching)))
         if parked:
-            terms.append(product(None, ratio_select(parked), enable))
+            terms.append((enable, ratio_select(parked)))
         if not terms:
             raise LogicError(f"{switch.name} never conducts")
         gate_on[switch.name] = terms
@@ -325,7 +312,7 @@ def build(design, name=None):
         pieces = math.ceil(round(l * 1000) / MIM_ROW_L_NM)
         piece_nm = round(l * 1000) // pieces // 5 * 5
         for _ in range(pieces):
-            b.add("cb", "mim", {"w": w, "l": piece_nm / 1000}, [("T", top), ("B", bottom)])
+            b.add("cb", "mim", {"w_um": w, "l_um": piece_nm / 1000}, [("T", top), ("B", bottom)])
 
     ports = ("VOUT", "VSS") + CONTROL_PORTS + tuple(s.gate for s in design.switches) + tuple(
         sorted({s.b for s in design.switches if spec[s.name].get("drive") == "boost"}))

@@ -3,13 +3,15 @@
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import deadtime
+from .chargeflow import conduction
 from .corners import locked_corners, model_lines
+from .logic import RATIO_CODES
 
 CELLS = ("logic_strip", "switch_strip", "cap_array")
 RUN_CORNERS = ("tt_27", "ss_0", "ff_60")
@@ -18,6 +20,8 @@ EDGE_S = 1e-9                  # CLK edges
 MAX_STEP_S = 1e-9              # time step ceiling, so every switching edge is resolved to 1 ns or better
 CONDUCTS_V = 0.3               # gate overdrive past which a switch counts as conducting
 # VIN of each ratio in the dead-time runs at each rail: N x VIN at or above the rail
+# sources whose currents the leakage run reads: the strip's supply, its return and its inputs
+LEAK_SOURCES = ("vlog", "vss", "ven", "vclk", "vr1", "vr0")
 DEAD_TIME_VIN = {0.9: {2: 0.45, 3: 0.3, 4: 0.3}, 1.2: {2: 0.6, 3: 0.45, 4: 0.35}, 1.8: {3: 0.6, 4: 0.45}}
 
 
@@ -38,7 +42,7 @@ class Run:
     ideal: bool = False        # ideal switches driven by ideal phases instead of the strips
     kind: str = "tran"         # tran or op
     vins: dict = None          # VIN of each ratio, stepped with RATIO, where VIN follows the ratio
-    figures: dict = field(default_factory=dict)
+    dead_s: float = 0.0        # dead time of the ideal phases
 
 
 # DECKS
@@ -51,34 +55,16 @@ def _ports(path, cell):
     return found.group(1).split()
 
 
-def _code(ratio):
-    from .logic import RATIO_CODES
-    return RATIO_CODES[ratio][-1]
-
-
-def _pwl(steps, bit, vout, edge=EDGE_S):
-    points = []
-    for index, (time, ratio) in enumerate(steps):
-        level = vout * int(_code(ratio)[bit])
-        if index:
-            points.append(f"{time:.9g} {points[-1].split()[1]}")
-            points.append(f"{time + edge:.9g} {level:g}")
-        else:
-            points.append(f"0 {level:g}")
+def _steps(run, level, edge=EDGE_S):
+    """PWL source that holds level(ratio) and steps with each RATIO change."""
+    points = [f"0 {level(run.ratios[0][1]):g}"]
+    for (time, ratio), (_, before) in zip(run.ratios[1:], run.ratios):
+        points += [f"{time:.9g} {level(before):g}", f"{time + edge:.9g} {level(ratio):g}"]
     return "PWL(" + " ".join(points) + ")"
 
 
-def _vin_source(run, edge=EDGE_S):
-    if not run.vins:
-        return f"{run.vin:g}"
-    points = []
-    for index, (time, ratio) in enumerate(run.ratios):
-        level = run.vins[ratio]
-        if index:
-            points += [f"{time:.9g} {points[-1].split()[1]}", f"{time + edge:.9g} {level:g}"]
-        else:
-            points.append(f"0 {level:g}")
-    return "PWL(" + " ".join(points) + ")"
+def _bit(run, index):
+    return _steps(run, lambda ratio: run.vout * int(RATIO_CODES[ratio][-1][index]))
 
 
 def probes(design):
@@ -91,9 +77,9 @@ def deck(design, run, corner, extracted, folder):
     """The ngspice deck of one run."""
     period = 1.0 / design.clock_hz
     tstop = run.enable_s + run.periods * period
-    # an operating point at pA needs tighter tolerances than ngspice's defaults, whose
-    # node error alone puts nA through an on device
-    options = (".option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9" if run.kind == "op"
+    # an operating point at pA needs tighter tolerances than ngspice's defaults; a gmin
+    # of 1e-14 S lets it converge at every corner and adds pA at most
+    options = (".option gmin=1e-14 abstol=1e-15 reltol=1e-4 vntol=1e-9" if run.kind == "op"
                else ".option gmin=1e-15")
     lines = [f"* logic strip run {run.name}", *model_lines(corner.process, corner.res, corner.cap),
              f".temp {corner.temp:g}", options]
@@ -121,13 +107,13 @@ def deck(design, run, corner, extracted, folder):
     if run.ideal:
         lines += _ideal_switches(design, run, period)
 
-    lines += ["VSS vss 0 0", f"VOUT vout 0 {run.vout:g}", f"VLOG vlog 0 {run.vout:g}", f"VIN vin 0 {_vin_source(run)}",
+    lines += ["VSS vss 0 0", f"VOUT vout 0 {run.vout:g}", f"VLOG vlog 0 {run.vout:g}", f"VIN vin 0 {_steps(run, lambda ratio: run.vins[ratio]) if run.vins else f'{run.vin:g}'}",
               f"VCLK clk 0 PULSE(0 {run.vout:g} {period / 4:.9g} {EDGE_S:g} {EDGE_S:g} "
               f"{period / 2 - EDGE_S:.9g} {period:.9g})",
               "VEN en 0 0" if run.kind == "op" else
               f"VEN en 0 PWL(0 0 {run.enable_s:.9g} 0 {run.enable_s + EDGE_S:.9g} {run.vout:g})",
-              f"VR1 ratio1 0 {_pwl(run.ratios, 0, run.vout)}",
-              f"VR0 ratio0 0 {_pwl(run.ratios, 1, run.vout)}"]
+              f"VR1 ratio1 0 {_bit(run, 0)}",
+              f"VR0 ratio0 0 {_bit(run, 1)}"]
     top = run.vin if run.start == "charged" else 0.0
     caps = [name for name, _ in design.capacitors]
     if run.kind != "op":
@@ -136,7 +122,7 @@ def deck(design, run, corner, extracted, folder):
     wave = folder / f"{run.name}.txt"
     control = [".control", "set num_threads=1", "set numdgt=15"]
     if run.kind == "op":
-        control += ["op", "print i(vlog)"]
+        control += ["op", "print " + " ".join(f"i({source})" for source in LEAK_SOURCES)]
     else:
         control += [f"tran {MAX_STEP_S / 10:g} {tstop:.9g} 0 {MAX_STEP_S:g} uic",
                     "set wr_singlescale", "set wr_vecnames",
@@ -146,10 +132,9 @@ def deck(design, run, corner, extracted, folder):
 
 
 def _ideal_switches(design, run, period):
-    """Every switch an ideal one, closed by its phase, with the dead time of the sizing."""
-    from .logic import conduction
+    """Every switch an ideal one, closed by its phase, with the run's dead time."""
     table = conduction(design.topology)
-    dead = 5e-9
+    dead = run.dead_s
     lines = [".model ideal sw(ron=1 roff=1e13 vt=0.5 vh=0.1)",
              f"VPA pa 0 PULSE(0 1 {period / 4 + dead:.9g} {EDGE_S:g} {EDGE_S:g} {period / 2 - 2 * dead:.9g} {period:.9g})",
              f"VPB pb 0 PULSE(0 1 {3 * period / 4 + dead:.9g} {EDGE_S:g} {EDGE_S:g} {period / 2 - 2 * dead:.9g} "
@@ -183,7 +168,7 @@ def simulate(design, run, corner, extracted, folder):
         if "source stepping failed" in result.stdout + result.stderr:
             raise RunError(f"{run.name}: the operating point did not converge, see {folder / 'run.log'}")
         found = dict(re.findall(r"^(i\(\w+\))\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
-        if "i(vlog)" not in found:
+        if any(f"i({source})" not in found for source in LEAK_SOURCES):
             raise RunError(f"{run.name}: no operating point in {folder / 'run.log'}")
         return {key: float(value) for key, value in found.items()}
     return folder / f"{run.name}.txt"
@@ -240,7 +225,6 @@ def dead_time_results(design, path, run):
 
 def boost_figures(design, path, run):
     """Least gate-source voltage of each boosted switch at the middle of its on phases, and peaks."""
-    from .logic import conduction
     names, data = deadtime.read_waveforms(path)
     t = data[:, 0]
     period = 1.0 / design.clock_hz
@@ -292,7 +276,8 @@ def average_current(path, vector, start, end):
 
 # THE RUN SET
 
-def run_set(design, which, corners):
+def run_set(design, which, corners, spec):
+    """The runs of each kind asked for; the design points and dead time are the specification's."""
     period = 1.0 / design.clock_hz
     start = period / 4 - 0.5e-6 if period / 4 > 1e-6 else period / 4
     runs = []
@@ -321,12 +306,11 @@ def run_set(design, which, corners):
             runs.append(Run(f"leak_{corner}", corner, 1.2, 0.0, 0, [(0.0, 3)], 1.0, kind="op"))
     if "points" in which:
         for corner in [c for c in corners if c == "ss_0"] or corners[:1]:
-            for name, ratio, vin, vout in (("ratio2_low_rail", 2, 0.60, 1.0), ("ratio3_bright", 3, 0.60, 1.2),
-                                           ("ratio4_dim", 4, 0.35, 1.2)):
+            for point in spec.design_points:
                 for ideal in (False, True):
                     tag = "ideal" if ideal else "drivers"
-                    runs.append(Run(f"point_{name}_{tag}_{corner}", corner, vout, vin, 8, [(0.0, ratio)], start,
-                                    ideal=ideal))
+                    runs.append(Run(f"point_{point.name}_{tag}_{corner}", corner, point.vout, point.vin, 8,
+                                    [(0.0, point.ratio)], start, ideal=ideal, dead_s=spec.dead_time_s))
     return runs
 
 
@@ -399,6 +383,11 @@ def wiring_summary(design, extracted, ratio=3):
     }
 
 
+def leakage(currents):
+    """Current that the strip leaks from VOUT, in A: its return into VSS less what its inputs deliver."""
+    return currents["i(vss)"] + sum(currents[f"i({source})"] for source in ("ven", "vclk", "vr1", "vr0"))
+
+
 # CONTROL CURRENT, PREDICTED
 
 def predicted_control(spec_path, design, corner, ratio, vin, vout):
@@ -423,7 +412,7 @@ def _ns(value):
     return "n/a" if value is None else f"{value:.2f}"
 
 
-def report(design, runs, outputs, limits, spec_path, logic_limits, generator, extracted_dir=None):
+def report(design, runs, outputs, spec, spec_path, generator, extracted_dir=None):
     """Markdown report and the list of misses."""
     period = 1.0 / design.clock_hz
     by_name = {run.name: run for run in runs}
@@ -431,6 +420,8 @@ def report(design, runs, outputs, limits, spec_path, logic_limits, generator, ex
              f"Generated by `{generator}`; the extracted logic strip, switch strip and capacitor array "
              f"at {design.clock_hz / 1e3:g} kHz, one ngspice thread a run.", ""]
     misses = []
+    limits, logic_limits = spec.limits_path, spec.logic
+    shares = {point.name: point.share_of_ideal for point in spec.design_points}
     dead_limit = logic_limits["dead_time_min_ns"]
 
     dead = [r for r in runs if r.name.startswith("deadtime")]
@@ -449,7 +440,6 @@ def report(design, runs, outputs, limits, spec_path, logic_limits, generator, ex
             lines.append(f"| {run.corner} | {run.vout:g} | {run.vin:g} | {_ns(worst.least_ns if worst else None)} | "
                          f"{pair} | {worst.at_s * 1e6:.3f} | {len(verdict.unexercised)} |" if worst else
                          f"| {run.corner} | {run.vout:g} | {run.vin:g} | n/a | none | n/a | {len(verdict.unexercised)} |")
-            run.figures["dead"] = verdict
             if not verdict.passed:
                 misses.append(f"dead time {_ns(worst.least_ns if worst else None)} ns ({pair}) at {run.corner}, "
                               f"VOUT {run.vout:g} V, under the {dead_limit:g} ns limit")
@@ -466,7 +456,6 @@ def report(design, runs, outputs, limits, spec_path, logic_limits, generator, ex
                   "|---|---:|---:|" + "---:|" * len(names)]
         for run in boost:
             figures = boost_figures(design, outputs[run.name], run)
-            run.figures["boost"] = figures
             cells = []
             for name in names:
                 entry = figures[name]
@@ -484,7 +473,6 @@ def report(design, runs, outputs, limits, spec_path, logic_limits, generator, ex
                   "|---|---|---:|---:|---:|---:|"]
         for run in stress:
             figures = boost_figures(design, outputs[run.name], run)
-            run.figures["boost"] = figures
             for name, entry in figures.items():
                 peaks = [entry[k] for k in ("vgs_peak_first", "vgd_peak_first", "vgs_peak_later", "vgd_peak_later")]
                 lines.append(f"| {run.corner} | {name} | " + " | ".join(_ns(v).replace("n/a", "n/a") for v in peaks)
@@ -508,7 +496,6 @@ def report(design, runs, outputs, limits, spec_path, logic_limits, generator, ex
                   "same point.", "",
                   "| Measured (nA) | Predicted (nA) | Measured / predicted |", "|---:|---:|---:|",
                   f"| {measured * 1e9:.1f} | {predicted * 1e9:.1f} | {ratio:.2f} |", ""]
-        run.figures["control"] = (measured, predicted)
         if not 0.5 <= ratio <= 2.0:
             misses.append(f"control current {measured * 1e9:.1f} nA against {predicted * 1e9:.1f} nA predicted")
 
@@ -517,13 +504,14 @@ def report(design, runs, outputs, limits, spec_path, logic_limits, generator, ex
         budget = logic_limits["leakage_budget_na"]
         lines += ["## Leakage with EN low", "",
                   f"Operating point of the strip alone with EN and CLK low, VOUT 1.2 V and the far-terminal "
-                  f"pins on VSS. Budget {budget:g} nA at ff, 60 C.", "",
-                  "| Corner | Logic strip from VOUT (nA) |", "|---|---:|"]
+                  f"pins on VSS. Budget {budget:g} nA at ff, 60 C. The leakage is taken where it returns to "
+                  f"VSS, less what the input pins deliver: the supply's own reading, in the last column, "
+                  f"missed the sum of the currents by up to 11 nA in trial runs, while the VSS return moved "
+                  f"by a few pA between the tolerances tried, with gmin up to 1e-14 S.", "",
+                  "| Corner | Logic strip from VOUT (nA) | Supply as read (nA) |", "|---|---:|---:|"]
         for run in leak:
-            values = outputs[run.name]
-            logic_na = -values["i(vlog)"] * 1e9
-            lines.append(f"| {run.corner} | {logic_na:.3f} |")
-            run.figures["leak"] = logic_na
+            logic_na = leakage(outputs[run.name]) * 1e9
+            lines.append(f"| {run.corner} | {logic_na:.3f} | {-outputs[run.name]['i(vlog)'] * 1e9:.3f} |")
             if run.corner == "ff_60" and logic_na > budget:
                 misses.append(f"logic strip leakage {logic_na:.3f} nA at ff_60, over {budget:g} nA")
         lines.append("")
@@ -546,8 +534,7 @@ def report(design, runs, outputs, limits, spec_path, logic_limits, generator, ex
             label = run.name.split("_drivers_")[0].removeprefix("point_")
             lines.append(f"| {label} | {run.corner} | {run.ratios[0][1]} | {run.vin:g} | {run.vout:g} | "
                          f"{real * 1e9:.1f} | {ideal * 1e9:.1f} | {share:.2f} |")
-            run.figures["point"] = (real, ideal)
-            if not share >= 0.5:
+            if not share >= shares[label]:
                 misses.append(f"{label} at {run.corner}: {real * 1e9:.1f} nA against {ideal * 1e9:.1f} nA ideal "
                               f"({share:.2f} of it)")
         lines.append("")

@@ -87,39 +87,16 @@ def netlists(design, source):
     return result
 
 
-def logic_cell_lines(cell, params, name):
-    """Subcircuit of one row cell of the logic strip, renamed."""
+def logic_cell_lines(gate, name):
+    """Subcircuit of a gate's row cell, renamed; its parameters are the writer's arguments too."""
     from . import logic_cells
     from .flop_cell import dffr_subckt
-    writers = {"dffr": dffr_subckt,"inv": logic_cells.inv_subckt, "nand": logic_cells.nand_subckt, "nor": logic_cells.nor_subckt,
+    writers = {"inv": logic_cells.inv_subckt, "nand": logic_cells.nand_subckt, "nor": logic_cells.nor_subckt,
                "nfet": logic_cells.nfet_subckt, "pfet": logic_cells.pfet_subckt, "mim": logic_cells.mim_subckt,
-               "boost": logic_cells.boost_subckt}
-    lines = writers[cell](**_cell_arguments(cell, params))
+               "boost": logic_cells.boost_subckt, "dffr": dffr_subckt}
+    lines = writers[gate.cell](**gate.param)
     first = lines[0].split()
     return [" ".join([first[0], name] + first[2:])] + lines[1:-1] + [f".ends {name}"]
-
-
-def _cell_arguments(cell, params):
-    p = dict(params)
-    if cell in ("inv", "nand", "nor"):
-        extra = {"fingers": p["fingers"]} if cell == "inv" else {"inputs": p["inputs"]}
-        return dict(wn_um=p["wn"], wp_um=p["wp"], l_um=p["l"], **extra)
-    if cell == "nfet":
-        return dict(w_um=p["w"], l_um=p["l"], fingers=p["fingers"], source_to_vss=p["source_to_vss"])
-    if cell == "pfet":
-        return dict(w_um=p["w"], l_um=p["l"], fingers=p["fingers"], source_to_vout=p["source_to_vout"],
-                    own_well=p["own_well"])
-    if cell == "mim":
-        return dict(w_um=p["w"], l_um=p["l"])
-    if cell == "dffr":
-        return {}
-    if cell == "boost":
-        return dict(parkable=p["parkable"])
-    raise ValueError(f"no subcircuit for a {cell} cell")
-
-
-def logic_cell_name(design, plan):
-    return design.cell(plan.name)
 
 
 def logic_strip(design, source):
@@ -135,9 +112,9 @@ def logic_strip(design, source):
     instances = []
     for gate in strip.gates:
         plan = cell_plan(gate)
-        name = logic_cell_name(design, plan)
+        name = design.cell(plan.name)
         if name not in written:
-            lines += logic_cell_lines(gate.cell, gate.params, name)
+            lines += logic_cell_lines(gate, name)
             written.add(name)
         nets = [gate.net[pin] for pin in plan.pins]
         instances.append(f"X{gate.name} {' '.join(nets)} VOUT VSS {name}")

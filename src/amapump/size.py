@@ -5,7 +5,7 @@ import json
 import numpy as np
 
 from . import optimise
-from .design import check_kit, load_topology, parse
+from .design import LOGIC_KEYS, check_kit, load_topology, parse
 from .devices import load_table
 from .losses import Devices, Model, ideal_stress
 from .spec import SpecError, load as load_spec, sizing_corners
@@ -42,7 +42,7 @@ def run(spec_path, spec_name, processes, temps, progress=None):
     clocks = [(load, main_clock if clock is None else int(clock)) for load, clock in clocks]
     content = space.design(result.x, stages, clocks)
     content = {"generator": GENERATOR.format(spec=spec_name), **content,
-               "logic": {key: spec.logic[key] for key in ("delay_l_um", "phase_bus_pitch_um")}}
+               "logic": {key: spec.logic[key] for key in sorted(LOGIC_KEYS)}}
     parse(json.loads(json.dumps(content)), origin="amapump size result")
 
     faults = fault_predictions(space, result.x, clocks)

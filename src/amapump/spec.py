@@ -7,7 +7,7 @@ from pathlib import Path
 import yaml
 
 from .corners import Corner, KitError, locked_corners, read_limits
-from .design import DesignError
+from .design import LOGIC_KEYS, DesignError
 
 TOP_KEYS = {"name", "kit", "topology", "limits", "devices", "rows", "design_points", "operating",
             "ratings", "unit_capacitor", "dead_time_ns", "boost_capacitor_sides_um", "boost_wiring_ff",
@@ -213,8 +213,10 @@ def load(path):
     control = data["control"]
     _need(f"{path}: control", control, {"logic_gates", "wiring_ff_per_gate", "phase_bus_ff", "clock_input_gates"})
     logic = data["logic"]
-    _need(f"{path}: logic", logic, {"delay_l_um", "phase_bus_pitch_um", "dead_time_min_ns", "leakage_budget_na"})
-    for key in ("delay_l_um", "phase_bus_pitch_um", "dead_time_min_ns", "leakage_budget_na"):
+    # the strip's own keys go into the sizing file; the check limits stay here
+    logic_keys = LOGIC_KEYS | {"dead_time_min_ns", "leakage_budget_na"}
+    _need(f"{path}: logic", logic, logic_keys)
+    for key in sorted(logic_keys):
         _number(f"{path}: logic.{key}", logic[key], 0.0)
     layout = data["layout"]
     _need(f"{path}: layout", layout, {"logic_fixed_um", "boost_spacing_um", "channel_um", "gap_um", "margin_um"})

@@ -2,9 +2,8 @@
 
 from .capacitor import draw_array, draw_unit, plan_array
 from .draw import new_layout
-from .rules import nm
-from .floorplan import (BUS_ORDER, PumpPlan, array_plan, bus_nets, floorplan, plan_pump, strip_plan,
-                        switch_rows)
+from .floorplan import (BUS_ORDER, PumpPlan, array_plan, bus_nets, floorplan, logic_plan, plan_pump,
+                        strip_plan, switch_rows)
 from .logic_strip import draw_strip as draw_logic_strip
 from .switches import draw_strip, plan_finger_array, plan_strip
 
@@ -30,9 +29,7 @@ def layouts(design):
     # a hand-written sizing without drivers has no logic strip
     if not (design.drivers and design.logic):
         return result
-    from ..logic import build
     layout = new_layout()
-    draw_logic_strip(layout, design.cell("logic_strip"), build(design), design.cell(""),
-                     nm(design.logic["phase_bus_pitch_um"]))
+    draw_logic_strip(layout, design.cell("logic_strip"), logic_plan(design), design.cell(""))
     result[design.cell("logic_strip")] = layout
     return result

@@ -9,7 +9,6 @@ from .rules import rule_nm
 STUB = 400                     # met3 stub from a pin to its track
 TRACK = 280                    # met2 track at a via2, enclosed 0.04 um across it
 WIRE = rule_nm("m2.1")         # met2 track between vias
-TRACK_END = 200                # met2 past the last via2 of a track
 VIA2 = rule_nm("via2.1a_a")
 VIA1 = rule_nm("via.1a_a")
 M3_VIA2 = rule_nm("m3.4")      # met3 past a via2 at a stub's end
@@ -18,7 +17,6 @@ STUB_PITCH = STUB + rule_nm("m3.2")
 # a lower and an upper stub may end on neighbouring tracks, so the pitch must
 # leave m3.2 between the end of one and the start of the other
 MIN_PITCH = rule_nm("m3.2") + 2 * rule_nm("m3.4") + VIA2
-PORT_MARGIN = 1500             # left edge of the strip to the rows, for the port ends of tracks
 STRAP = 800                    # met3 supply straps at the row ends
 STRAP_GAP = 700
 RING = 410
@@ -61,6 +59,8 @@ class StripPlan:
     ring: tuple                # outer box of the guard ring
     strap_x: int               # left edge of the VOUT strap (met3) that joins both rows' VOUT rails
     exits: tuple               # (port, x, y0, y1) of each port's met4 strap to the strip's edge
+    bus: tuple                 # nets of the phase bus
+    pitch: int                 # track pitch of the channel
     box: tuple
 
     @property
@@ -73,26 +73,13 @@ class StripPlan:
 
 
 def cell_plan(gate):
-    """The row cell of one gate of the logic netlist."""
-    p = gate.param
-    if gate.cell == "inv":
-        return cells.plan_inv(p["wn"], p["wp"], p["l"], p["fingers"])
-    if gate.cell == "nand":
-        return cells.plan_nand(p["inputs"], p["wn"], p["wp"], p["l"])
-    if gate.cell == "nor":
-        return cells.plan_nor(p["inputs"], p["wn"], p["wp"], p["l"])
-    if gate.cell == "nfet":
-        return cells.plan_nfet(p["w"], p["l"], p["fingers"], p["source_to_vss"])
-    if gate.cell == "pfet":
-        return cells.plan_pfet(p["w"], p["l"], p["fingers"], p["source_to_vout"], p["own_well"])
-    if gate.cell == "mim":
-        return cells.plan_mim(p["w"], p["l"])
-    if gate.cell == "dffr":
-        from .flop_cell import plan_dffr
-        return plan_dffr()
-    if gate.cell == "boost":
-        return cells.plan_boost(p["parkable"])
-    raise RoutingError(f"{gate.name}: no row cell for {gate.cell}")
+    """The row cell of one gate of the logic netlist; its parameters are the plan's arguments."""
+    from .flop_cell import plan_dffr
+    plans = {"inv": cells.plan_inv, "nand": cells.plan_nand, "nor": cells.plan_nor, "nfet": cells.plan_nfet,
+             "pfet": cells.plan_pfet, "mim": cells.plan_mim, "boost": cells.plan_boost, "dffr": plan_dffr}
+    if gate.cell not in plans:
+        raise RoutingError(f"{gate.name}: no row cell for {gate.cell}")
+    return plans[gate.cell](**gate.param)
 
 
 def _folded_cost(order, plans, nets_of, total, weight):
@@ -253,8 +240,7 @@ def _plan(netlist, prefix, pitch, gates, plans, split, gaps):
 
     # PLACEMENT: the lower row runs left to right and the upper one back, so the
     # gates on either side of the turn stay neighbours
-    port_x = RING + RING_CLEAR
-    strap_x = port_x + PORT_MARGIN
+    strap_x = RING + RING_CLEAR
     x_start = strap_x + STRAP + STRAP_GAP
     widths = {0: sum(plans[i].width + gaps.get(i, 0) for i in range(split)),
               1: sum(plans[i].width + gaps.get(i, 0) for i in range(split, len(gates)))}
@@ -364,7 +350,7 @@ def _plan(netlist, prefix, pitch, gates, plans, split, gaps):
     if missing:
         raise RoutingError(f"ports {', '.join(missing)} reach no cell")
     return StripPlan(tuple(placed), tuple(fillers), tuple(tracks), tuple(stubs), (row0_y, row1_y), (x_start, row_end),
-                     ring, strap_x, tuple(exits), box)
+                     ring, strap_x, tuple(exits), tuple(netlist.bus), pitch, box)
 
 
 def _via_stack(canvas, x0, x1, y0, y1):
@@ -374,12 +360,11 @@ def _via_stack(canvas, x0, x1, y0, y1):
     canvas.cut_array("via2", x0 + 60, y0 + 60, x1 - 60, y1 - 60, VIA2, rule_nm("via2.2"))
 
 
-def draw_strip(layout, name, netlist, prefix, pitch):
-    """The logic strip, drawn from plan_strip."""
+def draw_strip(layout, name, plan, prefix):
+    """The logic strip, drawn from its plan_strip."""
     import klayout.db as kdb
     from .switches import _ring
 
-    plan = plan_strip(netlist, prefix, pitch)
     canvas = Canvas(layout, name)
     height = cells.ROW_HEIGHT
     rail = cells.RAIL
@@ -399,7 +384,6 @@ def draw_strip(layout, name, netlist, prefix, pitch):
         canvas.cell.insert(kdb.CellInstArray(index, trans))
 
     # CHANNEL
-    ports = set(netlist.ports)
     # tracks are drawn at met2's least width and widened only round each via2,
     # which keeps their capacitance to the neighbouring tracks down
     narrow = (TRACK - WIRE) // 2

@@ -47,7 +47,7 @@ The topology (nodes, capacitors, switches, the phases in which each conducts and
 
 Every rule value the tiler uses is in `src/amapump/tile/rules.py`, under the rule's name in the kit's KLayout deck, or Magic's name where the deck does not check it.
 
-The run of `signoff run signoff/indoor_pump.toml` on 2026-12-22, on the committed sizing, measured these areas: 105.68 um2 for the unit, 71,459 um2 for the array, 955.27 um2 for the switch strip and 5,361.2 um2 for the logic strip.
+The run of `signoff run signoff/indoor_pump.toml` on 2026-12-22, on the committed sizing, measured these areas: 105.68 um2 for the unit, 71,459 um2 for the array, 955.27 um2 for the switch strip and 5,310.1 um2 for the logic strip.
 
 ## Status
 

@@ -50,13 +50,13 @@ The dead-time check (`src/amapump/deadtime.py`) counts a switch as conducting on
 
 | Corner | Least dead time (ns), rail 0.9 / 1.2 / 1.8 V | Boosted gate-source when switching, rail 1.2 V (V) | Peak gate-source, gate-drain at 1.8 V (V) | Logic leakage, EN low (nA) |
 |---|---|---|---|---|
-| tt_27 | 39.86 / 8.96 / 2.60 | 1.019 to 1.134 | 1.74, 1.74 | 0.001 |
-| ss_0 | 187.17 / 13.96 / 3.72 | 0.995 to 1.123 | 1.75, 1.73 | 0.000 |
-| ff_60 | 18.33 / 6.62 / 2.39 | 1.000 to 1.129 | 1.79, 1.74 | 0.143 |
+| tt_27 | 39.86 / 8.96 / 2.60 | 1.019 to 1.134 | 1.74, 1.74 | 0.002 |
+| ss_0 | 187.17 / 13.96 / 3.72 | 0.995 to 1.123 | 1.75, 1.73 | 0.001 |
+| ff_60 | 18.33 / 6.62 / 2.39 | 1.000 to 1.129 | 1.79, 1.74 | 0.144 |
 
 The least dead time falls to 2.39 ns at ff_60 with a 1.8 V rail, against the 2 ns limit. A switch parked closed (S_top3 at ratio 3) is held at 0.46 to 0.63 V of gate-source voltage, about VOUT times its capacitor's share rather than VOUT.
 
-The control current at tt, VIN 0.45 V, ratio 3 and a 1.2 V rail is 70.3 nA against the sizing tool's 35.6 nA, 1.97 times as much. The tool's logic estimate is the pre-layout one. The extracted strip has 364 fF of signal wiring, of which the phase bus takes 131 fF and each boosted gate with its capacitor top 23 fF. The same run on the strip's schematic netlist, which has no wiring, drew 21.2 nA, so the wiring takes about 49 of the 70 nA.
+The control current at tt, VIN 0.45 V, ratio 3 and a 1.2 V rail is 70.6 nA against the sizing tool's 35.6 nA, 1.98 times as much. The tool's logic estimate is the pre-layout one. The extracted strip has 364 fF of signal wiring, of which the phase bus takes 131 fF and each boosted gate with its capacitor top 23 fF. The same run on the strip's schematic netlist, which has no wiring, drew 21.2 nA, so the wiring takes about 49 of the 71 nA.
 
 | Design point at ss_0 | With these drivers (nA) | With ideal switches (nA) | Share |
 |---|---:|---:|---:|
@@ -72,5 +72,5 @@ The first drawn strip, with the boost capacitors that a sizing made with 2 fF of
 - A parked switch is held well under VOUT, because MC recharges the capacitor only to about VOUT less a threshold and the share divides it again.
 - The least dead time at ff_60 and a 1.8 V rail has 0.39 ns of margin.
 - The boost cell and the flop are hand-placed for 0.42/0.15 um devices and are not parametric.
-- The leakage run takes the strip alone, its far-terminal pins on VSS, because the operating point of the whole stage with its floating flying capacitors did not converge reliably. The stage's own leakage belongs to the leak bench.
+- The leakage run takes the strip alone, its far-terminal pins on VSS, because the operating point of the whole stage with its floating flying capacitors did not converge reliably. Even for the strip alone ngspice's reading of the supply current broke the sum of currents by up to 11 nA, so the leakage is read at the VSS return, less what the input pins deliver, with gmin at 1e-14 S so that ss_0 converges. The stage's own leakage belongs to the leak bench.
 - Antenna rules are not run by `signoff`.
