@@ -48,11 +48,11 @@ def test_dummy_ring_is_whole_and_tied_to_vss(which, request):
     dummies = capm.inside(ring)
     assert dummies.count() == plan.dummies == 2 * (plan.columns + 2) + 2 * plan.rows
 
-    # every dummy's top plate is on the ring through via3
+    # every dummy's top plate is on the ring through two via3
     for dummy in dummies.each():
         plate = met4.interacting(via3.interacting(kdb.Region(dummy)))
         assert plate.count() == 1
-        assert not via3.interacting(plate).inside(ring).not_interacting(capm).is_empty()
+        assert via3.interacting(plate).inside(ring).not_interacting(capm).count() == 2
 
     # the ring surrounds every band: its hull contains every other capm
     hull = kdb.Region(ring.bbox())

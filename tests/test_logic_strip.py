@@ -1,9 +1,12 @@
+import klayout.db as kdb
 import pytest
 
 from amapump.logic import build
 from amapump.tile.logic_strip import (MIN_PITCH, STUB, STUB_PITCH, TRACK, RoutingError, _assign_tracks,
                                       plan_strip)
-from amapump.tile.rules import nm
+from amapump.tile.rules import nm, rule_nm
+from amapump.tile.switches import RING
+from layout_facts import labels, pieces, region
 
 
 @pytest.fixture(scope="module")
@@ -68,3 +71,36 @@ def test_constraint_cycle_and_short_pitch_are_refused(design):
     assert _assign_tracks(spans, {"b": {"a"}}) == [("a",), ("b",)]
     with pytest.raises(RoutingError, match="pitch"):
         plan_strip(build(design), design.cell(""), MIN_PITCH - 10)
+
+
+def test_guard_ring_is_strapped_in_met2_all_round(design, drawn):
+    cell = design.cell("logic_strip")
+    layout = drawn[cell]
+    tap = region(layout, cell, "tap")
+    met1 = region(layout, cell, "met1")
+    via = region(layout, cell, "via")
+    met2 = region(layout, cell, "met2")
+    outer = max(pieces(tap), key=lambda piece: piece.bbox().area())
+    assert outer.holes() == 1
+    ring = kdb.Region(outer)
+
+    # the strap lies exactly over the ring, so no met2 of the strip crosses it
+    strap = met2.interacting(ring)
+    assert (strap ^ ring).is_empty()
+    others = met2.not_interacting(strap)
+    assert strap.sized(rule_nm("m2.2") - 1).interacting(others).is_empty()
+
+    box = ring.bbox()
+    sides = [kdb.Box(box.left, box.bottom, box.left + RING, box.top),
+             kdb.Box(box.right - RING, box.bottom, box.right, box.top),
+             kdb.Box(box.left, box.bottom, box.right, box.bottom + RING),
+             kdb.Box(box.left, box.top - RING, box.right, box.top)]
+    ring_metal = met1.interacting(ring)
+    for side in sides:
+        cuts = via.inside(kdb.Region(side))
+        assert cuts.count() > 1
+        assert cuts.inside(ring_metal).count() == cuts.count()
+
+    vss = labels(layout, cell, "met2")["VSS"]
+    assert len(vss) == 1 and vss[0].x < box.left + RING
+    assert not strap.interacting(kdb.Region(kdb.Box(vss[0].x - 1, vss[0].y - 1, vss[0].x + 1, vss[0].y + 1))).is_empty()

@@ -1,6 +1,8 @@
 import klayout.db as kdb
 import pytest
 
+from amapump.tile import strip_plan
+from amapump.tile.switches import M2_SPACE, RING
 from layout_facts import island_at, labels, region
 
 
@@ -61,6 +63,53 @@ def test_rings_are_tied_to_their_buses(which, request):
         bus = met3.interacting(via2.interacting(risers))
         assert bus.count() == 1
         assert not island_at(bus, bus_labels[body][0]).is_empty(), f"ring reaches a bus other than {body}"
+
+
+@pytest.mark.parametrize("which", ["design", "small_design"])
+def test_both_sides_of_every_ring_are_strapped_to_its_bus(which, request):
+    design, cell, layout = strip(which, request)
+    tap = region(layout, cell, "tap")
+    licon = region(layout, cell, "licon")
+    met1 = region(layout, cell, "met1")
+    via = region(layout, cell, "via")
+    met2 = region(layout, cell, "met2")
+    via2 = region(layout, cell, "via2")
+    met3 = region(layout, cell, "met3")
+    nsdm = region(layout, cell, "nsdm")
+    bus_labels = labels(layout, cell, "met3")
+    for ring in tap.each_merged():
+        ring = kdb.Region(ring)
+        body = "VOUT" if not ring.inside(nsdm).is_empty() else "VSS"
+        ring_metal = met1.interacting(licon.inside(ring))
+        straps = met2.interacting(via.interacting(ring_metal))
+        box = ring.bbox()
+        sides = [kdb.Box(box.left, box.bottom, box.left + RING, box.top),
+                 kdb.Box(box.right - RING, box.bottom, box.right, box.top)]
+        assert straps.count() == 2
+        for side in sides:
+            strap = straps.interacting(kdb.Region(side))
+            assert strap.count() == 1
+            assert (kdb.Region(side) - strap).is_empty(), "a strap leaves part of its side bare"
+            cuts = via.interacting(strap)
+            assert cuts.inside(ring_metal).count() == cuts.count() > 1
+            lands = via2.interacting(strap)
+            assert lands.count() > 1
+            bus = met3.interacting(lands)
+            assert bus.count() == 1
+            assert not island_at(bus, bus_labels[body][0]).is_empty(), f"a strap of the {body} ring misses its bus"
+        others = met2.not_interacting(straps)
+        assert straps.sized(M2_SPACE - 1).interacting(others).is_empty(), "a strap comes within m2.2 of a riser"
+
+
+@pytest.mark.parametrize("which", ["design", "small_design"])
+def test_straps_keep_to_the_outline(which, request):
+    design = request.getfixturevalue(which)
+    plan = strip_plan(design)
+    left, bottom, right, top = plan.box
+    assert len(plan.straps) == 2 * len(plan.rings)
+    for strap in plan.straps:
+        for x0, y0, x1, y1 in (strap.box, strap.pad):
+            assert left <= x0 and x1 <= right and bottom <= y0 and y1 <= top
 
 
 def test_every_fet_has_lvtn(design, drawn):

@@ -74,13 +74,37 @@ def switch_strip(design, source):
     return cell, lines
 
 
+# the pump's ports, in the order of its subcircuit; RATIO[1] and RATIO[0] are the logic strip's RATIO1 and RATIO0
+TOP_PORTS = ("VIN", "VOUT", "VSS", "CLK", "EN", "RATIO[1]", "RATIO[0]")
+TOP_NETS = {"RATIO1": "RATIO[1]", "RATIO0": "RATIO[0]"}
+
+
+def pump(design, source):
+    """The whole pump: the array, the switch strip and the logic strip, each an instance of its own cell.
+
+    The three subcircuits come from the cells' own files; every net inside
+    the pump keeps the name of the port it joins.
+    """
+    from . import logic
+
+    cell = design.name
+    lines = header(design, source, cell)
+    lines.append(f".subckt {cell} {' '.join(TOP_PORTS)}")
+    lines.append(f"XARRAY {' '.join(array_ports(design))} {design.cell('cap_array')}")
+    lines.append(f"XSWITCH {' '.join(strip_ports(design))} {design.cell('switch_strip')}")
+    ports = logic.build(design).ports
+    lines.append(f"XLOGIC {' '.join(TOP_NETS.get(port, port) for port in ports)} {design.cell('logic_strip')}")
+    lines.append(f".ends {cell}")
+    return cell, lines
+
+
 def netlists(design, source):
     """Every cell's netlist as {cell: text}."""
     result = {}
     writers = [unit_cap, cap_array, switch_strip]
-    # a hand-written sizing without drivers has no logic strip
+    # a hand-written sizing without drivers has no logic strip, and so no whole pump
     if design.drivers and design.logic:
-        writers.append(logic_strip)
+        writers += [logic_strip, pump]
     for writer in writers:
         cell, lines = writer(design, source)
         result[cell] = "\n".join(lines) + "\n"

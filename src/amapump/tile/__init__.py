@@ -6,6 +6,7 @@ from .floorplan import (BUS_ORDER, PumpPlan, array_plan, bus_nets, floorplan, lo
                         strip_plan, switch_rows)
 from .logic_strip import draw_strip as draw_logic_strip
 from .switches import draw_strip, plan_finger_array, plan_strip
+from .top import TopPlan, draw_top, plan_top
 
 
 def layouts(design):
@@ -32,4 +33,8 @@ def layouts(design):
     layout = new_layout()
     draw_logic_strip(layout, design.cell("logic_strip"), logic_plan(design), design.cell(""))
     result[design.cell("logic_strip")] = layout
+
+    layout = new_layout()
+    draw_top(layout, design)
+    result[design.name] = layout
     return result

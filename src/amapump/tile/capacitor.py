@@ -45,6 +45,24 @@ class ArrayPlan:
             for row in range(1, self.rows + 1):
                 yield column, row
 
+    def straps(self):
+        """{port: (x0, x1)} of each capacitor's bottom strap (met2) and top strap (met4) at the bottom edge."""
+        found = {}
+        for name, first, count in self.bands:
+            left = self.column_x[first + 1]
+            right = self.column_x[first + count] + self.unit_w
+            centre = (left + right) // 2
+            centre -= centre % 10
+            found[f"{name}B"] = (centre - BOTTOM_STRAP // 2, centre + BOTTOM_STRAP // 2)
+
+            gap_column = first + count // 2
+            gap_left = self.column_x[gap_column] + self.unit_w
+            gap_right = self.column_x[gap_column + 1]
+            gx = (gap_left + gap_right) // 2
+            gx -= gx % 10
+            found[f"{name}T"] = (gx - TOP_STRAP // 2, gx + TOP_STRAP // 2)
+        return found
+
     @property
     def dummies(self):
         return 2 * (self.columns + 2) + 2 * self.rows
@@ -147,10 +165,11 @@ def draw_array(layout, name, plan, unit):
     canvas.rect("met3", 0, 0, left_inner, plan.height)
     canvas.rect("met3", right_inner, 0, plan.width, plan.height)
 
-    # DUMMY SHORTS: each dummy's plate to the ring met3 outside its capm
+    # DUMMY SHORTS: each dummy's plate to the ring met3 outside its capm, on two via3
     via_gap = rule_nm("capm.5")
     m4 = rule_nm("m4.3")
     tab = 1000
+    half_pair = VIA3 + rule_nm("via3.2") // 2
     for column, row in plan.dummy_sites():
         x0, y0 = plan.column_x[column], plan.row_y[row]
         px0, py0, px1, py1 = unit.plate
@@ -163,7 +182,8 @@ def draw_array(layout, name, plan, unit):
             else:
                 vy = y0 + l + via_gap
                 canvas.rect("met4", xc - tab // 2, y0 + py1 - 500, xc + tab // 2, vy + VIA3 + m4)
-            canvas.rect("via3", xc - VIA3 // 2, vy, xc + VIA3 // 2, vy + VIA3)
+            for x in (xc - half_pair, xc + half_pair - VIA3):
+                canvas.rect("via3", x, vy, x + VIA3, vy + VIA3)
         else:
             yc = y0 + l // 2
             yc -= yc % 10
@@ -173,12 +193,14 @@ def draw_array(layout, name, plan, unit):
             else:
                 vx = x0 + w + via_gap
                 canvas.rect("met4", x0 + px1 - 500, yc - tab // 2, vx + VIA3 + m4, yc + tab // 2)
-            canvas.rect("via3", vx, yc - VIA3 // 2, vx + VIA3, yc + VIA3 // 2)
+            for y in (yc - half_pair, yc + half_pair - VIA3):
+                canvas.rect("via3", vx, y, vx + VIA3, y + VIA3)
 
     # BANDS: joined plates, one strap each way
     via2 = rule_nm("via2.1a_a")
     via2_space = rule_nm("via2.2")
     m3_via2 = rule_nm("via2.5")
+    straps = plan.straps()
     for cap_name, first, count in plan.bands:
         left = plan.column_x[first + 1]
         right = plan.column_x[first + count] + w
@@ -188,9 +210,7 @@ def draw_array(layout, name, plan, unit):
         canvas.rect("met4", left, bottom, right, top)
 
         # bottom plate: via2 row below the last row, met2 down to the cell edge
-        centre = (left + right) // 2
-        centre -= centre % 10
-        sx0, sx1 = centre - BOTTOM_STRAP // 2, centre + BOTTOM_STRAP // 2
+        sx0, sx1 = straps[f"{cap_name}B"]
         vy0 = bottom - BOTTOM_EXIT + m3_via2
         for x in centred_cuts(sx0 + m3_via2, sx1 - m3_via2, via2, via2_space):
             canvas.rect("via2", x, vy0, x + via2, vy0 + via2)
@@ -198,12 +218,7 @@ def draw_array(layout, name, plan, unit):
         canvas.port(f"{cap_name}B", "met2", sx0, 0, sx1, 1000)
 
         # top plate: one met4 strap down a column gap and through the ring
-        gap_column = first + count // 2
-        gap_left = plan.column_x[gap_column] + w
-        gap_right = plan.column_x[gap_column + 1]
-        gx = (gap_left + gap_right) // 2
-        gx -= gx % 10
-        tx0, tx1 = gx - TOP_STRAP // 2, gx + TOP_STRAP // 2
+        tx0, tx1 = straps[f"{cap_name}T"]
         canvas.rect("met4", tx0, 0, tx1, bottom + 500)
         canvas.port(f"{cap_name}T", "met4", tx0, 0, tx1, 1000)
 

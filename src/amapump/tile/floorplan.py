@@ -52,6 +52,9 @@ def floorplan(design, logic=True):
     if logic and design.drivers and design.logic:
         plan = logic_plan(design)
         sizes[design.cell("logic_strip")] = (plan.width * DBU_UM, plan.height * DBU_UM)
+        from .top import plan_top
+        top = plan_top(design)
+        sizes[design.name] = (top.width * DBU_UM, top.height * DBU_UM)
     return sizes
 
 
@@ -86,15 +89,17 @@ def _length(where, value, positive):
     return nm(value)
 
 
-def plan_pump(design, logic_size_um, channel_um, gap_um, margin_um):
+def plan_pump(design, logic_size_um, channel_um, gap_um, margin_um, lower_um=0.0):
     """The pump's top cell as it will be placed.
 
     The capacitor array is on top. Below it runs a routing channel of
     channel_um, and below that the switch strip (left) and the logic strip
-    stand side by side, gap_um apart, with their tops on the channel. Every
-    part starts at the left margin, and margin_um is kept all round for the
-    pins. The logic strip is not drawn yet, so its (width, height) comes in as
-    logic_size_um, and its outline is taken to start at its origin.
+    stand side by side, gap_um apart, with their tops on the channel. A
+    second channel of lower_um runs under both strips. Every part starts at
+    the left margin, and margin_um is kept all round for the pins. The
+    logic strip's (width, height) comes in as logic_size_um, because the
+    sizing search can't afford to place it, and its outline is taken to
+    start at its origin.
     """
     if not isinstance(logic_size_um, (tuple, list)) or len(logic_size_um) != 2:
         raise ValueError(f"logic_size_um must be (width, height) in um, not {logic_size_um!r}")
@@ -103,6 +108,7 @@ def plan_pump(design, logic_size_um, channel_um, gap_um, margin_um):
     channel = _length("channel_um", channel_um, positive=False)
     gap = _length("gap_um", gap_um, positive=False)
     margin = _length("margin_um", margin_um, positive=False)
+    lower = _length("lower_um", lower_um, positive=False)
 
     array = array_plan(design)
     strip = strip_plan(design)
@@ -110,8 +116,8 @@ def plan_pump(design, logic_size_um, channel_um, gap_um, margin_um):
     row = max(strip.height, logic_h)
     inner = max(array.width, strip.width + gap + logic_w)
     width = margin + inner + margin
-    height = margin + row + channel + array.height + margin
-    row_top = margin + row
+    height = margin + lower + row + channel + array.height + margin
+    row_top = margin + lower + row
 
     def um(x, y):
         return x * DBU_UM, y * DBU_UM

@@ -363,7 +363,7 @@ def _via_stack(canvas, x0, x1, y0, y1):
 def draw_strip(layout, name, plan, prefix):
     """The logic strip, drawn from its plan_strip."""
     import klayout.db as kdb
-    from .switches import _ring
+    from .switches import _ring, ring_cuts
 
     canvas = Canvas(layout, name)
     height = cells.ROW_HEIGHT
@@ -444,5 +444,14 @@ def draw_strip(layout, name, plan, prefix):
     canvas.rect("met3", strap_left, row0 + height - rail, strap_right, row1 + rail)
     canvas.port("VOUT", "met3", strap_left, row0 + height - rail, strap_right, row1 + rail)
     _ring(canvas, x0, y0, x1, y1, "psdm")
-    canvas.port("VSS", "met1", x0, y0, x0 + RING, y1)
+
+    # GUARD RING STRAP: met2 over the ring's met1 all round, since the strip's
+    # own met2 stays inside the ring and its ports leave in met4
+    for cut in ring_cuts(x0, y0, x1, y1, ("left", "right", "bottom", "top")):
+        canvas.rect("via", *cut)
+    canvas.rect("met2", x0, y0, x1, y0 + RING)
+    canvas.rect("met2", x0, y1 - RING, x1, y1)
+    canvas.rect("met2", x0, y0, x0 + RING, y1)
+    canvas.rect("met2", x1 - RING, y0, x1, y1)
+    canvas.port("VSS", "met2", x0, y0, x0 + RING, y1)
     return canvas

@@ -19,6 +19,9 @@ M1_END = rule_nm("m1.5")
 M1_VIA = rule_nm("via.5a")
 M2_VIA = rule_nm("m2.5")
 VIA1_SPACE = rule_nm("via.2")
+VIA2_SPACE = rule_nm("via2.2")
+M2_VIA2 = rule_nm("via2.5")
+M2_SPACE = rule_nm("m2.2")
 IMPLANT = rule_nm("nsd.5a")
 LVTN = rule_nm("lvtn.4b")
 
@@ -41,6 +44,8 @@ BUS = 500
 BUS_PITCH = 1000
 BUS_CLEAR = 1500               # top of the rings to the first bus
 PORT_DEPTH = 500
+STRAP_PITCH = 600              # via1 along a ring's side under its strap
+BUS_PAD = 1200                 # met2 across a bus where a strap lands, room for three via2
 WELL = rule_nm("difftap.10") + 200   # n-well past the n+ ring
 
 
@@ -222,6 +227,38 @@ def _ring(canvas, x0, y0, x1, y1, implant, contact_step=680):
             canvas.rect("mcon", xc - MCON // 2, y, xc + MCON // 2, y + MCON)
 
 
+def ring_cuts(x0, y0, x1, y1, sides):
+    """via1 boxes along the named sides of a ring's met1, at the strap pitch.
+
+    The left and right columns run the whole height; the top and bottom rows
+    stop short of the columns, so no two cuts meet at a corner.
+    """
+    half = RING // 2
+    columns = [xc for side, xc in (("left", x0 + half), ("right", x1 - half)) if side in sides]
+    rows = [yc for side, yc in (("bottom", y0 + half), ("top", y1 - half)) if side in sides]
+    cuts = []
+    for xc in columns:
+        for y in centred_cuts(y0 + M1_VIA, y1 - M1_VIA, VIA1, STRAP_PITCH - VIA1):
+            cuts.append((xc - VIA1 // 2, y, xc + VIA1 // 2, y + VIA1))
+    left = x0 + RING + VIA1_SPACE if "left" in sides else x0 + M1_VIA
+    right = x1 - RING - VIA1_SPACE if "right" in sides else x1 - M1_VIA
+    for yc in rows:
+        for x in centred_cuts(left, right, VIA1, STRAP_PITCH - VIA1):
+            cuts.append((x, yc - VIA1 // 2, x + VIA1, yc + VIA1 // 2))
+    return cuts
+
+
+@dataclass(frozen=True)
+class Strap:
+    """met2 over one side of a tap ring, on via1 along the side, up to its bus."""
+    net: str
+    side: str                  # left or right side of the ring
+    box: tuple                 # met2 over the side and on up to the bus
+    cuts: tuple                # via1 boxes along the side
+    pad: tuple                 # met2 across the bus
+    lands: tuple               # via2 boxes onto the bus
+
+
 @dataclass(frozen=True)
 class PlacedArray:
     switch: str
@@ -243,7 +280,7 @@ class StripPlan:
     bus_width: int
     risers: tuple              # (x, y0, y1, via2 y) of each met2 riser to a bus
     gates: tuple               # (port, x, top) of each gate riser from the bottom edge
-    ties: tuple                # (x, via1 y, riser) of each ring's tie to its bus
+    straps: tuple              # Strap over each side of each ring
     box: tuple                 # left, bottom, right, top of the drawn cell
 
     @property
@@ -258,6 +295,41 @@ class StripPlan:
 def _riser(x, y_from, bus_y):
     via_y = bus_y + (BUS - VIA2) // 2
     return x, y_from, via_y + VIA2 + 90, via_y
+
+
+def _near(a, b, space):
+    """True when two boxes overlap or lie closer than space."""
+    return a[0] < b[2] + space and b[0] < a[2] + space and a[1] < b[3] + space and b[1] < a[3] + space
+
+
+def _strap(net, side, left, y0, y1, bus_y, bus_right, others):
+    """The strap over one side of a ring, landing on its bus with a row of via2.
+
+    The pad across the bus grows outward from the ring where the bus reaches,
+    then inward, and stops m2.2 short of any riser.
+    """
+    right = left + RING
+    via_y = bus_y + (BUS - VIA2) // 2
+    pad_y0, pad_y1 = via_y - M2_VIA2, via_y + VIA2 + M2_VIA2
+    grow = BUS_PAD - RING
+    low, high = (left - grow, right) if side == "left" else (left, right + grow)
+    if low < 0:
+        low, high = 0, high - low
+    if high > bus_right:
+        low, high = low - (high - bus_right), bus_right
+    for _, (ox0, oy0, ox1, oy1) in others:
+        if oy0 >= pad_y1 + M2_SPACE or oy1 <= pad_y0 - M2_SPACE:
+            continue
+        if ox0 >= right:
+            high = min(high, ox0 - M2_SPACE)
+        elif ox1 <= left:
+            low = max(low, ox1 + M2_SPACE)
+    lands = centred_cuts(low + M2_VIA2, high - M2_VIA2, VIA2, VIA2_SPACE)
+    if len(lands) < 2:
+        raise ValueError(f"the {side} strap of the {net} ring has room for {len(lands)} via2 on its bus")
+    cuts = ring_cuts(left, y0, right, y1, ("left",))
+    return Strap(net, side, (left, y0, right, pad_y1), tuple(cuts), (low, pad_y0, high, pad_y1),
+                 tuple((x, via_y, x + VIA2, via_y + VIA2) for x in lands))
 
 
 def plan_strip(switches, nets):
@@ -319,6 +391,7 @@ def plan_strip(switches, nets):
         if body == "VOUT":
             wells.append((ring_left - well, ring_bottom - well, ring_right + well, ring_top + well))
         x = ring_right + well
+    bus_width = x
 
     # BUSES (met3), bottom up in the order given
     buses = []
@@ -337,25 +410,33 @@ def plan_strip(switches, nets):
     gates = []
     for placed in arrays:
         plan = placed.plan
-        risers.append(_riser(placed.x + plan.source_x, base_y + plan.riser_y - 100, bus(placed.switch, placed.b)))
-        risers.append(_riser(placed.x + plan.drain_x, base_y + plan.riser_y - 100, bus(placed.switch, placed.a)))
+        risers.append((placed.b, _riser(placed.x + plan.source_x, base_y + plan.riser_y - 100,
+                                        bus(placed.switch, placed.b))))
+        risers.append((placed.a, _riser(placed.x + plan.drain_x, base_y + plan.riser_y - 100,
+                                        bus(placed.switch, placed.a))))
         gates.append((placed.gate, placed.x + plan.gate_x, base_y + plan.gate_y + 100))
 
-    # ring ties: via1 on the top side of each ring, met2 to its bus
-    ties = []
+    # RING STRAPS: the risers cross each ring's top side and the gate risers its
+    # bottom side, so the straps run over the left and right sides
+    others = [(net, (x - RISER // 2, y0, x + RISER // 2, y1)) for net, (x, y0, y1, _) in risers]
+    others += [(port, (x - RISER // 2, 0, x + RISER // 2, top)) for port, x, top in gates]
+    straps = []
     for body, _, (x0, y0, x1, y1) in rings:
-        xc = x0 + RING // 2 + 500
-        xc -= xc % 10
-        vy = y1 - RING // 2 - VIA1 // 2
-        vy -= vy % 5
-        ties.append((xc, vy, _riser(xc, vy - M2_VIA, bus(f"{body} ring", body))))
+        for side, left in (("left", x0), ("right", x1 - RING)):
+            straps.append(_strap(body, side, left, y0, y1, bus(f"{body} ring", body), bus_width, others))
+    metal = others + [(strap.net, shape) for strap in straps for shape in (strap.box, strap.pad)]
+    for strap in straps:
+        for shape in (strap.box, strap.pad):
+            for net, other in metal:
+                if net != strap.net and _near(shape, other, M2_SPACE):
+                    raise ValueError(f"the {strap.side} strap of the {strap.net} ring comes within m2.2 of {net}")
 
     # EXTENT: every top-level shape and every placed array
     boxes = [(x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT) for _, _, (x0, y0, x1, y1) in rings]
     boxes += wells
-    boxes += [(0, y, x, y + BUS) for _, y in buses]
-    boxes += [(xc - RISER // 2, y0, xc + RISER // 2, y1) for xc, y0, y1, _ in risers]
-    boxes += [(xc - RISER // 2, y0, xc + RISER // 2, y1) for _, _, (xc, y0, y1, _) in ties]
+    boxes += [(0, y, bus_width, y + BUS) for _, y in buses]
+    boxes += [(xc - RISER // 2, y0, xc + RISER // 2, y1) for _, (xc, y0, y1, _) in risers]
+    boxes += [shape for strap in straps for shape in (strap.box, strap.pad)]
     boxes += [(xc - RISER // 2, 0, xc + RISER // 2, top) for _, xc, top in gates]
     for placed in arrays:
         left, bottom, right, top = placed.plan.extent
@@ -363,8 +444,8 @@ def plan_strip(switches, nets):
     box = (min(b[0] for b in boxes), min(b[1] for b in boxes),
            max(b[2] for b in boxes), max(b[3] for b in boxes))
 
-    return StripPlan(tuple(arrays), tuple(rings), tuple(wells), tuple(buses), x,
-                     tuple(risers), tuple(gates), tuple(ties), box)
+    return StripPlan(tuple(arrays), tuple(rings), tuple(wells), tuple(buses), bus_width,
+                     tuple(riser for _, riser in risers), tuple(gates), tuple(straps), box)
 
 
 def _draw_riser(canvas, riser):
@@ -397,9 +478,13 @@ def draw_strip(layout, name, switches, nets, cell_prefix):
         canvas.rect("met2", x - RISER // 2, 0, x + RISER // 2, top)
         canvas.port(port, "met2", x - RISER // 2, 0, x + RISER // 2, PORT_DEPTH)
 
-    # ring ties
-    for x, via_y, riser in plan.ties:
-        canvas.rect("via", x - VIA1 // 2, via_y, x + VIA1 // 2, via_y + VIA1)
-        _draw_riser(canvas, riser)
+    # RING STRAPS
+    for strap in plan.straps:
+        canvas.rect("met2", *strap.box)
+        canvas.rect("met2", *strap.pad)
+        for cut in strap.cuts:
+            canvas.rect("via", *cut)
+        for cut in strap.lands:
+            canvas.rect("via2", *cut)
 
     return canvas

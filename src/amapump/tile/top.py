@@ -1,0 +1,284 @@
+"""The pump's top cell: the capacitor array over the switch strip and the logic strip, wired in metal."""
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from . import logic_cells as cells
+from .capacitor import draw_array, draw_unit
+from .draw import Canvas, centred_cuts
+from .floorplan import DBU_UM, array_plan, logic_plan, plan_pump, strip_plan
+from .logic_strip import RING as LOGIC_RING, STRAP as LOGIC_STRAP, draw_strip as draw_logic_strip
+from .rules import rule_nm
+from .switches import draw_strip
+
+TRACK = 500                    # met3 tracks, as wide as the switch strip's buses
+PITCH = 1000
+WIRE = 400                     # met4 wires, as wide as the logic strip's port straps
+CLEAR = 700                    # a strip's edge to the nearest track
+ARRAY_CLEAR = 1500             # last track to the array's met3, past capm.2b_a
+MARGIN = 5000                  # all round, for the pins
+GAP = 10000                    # switch strip to logic strip
+PIN = 500
+VIA2 = rule_nm("via2.1a_a")
+VIA3 = rule_nm("via3.1_a")
+M3_VIA = rule_nm("via3.4")
+M4_VIA = rule_nm("m4.3")
+M2_VIA2 = rule_nm("via2.5")
+PAD = 500                      # met3 pad of a via stack onto a gate riser
+RISER_LANDING = 150            # via2 of that stack, above the riser's bottom end
+BUS_TAPS = 1000                # pitch of the met4 taps from the switch strip's buses
+VOUT_JOG_Y = 20000             # where VOUT enters the logic strip, on its VOUT strap
+VSS_PAD = 3000                 # met3 along the logic strip's ring where VSS joins it
+
+# the pump's pin names of the logic strip's ports
+PIN_NAMES = {"RATIO1": "RATIO[1]", "RATIO0": "RATIO[0]"}
+CONTROL_PINS = ("CLK", "EN", "RATIO1", "RATIO0")
+LEFT_PINS = ("VSS", "VIN", "VOUT")
+
+
+@dataclass(frozen=True)
+class TopPlan:
+    """Everything the top cell holds, in nm from its lower left."""
+    width: int                 # of what is drawn; the pins sit on the left and bottom edges
+    height: int
+    placed_um2: float          # plan_pump's outline, with its margin on every side
+    array: tuple               # origin of each part's cell
+    switch_strip: tuple
+    logic_strip: tuple
+    shapes: tuple              # (layer, x0, y0, x1, y1)
+    ports: tuple               # (name, metal, x0, y0, x1, y1)
+    tracks: tuple              # (net, y) of the channel's tracks, then the lower channel's
+
+    @property
+    def area_um2(self):
+        return self.width * self.height / 1e6
+
+
+class _Wiring:
+    def __init__(self):
+        self.shapes = []
+        self.ports = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.shapes.append((layer, x0, y0, x1, y1))
+
+    def via3(self, x, y):
+        """via3 centred on (x, y) between a met3 track and a met4 wire."""
+        self.rect("via3", x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)
+
+    def via2_row(self, x0, x1, y):
+        """via2 cuts centred on y across [x0, x1], between met2 and a met3 track."""
+        for x in centred_cuts(x0 + M2_VIA2, x1 - M2_VIA2, VIA2, rule_nm("via2.2")):
+            self.rect("via2", x, y - VIA2 // 2, x + VIA2, y + VIA2 // 2)
+
+    def met4(self, x, y0, y1):
+        """A met4 wire between two via3 centres, ending past each by the enclosure."""
+        low, high = sorted((y0, y1))
+        reach = VIA3 // 2 + M4_VIA
+        self.rect("met4", x - WIRE // 2, low - reach, x + WIRE // 2, high + reach)
+
+    def track(self, y, x0, x1):
+        """A met3 track centred on y between two via centres."""
+        low, high = sorted((x0, x1))
+        reach = VIA3 // 2 + M3_VIA + 100
+        self.rect("met3", low - reach, y - TRACK // 2, high + reach, y + TRACK // 2)
+
+    def riser_stack(self, x, y):
+        """via2, a met3 pad and via3 stacked on a gate riser at (x, y)."""
+        self.rect("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+        self.rect("met3", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+        self.via3(x, y)
+
+
+def plan_top(design):
+    """The top cell as it will be drawn; see plan_pump for the parts' places."""
+    strip = strip_plan(design)
+    logic = logic_plan(design)
+    array = array_plan(design)
+
+    # EXITS of the logic strip: pins, and wires to the switch strip's gates and the capacitor nodes
+    nodes = [name + side for name, _ in design.capacitors for side in ("T", "B")]
+    gates = {port for port, _, _ in strip.gates}
+    lower = [e for e in logic.exits if e[2] == 0 and e[0] not in CONTROL_PINS]
+    upper = [e for e in logic.exits if e[2] > 0]
+    stray = [e[0] for e in logic.exits if e[0] not in gates and e[0] not in nodes and e[0] not in CONTROL_PINS]
+    if stray:
+        raise ValueError(f"logic strip ports {', '.join(stray)} have nothing to reach in the top cell")
+    upper_gates = [e for e in upper if e[0] in gates]
+
+    # CHANNELS: gate tracks then node tracks above the strips, one track per net below them.
+    # A boosted gate keeps an empty track on each side, because met3 is thick and the
+    # coupling to a neighbour at the least spacing would take a large share of its boost.
+    boosted = {s.gate for s in design.switches if any(s.name == name for name, *_ in design.boost)}
+
+    def spaced(nets):
+        slots = []
+        for net in nets:
+            if net in boosted and slots and slots[-1] is not None:
+                slots.append(None)
+            elif slots and slots[-1] in boosted:
+                slots.append(None)
+            slots.append(net)
+        return slots
+
+    channel_tracks = spaced([e[0] for e in sorted(upper_gates, key=lambda e: e[1])] + nodes)
+    lower_tracks = spaced([e[0] for e in sorted(lower, key=lambda e: -e[1])])
+    if lower_tracks and lower_tracks[-1] in boosted:
+        lower_tracks.append(None)
+    channel = CLEAR + (len(channel_tracks) - 1) * PITCH + TRACK + ARRAY_CLEAR
+    lower_height = (len(lower_tracks) - 1) * PITCH + TRACK + CLEAR if lower_tracks else 0
+    pump = plan_pump(design, (logic.width * DBU_UM, logic.height * DBU_UM), channel * DBU_UM,
+                     GAP * DBU_UM, MARGIN * DBU_UM, lower_height * DBU_UM)
+
+    def nm_xy(point):
+        return round(point[0] / DBU_UM), round(point[1] / DBU_UM)
+
+    array_x, array_y = nm_xy(pump.cap_array)
+    strip_x, strip_y = nm_xy(pump.switch_strip)
+    logic_x, logic_y = nm_xy(pump.logic_strip)
+    logic_x -= logic.box[0]
+    logic_y -= logic.box[1]
+    row_top = strip_y + strip.box[3]
+
+    track_y = {net: row_top + CLEAR + TRACK // 2 + index * PITCH
+               for index, net in enumerate(channel_tracks) if net is not None}
+    low_y = {net: MARGIN + TRACK // 2 + index * PITCH for index, net in enumerate(lower_tracks) if net is not None}
+
+    wiring = _Wiring()
+    riser_y = strip_y + RISER_LANDING + VIA2 // 2 + rule_nm("m2.5")
+    gate_x = {port: strip_x + x for port, x, _ in strip.gates}
+    bus_y = {net: strip_y + y + TRACK // 2 for net, y in strip.buses}
+    strip_right = strip_x + strip.bus_width
+    gap_left = strip_x + strip.box[2]
+
+    # UPPER EXITS: gates over the switch strip to their risers, nodes up to their tracks
+    for net, x, _, top in upper:
+        x += logic_x
+        top += logic_y
+        wiring.met4(x, top, track_y[net])
+        wiring.via3(x, track_y[net])
+        if net in gates:
+            wiring.track(track_y[net], x, gate_x[net])
+            wiring.via3(gate_x[net], track_y[net])
+            wiring.met4(gate_x[net], track_y[net], riser_y)
+            wiring.riser_stack(gate_x[net], riser_y)
+
+    # LOWER EXITS: down to the lower channel, then to the gate risers or up the gap to a node
+    node_climb = gap_left + 1500
+    for net, x, bottom, _ in lower:
+        x += logic_x
+        wiring.met4(x, logic_y + bottom, low_y[net])
+        wiring.via3(x, low_y[net])
+        if net in gates:
+            wiring.track(low_y[net], x, gate_x[net])
+            wiring.via3(gate_x[net], low_y[net])
+            wiring.met4(gate_x[net], low_y[net], riser_y)
+            wiring.riser_stack(gate_x[net], riser_y)
+        else:
+            wiring.track(low_y[net], x, node_climb)
+            wiring.via3(node_climb, low_y[net])
+            wiring.met4(node_climb, low_y[net], track_y[net])
+            wiring.via3(node_climb, track_y[net])
+            node_climb += PITCH
+
+    # ARRAY PORTS down to the node tracks
+    straps = array.straps()
+    for net in nodes:
+        x0, x1 = straps[net]
+        x0 += array_x
+        x1 += array_x
+        centre = (x0 + x1) // 2
+        if net.endswith("T"):
+            wiring.met4(centre, track_y[net], array_y)
+            wiring.via3(centre, track_y[net])
+        else:
+            wiring.rect("met2", x0, track_y[net] - TRACK // 2, x1, array_y + 1000)
+            wiring.via2_row(x0, x1, track_y[net])
+
+    # SWITCH STRIP BUSES up to the node tracks, left of the gates that come down over the strip
+    tap_x = strip_x + 3000
+    for net in nodes:
+        wiring.via3(tap_x, bus_y[net])
+        wiring.met4(tap_x, bus_y[net], track_y[net])
+        wiring.via3(tap_x, track_y[net])
+        tap_x += BUS_TAPS
+    if tap_x > min(gate_x[e[0]] for e in upper_gates) - PITCH:
+        raise ValueError("the switch strip's bus taps run into the gate wires over it")
+
+    # a node track runs from its leftmost to its rightmost via
+    for net in nodes:
+        xs = [s[1] + (s[3] - s[1]) // 2 for s in wiring.shapes
+              if s[0] in ("via3", "via2") and s[2] <= track_y[net] <= s[4]]
+        wiring.track(track_y[net], min(xs), max(xs))
+
+    # VSS: the array's ring down to the switch strip's VSS bus, through the first dummy gap
+    gap = (array.column_x[0] + array.unit_w + array.column_x[1]) // 2
+    gap -= gap % 10
+    ring_y = array_y + array.row_y[0] + array.unit_l // 2
+    wiring.via3(array_x + gap, ring_y)
+    wiring.met4(array_x + gap, ring_y, bus_y["VSS"])
+    wiring.via3(array_x + gap, bus_y["VSS"])
+
+    # VSS onto the met2 over the logic strip's ring, and VOUT down the gap to its VOUT strap
+    ring_left = logic_x + logic.ring[0]
+    wiring.rect("met3", strip_right - TRACK, bus_y["VSS"] - TRACK // 2, ring_left + LOGIC_RING, bus_y["VSS"] + TRACK // 2)
+    wiring.rect("met3", ring_left, bus_y["VSS"] - VSS_PAD // 2, ring_left + LOGIC_RING, bus_y["VSS"] + VSS_PAD // 2)
+    centre = ring_left + LOGIC_RING // 2
+    for y in centred_cuts(bus_y["VSS"] - VSS_PAD // 2 + M2_VIA2, bus_y["VSS"] + VSS_PAD // 2 - M2_VIA2,
+                          VIA2, rule_nm("via2.2")):
+        wiring.rect("via2", centre - VIA2 // 2, y, centre + VIA2 // 2, y + VIA2)
+    vout_x = gap_left + GAP // 2
+    jog_y = logic_y + VOUT_JOG_Y
+    wiring.track(bus_y["VOUT"], strip_right - TRACK, vout_x)
+    wiring.via3(vout_x, bus_y["VOUT"])
+    wiring.met4(vout_x, bus_y["VOUT"], jog_y)
+    wiring.via3(vout_x, jog_y)
+    wiring.track(jog_y, vout_x, logic_x + logic.strap_x + LOGIC_STRAP // 2)
+    if not logic.rows_y[0] + cells.ROW_HEIGHT - cells.RAIL < VOUT_JOG_Y < logic.rows_y[1] + cells.RAIL:
+        raise ValueError("VOUT would enter the logic strip off its VOUT strap")
+
+    # PINS: supplies at the left edge, control inputs at the bottom edge
+    for net in LEFT_PINS:
+        y = bus_y[net]
+        wiring.rect("met3", 0, y - TRACK // 2, strip_x + 1000, y + TRACK // 2)
+        wiring.ports.append((net, "met3", 0, y - TRACK // 2, PIN, y + TRACK // 2))
+    for net, x, bottom, _ in logic.exits:
+        if net in CONTROL_PINS:
+            x += logic_x
+            wiring.rect("met4", x - WIRE // 2, 0, x + WIRE // 2, logic_y + bottom + 500)
+            wiring.ports.append((PIN_NAMES.get(net, net), "met4", x - WIRE // 2, 0, x + WIRE // 2, PIN))
+
+    # the array is the widest and topmost part, so it bounds what is drawn
+    width = array_x + array.width
+    height = array_y + array.height
+    reach = max(max(x1 for _, _, _, x1, _ in wiring.shapes), logic_x + logic.box[2], strip_x + strip.box[2])
+    if reach > width or max(y1 for *_, y1 in wiring.shapes) > height:
+        raise ValueError("the top cell's wiring reaches past the capacitor array")
+    tracks = tuple(track_y.items()) + tuple(low_y.items())
+    return TopPlan(width, height, pump.area_um2, (array_x, array_y), (strip_x, strip_y), (logic_x, logic_y),
+                   tuple(wiring.shapes), tuple(wiring.ports), tracks)
+
+
+def draw_top(layout, design):
+    """The top cell and every cell under it, into one layout; returns the top cell's canvas."""
+    plan = plan_top(design)
+    parts = array_plan(design)
+    unit = draw_unit(layout, design.cell("unit_cap"), parts.unit_w, parts.unit_l)
+    array = draw_array(layout, design.cell("cap_array"), parts, unit)
+    strip = draw_strip(layout, design.cell("switch_strip"), [dict(name=s.name, kind=s.kind, w_um=s.w_um,
+                       l_um=s.l_um, fingers=s.fingers, a=s.a, b=s.b, gate=s.gate, body=s.body)
+                       for s in design.switches], [net for net, _ in strip_plan(design).buses], design.cell(""))
+    logic = draw_logic_strip(layout, design.cell("logic_strip"), logic_plan(design), design.cell(""))
+
+    canvas = Canvas(layout, design.name)
+    canvas.place(array, *plan.array)
+    canvas.place(strip, *plan.switch_strip)
+    canvas.place(logic, *plan.logic_strip)
+    for layer, x0, y0, x1, y1 in plan.shapes:
+        canvas.rect(layer, x0, y0, x1, y1)
+    for name, metal, x0, y0, x1, y1 in plan.ports:
+        canvas.port(name, metal, x0, y0, x1, y1)
+    return canvas

@@ -42,8 +42,8 @@ The topology (nodes, capacitors, switches, the phases in which each conducts and
 |---|---|---|
 | `indoor_pump_unit_cap` | capm over met3, via3 field, met4 plate | TOP, BOT |
 | `indoor_pump_cap_array` | one band of columns per capacitor, one ring of dummy units on VSS, one met2 bottom strap and one met4 top strap per capacitor | C1T C1B C2T C2B C3T C3B VSS |
-| `indoor_pump_switch_strip` | one finger array per switch, nfets in a p+ ring on VSS, pfets in an n+ ring in n-well on VOUT, met3 buses | VIN VOUT VSS C1T C1B C2T C2B C3T C3B and one gate per switch |
-| `indoor_pump_logic_strip` | clock input and non-overlap latch, EN synchroniser, RATIO latch, decoder, drivers and boost circuits in two rows of row cells, met2 routing channel with the phase bus, p+ guard ring on VSS | VOUT VSS CLK EN RATIO1 RATIO0, one gate per switch, and the far terminals C1B C1T C2T C3T of the boosted switches |
+| `indoor_pump_switch_strip` | one finger array per switch, nfets in a p+ ring on VSS, pfets in an n+ ring in n-well on VOUT, each ring strapped in met2 along its left and right sides to its met3 bus | VIN VOUT VSS C1T C1B C2T C2B C3T C3B and one gate per switch |
+| `indoor_pump_logic_strip` | clock input and non-overlap latch, EN synchroniser, RATIO latch, decoder, drivers and boost circuits in two rows of row cells, met2 routing channel with the phase bus, p+ guard ring on VSS strapped in met2 all round | VOUT VSS CLK EN RATIO1 RATIO0, one gate per switch, and the far terminals C1B C1T C2T C3T of the boosted switches |
 
 Every rule value the tiler uses is in `src/amapump/tile/rules.py`, under the rule's name in the kit's KLayout deck, or Magic's name where the deck does not check it.
 

@@ -32,7 +32,7 @@ A switch that the ratio parks closed keeps ON high and LIFT low, so its bottom p
 
 ## Layout
 
-The strip is two rows of row cells facing one routing channel, inside a p+ guard ring on VSS with contacts and met1 along its whole length.
+The strip is two rows of row cells facing one routing channel, inside a p+ guard ring on VSS with contacts and met1 along its whole length. A met2 ring lies over the ring's met1 on a row of via1 at a 0.6 um pitch all round, and carries the VSS port on the left side. No met2 of the strip crosses the ring, because the channel and the cells keep their met2 inside it and the ports leave in met4.
 
 - Row cells (`src/amapump/tile/logic_cells.py`, `flop_cell.py`) are 5.5 um tall with met1 rails, a p+ tap under VSS and an n+ tap in n-well under VOUT in every cell, so the taps are continuous along each row. The upper row is mirrored so its pins face the channel. The boost cell and the single pfets of the boost circuits keep their own n-well 1.27 um from the row's well.
 - Every pin leaves its cell as a met3 stub to a met2 track in the channel. Tracks are assigned by a left-edge algorithm that honours the vertical constraints between the rows' stubs. The clock-phase wires (`phase_a`, `phase_b`, `pa`, `pa_b`, `pal`, `pal_b`, `pb`, `pb_b`) run on neighbouring tracks as the phase bus, at the specification's `phase_bus_pitch_um` (0.65 um), which is also the pitch of the rest of the channel.
