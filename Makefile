@@ -6,7 +6,8 @@ DESIGN ?= designs/indoor_pump.json
 CONFIG ?= signoff/indoor_pump.toml
 SPEC ?= specs/indoor_pump.yaml
 
-.PHONY: all setup layout netlist test signoff pending clean characterise size check-size extract logic-runs logic-check
+.PHONY: all setup layout netlist test signoff pending clean characterise size check-size extract logic-runs logic-check \
+	bench-compare
 
 all: layout netlist
 
@@ -20,7 +21,7 @@ layout:
 	$(AMAPUMP) tile $(DESIGN) -o build/gds
 
 netlist:
-	$(AMAPUMP) netlist $(DESIGN) -o build/spice
+	$(AMAPUMP) netlist $(DESIGN) --spec $(SPEC) -o build/spice
 
 test:
 	PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider
@@ -51,6 +52,10 @@ logic-runs: extract
 logic-check: extract
 	$(AMAPUMP) logic-runs $(DESIGN) --spec $(SPEC) --only deadtime,leak --corners ff_60 --rails 1.8 --check \
 		-o build/logic-check --work build/logic-check
+
+# the load and leak figures of the last signoff run, one point each, against the sizing model and a second simulation
+bench-compare:
+	$(AMAPUMP) bench-compare $(DESIGN) --spec $(SPEC) -o build/bench-compare
 
 pending:
 	@cat signoff/pending

@@ -2,7 +2,7 @@ import pytest
 
 from amapump.netlist import TOP_PORTS
 from amapump.tile import floorplan, plan_pump, plan_top, strip_plan
-from amapump.tile.top import PITCH, TRACK
+from amapump.tile.top import GATE_PITCH, GATE_TRACK, TRACK
 
 from layout_facts import labels
 
@@ -35,15 +35,18 @@ def test_each_switch_gate_is_reached_once(design, plan):
     assert sorted(x for x, _ in stacks) == sorted(x0 + x for _, x, _ in strip.gates)
 
 
-def test_boosted_gates_have_no_neighbour_at_one_pitch(design, plan):
-    boosted = {s.gate for s in design.switches if any(s.name == name for name, *_ in design.boost)}
-    assert boosted
+def test_gate_tracks_are_thin_and_kept_apart(design, plan):
+    gates = {s.gate for s in design.switches}
     channels = [dict(plan.tracks[:10]), dict(plan.tracks[10:])]
+    assert sorted(channels[0]) == sorted(["G_TOP2", "G_TOP3", "G_IN", "G_OUT2", "C1T", "C1B", "C2T", "C2B", "C3T", "C3B"])
     for tracks in channels:
         for net, y in tracks.items():
-            if net in boosted:
-                neighbours = [other for other, v in tracks.items() if other != net and abs(v - y) <= PITCH]
-                assert not neighbours, (net, neighbours)
+            if net in gates:
+                nearest = min(abs(v - y) for other, v in tracks.items() if other != net)
+                assert nearest >= GATE_PITCH, net
+                widths = {box[3] - box[1] for layer, *box in plan.shapes
+                          if layer == "met3" and box[1] < y < box[3] and box[2] - box[0] > 5 * TRACK}
+                assert widths == {GATE_TRACK}, net
 
 
 def test_every_track_carries_two_vias_or_more(plan):

@@ -54,6 +54,13 @@ def netlist(args):
 
     design = load(args.design)
     files = {f"{cell}.spice": text.encode() for cell, text in netlists(design, args.design).items()}
+    if args.spec:
+        from .bench_parameters import bench_parameters
+
+        if f"{design.name}.spice" not in files:
+            raise DesignError(f"{args.design} has no logic strip, so there is no whole pump to write bench "
+                              "parameters for")
+        files[f"{design.name}_bench.spice"] = bench_parameters(design, args.spec, args.design).encode()
     for path in _write_all(args.output, files):
         print(f"wrote {path}")
 
@@ -133,6 +140,25 @@ def logic_runs(args):
     return 1 if (args.check and misses) else 0
 
 
+def bench_compare(args):
+    from . import bench_compare as compare
+    from .spec import load as load_spec
+
+    design = load(args.design)
+    spec = load_spec(args.spec)
+    netlists = {"schematic": args.schematic, "extracted": args.extracted}
+    listed = compare.listed_misses(args.pending)
+    results, notes = compare.compare(design, spec, args.load, args.leak, netlists, args.work)
+    judged = compare.verdicts(results, listed)
+    generator = f"amapump bench-compare {args.design} --spec {args.spec} --load {args.load} --leak {args.leak}"
+    for path in _write_all(args.output, {"report.md": compare.report(results, notes, generator, listed).encode()}):
+        print(f"wrote {path}")
+    for item, verdict, _ in judged:
+        print(f"{item.figure} at {item.where}: bench {item.bench:.4g}, {item.against} {item.reference:.4g}, "
+              f"ratio {item.ratio:.3f} within {100 * item.tolerance:g} %: {verdict}")
+    return 1 if any(fails for *_, fails in judged) else 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="amapump", description=__doc__)
     top.add_argument("--version", action="version", version=f"amapump {__version__}")
@@ -145,6 +171,7 @@ def parser():
 
     command = commands.add_parser("netlist", help="write every cell's schematic as SPICE")
     command.add_argument("design")
+    command.add_argument("--spec", help="also write the bench parameters predicted from this specification")
     command.add_argument("-o", "--output", default="build/spice")
     command.set_defaults(run=netlist)
 
@@ -166,6 +193,18 @@ def parser():
     command.add_argument("--temps", default="0,27,60", help="temperatures in C")
     command.add_argument("-o", "--output", default="build/size")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("bench-compare", help="load and leak bench figures against the model and a second run")
+    command.add_argument("design")
+    command.add_argument("--spec", default="specs/indoor_pump.yaml")
+    command.add_argument("--load", default="build/signoff/indoor_pump/spec/load", help="the load bench's run folders")
+    command.add_argument("--leak", default="build/signoff/indoor_pump/spec/leak", help="the leak bench's run folders")
+    command.add_argument("--schematic", default="build/spice")
+    command.add_argument("--extracted", default="build/extracted")
+    command.add_argument("--work", default="build/bench-compare")
+    command.add_argument("--pending", default="signoff/pending", help="the list whose compare: rows are listed misses")
+    command.add_argument("-o", "--output", default="build/bench-compare")
+    command.set_defaults(run=bench_compare)
 
     command = commands.add_parser("logic-runs", help="transistor-level runs of the extracted logic strip")
     command.add_argument("design")

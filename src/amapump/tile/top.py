@@ -12,8 +12,10 @@ from .logic_strip import RING as LOGIC_RING, STRAP as LOGIC_STRAP, draw_strip as
 from .rules import rule_nm
 from .switches import draw_strip
 
-TRACK = 500                    # met3 tracks, as wide as the switch strip's buses
+TRACK = 500                    # met3 node tracks, as wide as the switch strip's buses, and via pads
 PITCH = 1000
+GATE_TRACK = rule_nm("m3.1")   # met3 gate tracks between their via pads
+GATE_PITCH = 1500
 WIRE = 400                     # met4 wires, as wide as the logic strip's port straps
 CLEAR = 700                    # a strip's edge to the nearest track
 ARRAY_CLEAR = 1500             # last track to the array's met3, past capm.2b_a
@@ -80,11 +82,14 @@ class _Wiring:
         reach = VIA3 // 2 + M4_VIA
         self.rect("met4", x - WIRE // 2, low - reach, x + WIRE // 2, high + reach)
 
-    def track(self, y, x0, x1):
-        """A met3 track centred on y between two via centres."""
+    def track(self, y, x0, x1, width=TRACK):
+        """A met3 track centred on y between two via centres, with a pad at each end."""
         low, high = sorted((x0, x1))
         reach = VIA3 // 2 + M3_VIA + 100
-        self.rect("met3", low - reach, y - TRACK // 2, high + reach, y + TRACK // 2)
+        self.rect("met3", low - reach, y - width // 2, high + reach, y + width // 2)
+        if width < TRACK:
+            for x in (low, high):
+                self.rect("met3", x - TRACK // 2, y - TRACK // 2, x + TRACK // 2, y + TRACK // 2)
 
     def riser_stack(self, x, y):
         """via2, a met3 pad and via3 stacked on a gate riser at (x, y)."""
@@ -110,26 +115,26 @@ def plan_top(design):
     upper_gates = [e for e in upper if e[0] in gates]
 
     # CHANNELS: gate tracks then node tracks above the strips, one track per net below them.
-    # A boosted gate keeps an empty track on each side, because met3 is thick and the
-    # coupling to a neighbour at the least spacing would take a large share of its boost.
-    boosted = {s.gate for s in design.switches if any(s.name == name for name, *_ in design.boost)}
+    # A gate track is met3 at its least width, GATE_PITCH from the next one, because met3 is
+    # thick and at the least spacing the coupling to its neighbours took most of a gate's
+    # wiring, and that charge is drawn from VOUT every period.
+    channel_tracks = [e[0] for e in sorted(upper_gates, key=lambda e: e[1])] + nodes
+    lower_tracks = [e[0] for e in sorted(lower, key=lambda e: -e[1])]
 
-    def spaced(nets):
-        slots = []
+    def offsets(nets):
+        """Centre of each track above the first one's."""
+        found, y, last = {}, 0, None
         for net in nets:
-            if net in boosted and slots and slots[-1] is not None:
-                slots.append(None)
-            elif slots and slots[-1] in boosted:
-                slots.append(None)
-            slots.append(net)
-        return slots
+            if last is not None:
+                y += GATE_PITCH if net in gates or last in gates else PITCH
+            found[net] = y
+            last = net
+        return found
 
-    channel_tracks = spaced([e[0] for e in sorted(upper_gates, key=lambda e: e[1])] + nodes)
-    lower_tracks = spaced([e[0] for e in sorted(lower, key=lambda e: -e[1])])
-    if lower_tracks and lower_tracks[-1] in boosted:
-        lower_tracks.append(None)
-    channel = CLEAR + (len(channel_tracks) - 1) * PITCH + TRACK + ARRAY_CLEAR
-    lower_height = (len(lower_tracks) - 1) * PITCH + TRACK + CLEAR if lower_tracks else 0
+    channel_offsets = offsets(channel_tracks)
+    lower_offsets = offsets(lower_tracks)
+    channel = CLEAR + max(channel_offsets.values()) + TRACK + ARRAY_CLEAR
+    lower_height = max(lower_offsets.values()) + TRACK + CLEAR if lower_tracks else 0
     pump = plan_pump(design, (logic.width * DBU_UM, logic.height * DBU_UM), channel * DBU_UM,
                      GAP * DBU_UM, MARGIN * DBU_UM, lower_height * DBU_UM)
 
@@ -143,9 +148,8 @@ def plan_top(design):
     logic_y -= logic.box[1]
     row_top = strip_y + strip.box[3]
 
-    track_y = {net: row_top + CLEAR + TRACK // 2 + index * PITCH
-               for index, net in enumerate(channel_tracks) if net is not None}
-    low_y = {net: MARGIN + TRACK // 2 + index * PITCH for index, net in enumerate(lower_tracks) if net is not None}
+    track_y = {net: row_top + CLEAR + TRACK // 2 + offset for net, offset in channel_offsets.items()}
+    low_y = {net: MARGIN + TRACK // 2 + offset for net, offset in lower_offsets.items()}
 
     wiring = _Wiring()
     riser_y = strip_y + RISER_LANDING + VIA2 // 2 + rule_nm("m2.5")
@@ -161,7 +165,7 @@ def plan_top(design):
         wiring.met4(x, top, track_y[net])
         wiring.via3(x, track_y[net])
         if net in gates:
-            wiring.track(track_y[net], x, gate_x[net])
+            wiring.track(track_y[net], x, gate_x[net], GATE_TRACK)
             wiring.via3(gate_x[net], track_y[net])
             wiring.met4(gate_x[net], track_y[net], riser_y)
             wiring.riser_stack(gate_x[net], riser_y)
@@ -173,7 +177,7 @@ def plan_top(design):
         wiring.met4(x, logic_y + bottom, low_y[net])
         wiring.via3(x, low_y[net])
         if net in gates:
-            wiring.track(low_y[net], x, gate_x[net])
+            wiring.track(low_y[net], x, gate_x[net], GATE_TRACK)
             wiring.via3(gate_x[net], low_y[net])
             wiring.met4(gate_x[net], low_y[net], riser_y)
             wiring.riser_stack(gate_x[net], riser_y)

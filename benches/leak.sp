@@ -1,0 +1,56 @@
+* indoor pump: current drawn from the output rail with the pump disabled
+XDUT vin vout vss clk en ratio1 ratio0 indoor_pump
+VSS vss 0 0
+VIN vin 0 {vin}
+VOUT vout 0 {vdd}
+VCLK clk 0 0
+VEN en 0 0
+VR1 ratio1 0 0
+VR0 ratio0 0 0
+
+* The default gmin of 1 pS across every junction added about 0.13 nA at every corner, as
+* much as the whole leakage at tt, so it is set far below the pA that an off finger leaks.
+.option gmin=1e-18 abstol=1e-15
+
+* The flying-capacitor nodes float, and only their leakage sets them. The operating point
+* needs gmin stepping at most corners, and where every stepping method fails ngspice falls
+* back on a 10 us transient from zero, which leaves the nodes far from equilibrium and still
+* prints a current. The figure is therefore taken at the end of a 100 s transient from the
+* operating point, and it is printed only if the run held still from its first step on: the
+* rail current moves by under 1 %, the flying nodes by 5 mV in all, and the currents of all
+* sources add up. The first point itself is not used, because at ff_60 ngspice reported the
+* rail source's current there as +0.92 nA against -0.46 nA at every later point.
+.control
+set num_threads=1
+tran 1 100
+let n = length(time) - 1
+let rail = -i(VOUT)*1e9
+let input = -i(VIN)*1e9
+let ground = i(VSS)*1e9
+let pins = (i(VCLK) + i(VEN) + i(VR1) + i(VR0))*1e9
+let c1t = v(xdut.c1t)
+let c1b = v(xdut.c1b)
+let c2t = v(xdut.c2t)
+let c2b = v(xdut.c2b)
+let c3t = v(xdut.c3t)
+let c3b = v(xdut.c3b)
+let moved = abs(rail[n] - rail[1])
+let kcl = abs(rail[n] + input[n] - pins[n] - ground[n])
+let drift = abs(c1t[n] - c1t[1]) + abs(c1b[n] - c1b[1]) + abs(c2t[n] - c2t[1])
+let drift = drift + abs(c2b[n] - c2b[1]) + abs(c3t[n] - c3t[1]) + abs(c3b[n] - c3b[1])
+let bound = 0.01*abs(rail[n]) + 1e-4
+let held = moved le bound
+let balanced = kcl le bound
+let settled = drift le 5e-3
+if held and balanced and settled
+  let ileak = rail[n]
+  let iin = input[n]
+  let ivss = ground[n]
+  print ileak
+  print iin
+  print ivss
+else
+  echo "leak: no equilibrium, rail moved $&moved nA, sources off by $&kcl nA, the flying nodes by $&drift V"
+end
+.endc
+.end

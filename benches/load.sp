@@ -1,0 +1,99 @@
+* indoor pump: output voltage and efficiency under load
+.include $ROOT/build/spice/indoor_pump_bench.spice
+
+XDUT vin vout vss clk en ratio1 ratio0 indoor_pump
+VSS vss 0 0
+VIN vin 0 {vin}
+CSTORE vout 0 20p
+ILOAD vout 0 {iload}
+
+* CLOCK, ENABLE AND RATIO AT THE RAIL'S LEVEL
+.param period = {1/pump_clock}
+.param edge = 2n
+VCLKREF clkref 0 PULSE(0 1 {period/2} {edge} {edge} {period/2 - edge} {period})
+BCLK clkdrive 0 V = v(vout)*v(clkref)
+VCLK clkdrive clk 0
+VENREF enref 0 PWL(0 0 {period/4} 0 {period/4 + edge} 1)
+BEN en 0 V = v(vout)*v(enref)
+.param bit1 = {ratio > 2.5 ? 1 : 0}
+.param bit0 = {ratio > 3.5 ? 1 : 0}
+BR1 ratio1 0 V = {bit1}*v(vout)
+BR0 ratio0 0 V = {bit0}*v(vout)
+
+* CHARGE FROM VIN AND ENERGY FROM CLK
+* Both are integrated inside the simulation, 1 V for 1 nC and 1 V for 1 pJ. A meas integ
+* of the source current over the same window missed the input charge by up to 35 % at
+* 10 nA, depending on the time step, while these agree within 0.2 % from period/200 to
+* period/1000.
+FQIN 0 qin VIN -1
+CQIN qin 0 1n
+RQIN qin 0 1e15
+BECLK 0 eclk I = v(clk)*i(VCLK)
+CECLK eclk 0 1p
+RECLK eclk 0 1e15
+
+* PREDICTED STEADY STATE AT THE FIRST PHASE A
+* The run starts from these with uic and every other node at 0 V. Without uic, an operating
+* point that converged only by ngspice's transient fallback dropped the .ic values, and the
+* run began with an empty rail, on which the logic can't start the pump.
+.ic v(qin)=0 v(eclk)=0 v(vout)={pump_vout}
++ v(xdut.c1t)={pump_c1_start} v(xdut.c1b)=0
++ v(xdut.c2t)={pump_c2_start} v(xdut.c2b)=0
++ v(xdut.c3t)={pump_c3_start} v(xdut.c3b)=0
+
+* WINDOWS IN CLOCK PERIODS
+.param settle = 10
+.param window = 10
+.csparam start = {period/2 + settle*period}
+.csparam stop = {period/2 + (settle + window)*period}
+.csparam finish = {period/2 + (settle + window + 0.25)*period}
+.csparam step = {period/100}
+.csparam load_amps = {iload}
+.csparam stack_ratio = {ratio}
+.csparam input_volts = {vin}
+
+* With the trapezoidal rule the logic strip's nodes rang, and with the default reltol the EN
+* synchroniser and RATIO latches lost their state at a clock edge in trial runs at 9 kHz
+* (ff_0 and ff_60), a numerical upset that a finer time step also removed. Hence gear and
+* a reltol of 1e-4.
+.option gmin=1e-15 method=gear reltol=1e-4
+.control
+set num_threads=1
+tran $&step $&finish 0 $&step uic
+meas tran qfirst find v(qin) at=$&start
+meas tran qlast find v(qin) at=$&stop
+meas tran efirst find v(eclk) at=$&start
+meas tran elast find v(eclk) at=$&stop
+meas tran vmean avg v(vout) from=$&start to=$&stop
+meas tran vfirst find v(vout) at=$&start
+meas tran vlast find v(vout) at=$&stop
+let span = stop - start
+let iin = (qlast - qfirst)*1e-9/span
+let pin = input_volts*iin*1e9
+let pclk = (elast - efirst)*1e-12/span*1e9
+let pout = load_amps*vmean*1e9
+let efficiency = 100*pout/(pin + pclk)
+let vout_drift = (vlast - vfirst)*1e3
+
+* The logic strip is supplied from VOUT inside the pump, so its current can't be read from
+* a source. It is taken from the charge balance instead: the stack delivers about a
+* ratio-th of the input current, less the load and the storage capacitor's charging.
+* Plate charge and boost charge drawn from VIN count as control current here.
+let ictrl = (iin/stack_ratio - load_amps - 20e-12*(vlast - vfirst)/span)*1e9
+
+* A run whose output still moves by 10 mV over the window has not settled, or has lost a
+* latch's state, so it prints no figure. vout names the node's vector too, so it is set last.
+if abs(vout_drift) gt 10
+  echo "load: VOUT moved by $&vout_drift mV over the window"
+else
+  let vout = vmean
+  print vout
+  print efficiency
+  print pin
+  print pout
+  print pclk
+  print ictrl
+  print vout_drift
+end
+.endc
+.end

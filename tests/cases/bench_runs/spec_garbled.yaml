@@ -1,0 +1,3 @@
+name: indoor_pump
+kit: sky130A
+topology: [series_parallel
