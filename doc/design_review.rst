@@ -42,8 +42,12 @@ Findings of the first review
        ``tests/test_chargeflow.py`` agrees within 1.6 %. The sizing holds
        20 mV over each Vout limit at every corner. The ratios come from the
        lone unit (1.45 % bottom, 0.61 % top), which is pessimistic: in the
-       extracted array (``signoff run``, 2026-12-21) each bottom plate has
-       0.77 % and each top plate 0.06 %. The model proof is not built.
+       extracted pump (``signoff run``, 2026-12-22) C1's bottom plate has
+       0.78 % and its top plate 0.07 %. The load bench runs on the extracted
+       pump, plates included, and vout_ratio3 reads 1.239 V at worst (ss_0),
+       26 to 30 mV under the prediction, mostly from the control current
+       (``doc/pump.md``). The run at VIN 0.40 V (mismatch_yield) and the model
+       proof are not built.
    * - R3
      - nfet_01v8_lvt leakage per um depends on the width bin, so 7 um fingers
        leak 11.8 nA against the 5 nA row.
@@ -85,16 +89,22 @@ Findings of the first review
        configuration, and their faults run one cell's LVS.
      - ``c1_strap_cut`` fails lvs of the array, ``guard_ring_removed``
        fails lvs of the switch strip and ``phase_bus_spacing`` fails drc of
-       the logic strip, each on its own cell. CI's wall time is recorded in
-       the closing note of each landing.
+       the logic strip, each on its own cell, while the whole pump is a
+       cell of its own too. The fault check took 211 s on 2 cores in the
+       sign-off run of 2026-12-22, most of it the five load runs of
+       ``tenth_s_out``, and the whole run 7 min 20 s. CI's wall time is
+       recorded in the closing note of each landing.
    * - R8
      - A tenth-width S_out can't fail efficiency_ratio3.
      - The fault is never caught
      - Keep the entry on every design and list it as a miss; never widen the
        switch.
-     - The entry stands in ``signoff/pending`` as unbuilt. The committed
-       S_out2 is one finger of the grid's smallest width (0.42 x 0.5 um), so
-       the grid holds no narrower size for the fault.
+     - The ``tenth_s_out`` entry runs on every design. The committed S_out2
+       is one finger of the grid's smallest width (0.42 x 0.5 um), so the
+       patch takes it to the grid's weakest size, 0.42 x 1.5 um, a third of
+       its W/L. It escapes as predicted (39.29 to 39.76 % against 39.26 to
+       39.97 % clean, sign-off run of 2026-12-22) and stands in
+       ``signoff/pending`` as a listed miss.
    * - R9
      - Long dead-time chains double the control current.
      - Cuts Vout and efficiency margins
@@ -150,7 +160,8 @@ Findings of the first review
        1.2 V). Each must reach half the current of ideal switches and 100 nA
        net at every corner. ``test_design_points_bind_the_ratio4_parts``
        shows that C3 at its lower bound fails the ratio-4 point while the
-       binding rows don't move. The datasheet sweep is not built.
+       binding rows don't move. The load bench runs ratio 3 at VIN 0.45 V
+       only, and the datasheet sweep is not built.
 
 Findings of the later reviews
 -----------------------------

@@ -11,7 +11,7 @@ make setup signoff     # builds every layout and netlist, then runs signoff
 make setup test        # the unit tests
 ```
 
-`.ci/run` runs the tests, builds every view from an empty build folder, checks the committed sizing (`make check-size`), signs off, runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and prints the pending list.
+`.ci/run` runs the tests, builds every view from an empty build folder, checks the committed sizing (`make check-size`), signs off, runs the dead-time and leakage check of the extracted logic strip (`make logic-check`), compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`) and prints the pending list.
 
 The project needs these tools on PATH: `signoff` (the machine's sign-off command), Magic, Netgen, ngspice and KLayout, with the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 or newer; `make setup` installs the Python packages into `.venv`.
 
@@ -24,11 +24,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `amapump characterise` | the kit's models, the locked corners, the extracted unit capacitor | `data/devices/sky130.json` |
 | `amapump size specs/indoor_pump.yaml -o build/size` | specification, device tables, locked limits | `pump.json` (a sizing file) and `report.md` |
 | `amapump tile designs/indoor_pump.json -o build/gds` | sizing file | one GDS file per cell |
-| `amapump netlist designs/indoor_pump.json -o build/spice` | sizing file | one SPICE file per cell |
+| `amapump netlist designs/indoor_pump.json --spec specs/indoor_pump.yaml -o build/spice` | sizing file, and with `--spec` the specification and device tables | one SPICE file per cell, and `indoor_pump_bench.spice`, the benches' clock and predicted steady state |
 | `amapump floorplan designs/indoor_pump.json` | sizing file | each cell's size, from the tiler's own floorplan |
 | `amapump logic-runs designs/indoor_pump.json` | sizing file, specification, `build/extracted` | `build/logic/report.md`: dead time, boosted gates, control current, leakage and design points of the extracted logic strip |
+| `amapump bench-compare designs/indoor_pump.json` | sizing file, specification, the last sign-off run's load and leak runs, `signoff/pending` | `build/bench-compare/report.md`: Pin, Pout and the leakage at one point against the sizing model and a second simulation |
 
-`make characterise`, `make size`, `make layout`, `make netlist` and `make logic-runs` run them. `make extract` writes the extracted netlists of the logic strip, the switch strip and the array with `signoff extract`, and `make logic-check` runs the dead-time runs at ff_60 with a 1.8 V rail and the leakage run, failing on any miss. `make check-size` sizes the pump afresh and compares the result with the committed sizing byte for byte, as CI does. A sizing takes about 4 minutes on one core, and a characterisation about 150 s on six. A design file or specification that is missing, garbled, names a kit that is not installed, or breaks the device grid stops the command with a message and writes nothing.
+`make characterise`, `make size`, `make layout`, `make netlist`, `make logic-runs` and `make bench-compare` run them. `make extract` writes the extracted netlists of the logic strip, the switch strip and the array with `signoff extract`, and `make logic-check` runs the dead-time runs at ff_60 with a 1.8 V rail and the leakage run, failing on any miss. `make check-size` sizes the pump afresh and compares the result with the committed sizing byte for byte, as CI does. A sizing takes about 4 minutes on one core, and a characterisation about 150 s on six. A design file or specification that is missing, garbled, names a kit that is not installed, or breaks the device grid stops the command with a message and writes nothing.
 
 ## The sizing file
 
@@ -40,6 +41,7 @@ The topology (nodes, capacitors, switches, the phases in which each conducts and
 
 | Cell | Contents | Ports |
 |---|---|---|
+| `indoor_pump` | the array over the switch strip and the logic strip, met3 tracks and met4 wires in a channel under the array and one under the logic strip (`doc/pump.md`) | VIN VOUT VSS (met3, left edge), CLK EN RATIO[1] RATIO[0] (met4, bottom edge) |
 | `indoor_pump_unit_cap` | capm over met3, via3 field, met4 plate | TOP, BOT |
 | `indoor_pump_cap_array` | one band of columns per capacitor, one ring of dummy units on VSS, one met2 bottom strap and one met4 top strap per capacitor | C1T C1B C2T C2B C3T C3B VSS |
 | `indoor_pump_switch_strip` | one finger array per switch, nfets in a p+ ring on VSS, pfets in an n+ ring in n-well on VOUT, each ring strapped in met2 along its left and right sides to its met3 bus | VIN VOUT VSS C1T C1B C2T C2B C3T C3B and one gate per switch |
@@ -47,10 +49,10 @@ The topology (nodes, capacitors, switches, the phases in which each conducts and
 
 Every rule value the tiler uses is in `src/amapump/tile/rules.py`, under the rule's name in the kit's KLayout deck, or Magic's name where the deck does not check it.
 
-The run of `signoff run signoff/indoor_pump.toml` on 2026-12-22, on the committed sizing, measured these areas: 105.68 um2 for the unit, 71,459 um2 for the array, 955.27 um2 for the switch strip and 5,310.1 um2 for the logic strip.
+The run of `signoff run signoff/indoor_pump.toml` on 2026-12-22, on the committed sizing, measured these areas: 91,825 um2 for the whole pump, 105.68 um2 for the unit, 71,459 um2 for the array, 955.27 um2 for the switch strip and 5,310.1 um2 for the logic strip.
 
 ## Status
 
-`signoff run` ends with `SIGNOFF OPEN`. DRC, LVS and extraction pass on the four cells, and the three planted faults are caught (C1's strap cut and the guard ring removed by LVS, the narrowed phase bus by DRC). The top cell and the benches are not built, so every spec row is pending. `doc/logic_strip.md` gives the transistor-level runs of the extracted logic strip. `signoff/pending` lists each open item with its reason, and `doc/design_review.rst` tracks the review findings.
+`signoff run` ends with `SIGNOFF OPEN`. DRC, LVS and extraction pass on the whole pump and its four cells. The load and leak benches (`benches/load.sp`, `benches/leak.sp`) run on the extracted pump at every locked corner, and vout_ratio3, efficiency_ratio3, reverse_leakage and area are met (worst 1.239 V at ss_0, 39.26 % at ff_60, 0.458 nA at ff_60, 91,825 um2; `doc/pump.md`). Three planted faults are caught (C1's strap cut and the guard ring removed by LVS, the narrowed phase bus by DRC), and the weakened S_out2 escapes the efficiency row, as the plan expects, and is a listed miss. The mismatch row has no bench yet. `doc/logic_strip.md` gives the transistor-level runs of the extracted logic strip. `signoff/pending` lists each open item with its reason, and `doc/design_review.rst` tracks the review findings.
 
 `benches/probes/` holds short ngspice probes of the power stage under ideal phase sources. They were written for the hand sizing that came before `amapump size`, and are run by hand after `make netlist` (for example `ngspice -b benches/probes/ratio2_drive.sp`).
