@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -39,7 +38,6 @@ def test_clock_per_load(text, design):
         assert f"abs(iload/{load_a:.6g} - 1) < 0.001 ? {hz:.6g}" in clock
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 @pytest.mark.parametrize("ratio, iload", [(3, 100e-9), (3, 10e-9), (4, 100e-9)])
 def test_ngspice_reads_the_start_state_the_model_gives(text, design, spec_path, tmp_path, ratio, iload):
     vin = 0.40

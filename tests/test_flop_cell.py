@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import klayout.db as kdb
@@ -137,7 +136,6 @@ def _deck(vout):
 CLEAR_MISS = pytest.mark.xfail(reason="clear takes 1.4 to 1.6 ns at a 1.0 V rail", strict=True)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 @pytest.mark.parametrize("vout", [pytest.param(v, marks=CLEAR_MISS) if v == 1.0 else v for v in VOUT_V])
 def test_flop_takes_d_on_the_rising_edge_and_clears_at_once(tmp_path, vout):
     (tmp_path / "dffr.sp").write_text(_deck(vout))

@@ -5,7 +5,6 @@ sources, so plates, wiring and control charge are set to zero in the model.
 """
 
 import re
-import shutil
 import subprocess
 
 import numpy as np
@@ -18,7 +17,6 @@ from amapump.losses import Candidates, Devices, Model
 from amapump.netlist import netlists
 from amapump.spec import load as load_spec
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 DEAD = 20e-9
 EDGE = 2e-9
