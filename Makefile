@@ -7,7 +7,7 @@ CONFIG ?= signoff/indoor_pump.toml
 SPEC ?= specs/indoor_pump.yaml
 
 .PHONY: all setup layout netlist test signoff pending clean characterise size check-size extract logic-runs logic-check \
-	bench-compare
+	bench-compare mc-full
 
 all: layout netlist
 
@@ -56,6 +56,10 @@ logic-check: extract
 # the load and leak figures of the last signoff run, one point each, against the sizing model and a second simulation
 bench-compare:
 	$(AMAPUMP) bench-compare $(DESIGN) --spec $(SPEC) -o build/bench-compare
+
+# 500 mismatch samples of the mc bench, the same way signoff runs its 40; hours of ngspice
+mc-full: layout netlist
+	$(AMAPUMP) mc --runs 500 -o build/mc-full
 
 pending:
 	@cat signoff/pending

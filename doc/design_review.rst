@@ -123,11 +123,14 @@ Findings of the first review
      - Half of C1 moves vout_ratio3 too little to be caught there.
      - The fault's item would not fail
      - The half-C1 entry fails spec:mismatch_yield.
-     - The entry and the mc bench are not built. With the committed sizing
-       ``amapump size`` predicts 1.104 V at tt with C1 halved (2026-12-22),
-       4 mV above the row's 1.10 V, so the fault is predicted to escape.
-       ``test_predicted_faults`` checks only that it lowers Vout by over
-       10 mV.
+     - The ``half_c1`` entry leaves C1 7 of its 13 columns (147 units), the
+       nearest whole-column count at or above half. ``amapump size``
+       predicted 1.104 V at tt with C1 at exactly half, an escape by 4 mV,
+       but on the extracted pump the mc bench reads 1.0819 to 1.0826 V over
+       the 40 samples and no sample reaches 1.10 V, so it is caught (sign-off
+       run of 2026-12-22). The clean pump reads 1.10500 to 1.10568 V and
+       every sample reaches. ``test_predicted_faults`` checks only that the
+       prediction lowers Vout by over 10 mV.
    * - R11
      - EN rising in phase B after a long disable puts nodes at 2.2 V.
      - Devices past 1.95 V

@@ -159,6 +159,39 @@ def bench_compare(args):
     return 1 if any(fails for *_, fails in judged) else 0
 
 
+BENCH_FIGURES = {"load": ["vout", "efficiency", "pin", "pout", "pclk", "ictrl"], "leak": ["ileak"],
+                 "mc": ["vout", "reach"]}
+
+
+def _bench_runs(args, benches, out, **options):
+    from . import benchrun
+
+    design = load(args.design)
+    benchrun.check_build(".", design)
+    text = benchrun.simulate(args.config, benches, out, progress=print, **options)
+    for line in text.splitlines():
+        if line.startswith(("row ", "SIGNOFF", "Not a sign-off")):
+            print(line)
+    runs = benchrun.figures(out)
+    names = [name for bench in benches for name in BENCH_FIGURES[bench]]
+    print(benchrun.table(runs, list(dict.fromkeys(names))))
+    return 0
+
+
+def bench(args):
+    from . import benchrun
+
+    corner = benchrun.corner_name(args.limits, args.corner, args.temp)
+    return _bench_runs(args, ["load", "leak"], Path(args.output), corner=corner)
+
+
+def mc(args):
+    if args.runs < 2:
+        raise DesignError(f"--runs {args.runs}: a mismatch run needs 2 samples or more")
+    return _bench_runs(args, ["mc"], Path(args.output), samples=args.runs, seed=args.seed, at={"vin": args.vin},
+                       total=args.runs)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="amapump", description=__doc__)
     top.add_argument("--version", action="version", version=f"amapump {__version__}")
@@ -205,6 +238,25 @@ def parser():
     command.add_argument("--pending", default="signoff/pending", help="the list whose compare: rows are listed misses")
     command.add_argument("-o", "--output", default="build/bench-compare")
     command.set_defaults(run=bench_compare)
+
+    command = commands.add_parser("bench", help="the load and leak benches at one corner, through signoff sim")
+    command.add_argument("--short", action="store_true", help="the short form, which is the one signoff runs")
+    command.add_argument("--corner", required=True, help="a process (tt, ss, ff) or a locked corner's name")
+    command.add_argument("--temp", type=float, help="with a process, the corner's temperature in C")
+    command.add_argument("--design", default="designs/indoor_pump.json")
+    command.add_argument("--config", default="signoff/indoor_pump.toml")
+    command.add_argument("--limits", default="signoff/indoor_pump.limits.toml")
+    command.add_argument("-o", "--output", default="build/bench")
+    command.set_defaults(run=bench)
+
+    command = commands.add_parser("mc", help="the mismatch bench's samples, through signoff sim")
+    command.add_argument("--runs", type=int, default=40)
+    command.add_argument("--seed", type=int, help="another draw of samples than signoff's own")
+    command.add_argument("--vin", type=float, default=0.40)
+    command.add_argument("--design", default="designs/indoor_pump.json")
+    command.add_argument("--config", default="signoff/indoor_pump.toml")
+    command.add_argument("-o", "--output", default="build/mc")
+    command.set_defaults(run=mc)
 
     command = commands.add_parser("logic-runs", help="transistor-level runs of the extracted logic strip")
     command.add_argument("design")

@@ -255,12 +255,12 @@ def plan_top(design):
             wiring.rect("met4", x - WIRE // 2, 0, x + WIRE // 2, logic_y + bottom + 500)
             wiring.ports.append((PIN_NAMES.get(net, net), "met4", x - WIRE // 2, 0, x + WIRE // 2, PIN))
 
-    # the array is the widest and topmost part, so it bounds what is drawn
-    width = array_x + array.width
+    # the array is topmost; the logic strip can reach further right than a narrow array
+    width = max(array_x + array.width, logic_x + logic.box[2], strip_x + strip.box[2],
+                max(x1 for _, _, _, x1, _ in wiring.shapes))
     height = array_y + array.height
-    reach = max(max(x1 for _, _, _, x1, _ in wiring.shapes), logic_x + logic.box[2], strip_x + strip.box[2])
-    if reach > width or max(y1 for *_, y1 in wiring.shapes) > height:
-        raise ValueError("the top cell's wiring reaches past the capacitor array")
+    if max(y1 for *_, y1 in wiring.shapes) > height:
+        raise ValueError("the top cell's wiring reaches above the capacitor array")
     tracks = tuple(track_y.items()) + tuple(low_y.items())
     return TopPlan(width, height, pump.area_um2, (array_x, array_y), (strip_x, strip_y), (logic_x, logic_y),
                    tuple(wiring.shapes), tuple(wiring.ports), tracks)

@@ -27,9 +27,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `amapump netlist designs/indoor_pump.json --spec specs/indoor_pump.yaml -o build/spice` | sizing file, and with `--spec` the specification and device tables | one SPICE file per cell, and `indoor_pump_bench.spice`, the benches' clock and predicted steady state |
 | `amapump floorplan designs/indoor_pump.json` | sizing file | each cell's size, from the tiler's own floorplan |
 | `amapump logic-runs designs/indoor_pump.json` | sizing file, specification, `build/extracted` | `build/logic/report.md`: dead time, boosted gates, control current, leakage and design points of the extracted logic strip |
+| `amapump bench --short --corner ss --temp 0` | `signoff/indoor_pump.toml`, the built layout and netlists | `signoff sim` of the load and leak benches at one locked corner, its progress and a table of the figures (`build/bench`) |
+| `amapump mc --runs 40 --seed 11 --vin 0.40` | the same | `signoff sim` of the mc bench's samples, its progress and a table of each sample's vout and reach (`build/mc`) |
 | `amapump bench-compare designs/indoor_pump.json` | sizing file, specification, the last sign-off run's load and leak runs, `signoff/pending` | `build/bench-compare/report.md`: Pin, Pout and the leakage at one point against the sizing model and a second simulation |
 
-`make characterise`, `make size`, `make layout`, `make netlist`, `make logic-runs` and `make bench-compare` run them. `make extract` writes the extracted netlists of the logic strip, the switch strip and the array with `signoff extract`, and `make logic-check` runs the dead-time runs at ff_60 with a 1.8 V rail and the leakage run, failing on any miss. `make check-size` sizes the pump afresh and compares the result with the committed sizing byte for byte, as CI does. A sizing takes about 4 minutes on one core, and a characterisation about 150 s on six. A design file or specification that is missing, garbled, names a kit that is not installed, or breaks the device grid stops the command with a message and writes nothing.
+`make characterise`, `make size`, `make layout`, `make netlist`, `make logic-runs` and `make bench-compare` run them, and `make mc-full` runs `amapump mc` with 500 samples. `amapump bench` and `amapump mc` take their corners, models and seeds from `signoff sim`, and stop with a message on a corner that is not locked, a kit that is not installed or a build that is missing. `make extract` writes the extracted netlists of the logic strip, the switch strip and the array with `signoff extract`, and `make logic-check` runs the dead-time runs at ff_60 with a 1.8 V rail and the leakage run, failing on any miss. `make check-size` sizes the pump afresh and compares the result with the committed sizing byte for byte, as CI does. A sizing takes about 4 minutes on one core, and a characterisation about 150 s on six. A design file or specification that is missing, garbled, names a kit that is not installed, or breaks the device grid stops the command with a message and writes nothing.
 
 ## The sizing file
 

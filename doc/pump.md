@@ -51,9 +51,19 @@ The predicted figures are those of `amapump size` for the committed sizing (its 
 | ff_0 | 0.011 / 0.003 / 0.003 | 0.0107 / 0.0026 / 0.0026 |
 | ff_60 | 0.500 / 0.231 / 0.231 | 0.458 / 0.186 / 0.186 |
 
-Every binding row is met at every corner. The worst figures are 1.239 V for vout_ratio3 (ss_0, limit 1.20 V), 39.26 % for efficiency_ratio3 (ff_60, limit 35 %), 0.458 nA for reverse_leakage (ff_60 at VIN 0, limit 5 nA) and 91,825 um2 for the area (limit 100,000 um2).
+Every binding row is met at every corner, and mismatch_yield at tt (below). The worst figures are 1.239 V for vout_ratio3 (ss_0, limit 1.20 V), 39.26 % for efficiency_ratio3 (ff_60, limit 35 %), 0.458 nA for reverse_leakage (ff_60 at VIN 0, limit 5 nA) and 91,825 um2 for the area (limit 100,000 um2).
 
 Vout is 26 to 30 mV and efficiency 6 to 7 points below the prediction. Nearly all of it is the control current. The drawn logic strip and the top-level gate wiring draw about 2.5 times the tool's estimate, and each extra nA of it costs three nA from VIN at ratio 3. The plate terms go the other way, since the lone unit's ratios that the tool uses (1.45 % bottom, 0.61 % top) are larger than the extracted pump's (0.78 % on C1's bottom plate, 0.07 % on its top plate). The leakage agrees within 20 % where it matters, at ff_60.
+
+## Mismatch
+
+The mc bench (`benches/mc.sp`) is the load bench's short form: the same circuit (`benches/pump_under_load.inc`), 6 periods to settle and 4 measured, at VIN 0.40 V, 100 nA and ratio 3. It prints the mean Vout and reach, which is 1 where Vout is at least 1.10 V. signoff runs it over the row's 40 samples with its own fixed seed on the extracted pump at tt_27.
+
+In the sign-off run of 2026-12-22 every sample reached 1.10 V (reach 1.00 against at least 0.95). Vout lay between 1.10500 and 1.10568 V, with a mean of 1.10534 V and a sigma of 0.15 mV. The margin of 5.0 mV comes from the nominal design, as the plan's finding R2 expects, and it is a quarter of the 20 mV that the sizing held at this point (1.130 V predicted at tt), because of the control current.
+
+## Planted fault `half_c1`
+
+C1 fills 13 columns of the array's 21 rows, and a band must fill whole columns, so the patch leaves C1 7 columns (147 units, 54 % of its 273) rather than rounding down to 6. The whole pump is rebuilt and extracted from the patched sizing file. In the sign-off run of 2026-12-22 the 40 samples then read 1.0819 to 1.0826 V at VIN 0.40 V, none reaches 1.10 V, and the row fails with reach 0, so the fault is caught. The sizing tool had predicted 1.104 V with C1 at exactly half, which would have escaped by 4 mV.
 
 ## Planted fault `tenth_s_out`
 
