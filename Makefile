@@ -7,7 +7,7 @@ CONFIG ?= signoff/indoor_pump.toml
 SPEC ?= specs/indoor_pump.yaml
 
 .PHONY: all setup layout netlist test signoff pending clean characterise size check-size extract logic-runs logic-check \
-	bench-compare mc-full
+	bench-compare mc-full extract-pump stress
 
 all: layout netlist
 
@@ -60,6 +60,14 @@ bench-compare:
 # 500 mismatch samples of the mc bench, the same way signoff runs its 40; hours of ngspice
 mc-full: layout netlist
 	$(AMAPUMP) mc --runs 500 -o build/mc-full
+
+extract-pump: all
+	signoff extract $(CONFIG) indoor_pump
+
+# voltage stress on every device of the extracted pump, 15 runs; about 7 minutes on 2 cores
+STRESS_JOBS ?= 2
+stress: extract-pump
+	$(AMAPUMP) stress $(DESIGN) --spec $(SPEC) --jobs $(STRESS_JOBS) -o build/stress --work build/stress
 
 pending:
 	@cat signoff/pending

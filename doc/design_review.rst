@@ -59,7 +59,9 @@ Findings of the first review
        ``test_nfet_leakage_per_um_depends_on_width`` reads it (52.9 pA/um at
        0.42 um and 55.7 pA/um at 1.0 um, ff_60, 1.2 V, the 2026-12-21 run).
        The widths of the grid differ little, so the finding's 3 and 7 um
-       bins stay off the grid. The leak bench is not built.
+       bins stay off the grid. The leak bench on the extracted pump gives
+       0.458 nA at ff_60 and VIN 0, against 0.50 nA predicted and the 5 nA
+       row (``doc/pump.md``).
    * - R4
      - A pfet_01v8_lvt of 0.55 by 0.9 um or longer aborts ngspice at ff.
      - Voids every ff run
@@ -118,7 +120,9 @@ Findings of the first review
        reports the extracted strip's wiring in the tool's terms and compares
        the strip's measured control current with the tool's prediction at
        one point, and the shortfall stands in ``signoff/pending``. The load
-       bench's ictrl is not built.
+       bench's ictrl, taken from the charge balance and so counting the
+       plate and boost charge drawn from VIN as well, reads 129.6 to
+       133.8 nA against the tool's 37.9 nA (``doc/pump.md``).
    * - R10
      - Half of C1 moves vout_ratio3 too little to be caught there.
      - The fault's item would not fail
@@ -141,8 +145,11 @@ Findings of the first review
        checks the decoder with EN low, and the stress runs of
        ``amapump logic-runs`` give the boosted gates' peaks in the first
        period after a long disable at VOUT 1.8 V with every flying
-       capacitor at 0 V. The voltage-stress check over every device is not
-       built.
+       capacitor at 0 V. ``amapump stress`` runs EN rising at VOUT 1.8 V
+       with every flying capacitor at 0 V (ratio 3 at VIN 0.6 V, ratio 4 at
+       0.45 V, tt_27, ss_0 and ff_60): the power stage stays within 1.95 V,
+       and the logic strip's delay stages and boost cells exceed it at every
+       phase edge, a listed miss (``doc/stress.md``).
    * - R12
      - A native start-up device blocked by a level detector drains the rail.
      - Rail drains in the dark
@@ -200,8 +207,11 @@ Findings of the later reviews
      - Two flops take RATIO[1:0] on the rising edge of phase A.
        The dead-time runs change RATIO in phase A and in phase B through
        every ratio and check every pair under the latched ratio
-       (``doc/logic_strip.md``). The stress run changing RATIO at a 1.8 V
-       rail belongs to the stress check, which is not built.
+       (``doc/logic_strip.md``). ``amapump stress`` changes RATIO in phase
+       A and in phase B at a 1.8 V rail (``ratio_*``, tt_27, ss_0 and ff_60)
+       and no power-stage switch passes 1.95 V from the change; the runs
+       exceed the rating only in the logic strip's delay stages and boost
+       cells, and where ratio 3 pumps back from the rail (``doc/stress.md``).
    * - R17
      - The power-good override runs the pump backwards in the dark.
      - Rail collapses at night
@@ -227,8 +237,12 @@ Findings of the later reviews
        cascoded pull-down, and X follows the capacitor's bottom so the boost
        pfet never sees more than VOUT. The stress runs of
        ``amapump logic-runs`` give the boosted switches' peak gate-source and
-       gate-drain voltages at VOUT 1.8 V and VIN 0.6 V. The stress check over
-       every device is not built.
+       gate-drain voltages at VOUT 1.8 V and VIN 0.6 V. ``amapump stress``
+       judges every device of the extracted pump: the boost wells reach
+       2.17 V against 3.3 V, and the cascoded pull-down holds, but at a 1.8 V
+       rail each boost drags BB to -0.37 V and MXP and MXN see 2.10 to
+       2.17 V for about 0.9 ns, a listed miss (``stress:*`` in
+       ``signoff/pending``, ``doc/stress.md``).
    * - R21
      - A parked S_top's boost decays and the parked capacitor drifts.
      - Overstress at a ratio change
@@ -236,8 +250,12 @@ Findings of the later reviews
      - The sizing tool takes a parked boosted switch at VOUT - VIN of drive
        and draws no boost charge for it. In the logic strip a parked switch
        keeps its capacitor's bottom at VSS (``test_parked_switches_are_held_without_boost``),
-       and the boost runs give its gate-source voltage. The RATIO-change
-       stress run is not built.
+       and the boost runs give its gate-source voltage. In the stress check's
+       RATIO runs with both of the parked C3's plates at VOUT, S_bot3 stays at
+       1.891 V and S_ser2 at 1.927 V. A printed run from the drifted state
+       (C3 charged to the rail) pulls C3's bottom to -0.40 V and puts
+       2.13 V on S_bot3 and S_ser2, which is the case that holding the
+       parked gate prevents.
    * - R22
      - A boost at once after a long disable puts 2.37 V on S_top's oxide.
      - Oxide rating
@@ -247,8 +265,12 @@ Findings of the later reviews
        terminal, so the boost waits on that terminal by itself and the
        gate-drain voltage stays near VOUT. The stress runs measure it in the
        first phase A after a long disable with the capacitors at 0 V, at a
-       time step of 1 ns or less. The stress check over every device is not
-       built, and the sizing tool does not model the boost's delay.
+       time step of 1 ns or less. In ``amapump stress``'s enable runs
+       (VOUT 1.8 V, every capacitor at 0 V, ratio 3 at VIN 0.6 V and ratio 4
+       at 0.45 V) every S_top and S_in stays within 1.95 V (1.924 V at
+       most), while the logic strip's delay stages and boost cells exceed it
+       (a listed miss, ``doc/stress.md``). The sizing tool does not model the
+       boost's delay.
    * - R23
      - Below VIN 0.32 V the override never releases.
      - Block stuck in override
@@ -278,7 +300,8 @@ source (``benches/probes/stage_body.sp``). Each case held for the plan.
    and the stress check needs ratio changes at a 1.8 V rail. The logic strip
    latches both bits on the rising edge of phase A, and the dead-time runs
    change RATIO in each phase at every corner and rail with every pair at
-   2.39 ns or more (``doc/logic_strip.md``). The stress run is not built.
+   2.39 ns or more (``doc/logic_strip.md``). The stress check's RATIO runs find no
+   power-stage switch over 1.95 V from the change (``doc/stress.md``).
 3. *S_top and S_in get too little gate drive at ratio 2.* At the ratio-2
    design point their nfets see VOUT - VIN = 0.40 V. At ss and 0 C one
    1 x 0.15 um finger measured about 870 MOhm there, against 42 kOhm at the

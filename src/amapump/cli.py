@@ -192,6 +192,35 @@ def mc(args):
                        total=args.runs)
 
 
+def stress(args):
+    from . import stress as check
+    from .spec import load as load_spec
+
+    design = load(args.design)
+    spec = load_spec(args.spec)
+    kinds = [word for word in args.only.split(",") if word]
+    unknown = sorted(set(kinds) - {"load", "enable", "ratio"})
+    if unknown:
+        raise DesignError(f"--only names no run kind {', '.join(unknown)}")
+    netlist, outcomes = check.check(design, spec, args.extracted, args.bench, args.work, args.jobs, kinds,
+                                    progress=lambda line: print(line, flush=True))
+    generator = f"amapump stress {args.design} --spec {args.spec}" + (
+        f" --only {args.only}" if set(kinds) != {"load", "enable", "ratio"} else "")
+    text, passed = check.report(design, netlist, outcomes, spec, generator, args.jobs)
+    # rows of run kinds left out by --only name runs that were not asked for
+    listed = {name: volts for name, volts in check.listed_misses(args.pending).items() if name.split("_")[0] in kinds}
+    judged = check.listed_verdicts(outcomes, listed)
+    text += "\n## Against the pending list\n\n" + "\n".join(
+        f"- {outcome.run.name}: {verdict}" for outcome, verdict, _ in judged) + "\n"
+    for path in _write_all(args.output, {"report.md": text.encode()}):
+        print(f"wrote {path}")
+    for outcome, verdict, _ in judged:
+        print(f"{outcome.run.name}: {verdict}")
+    failed = any(fails for *_, fails in judged)
+    print("stress: FAIL" if failed else "stress: PASS" if passed else "stress: PASS with listed misses")
+    return 1 if failed else 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="amapump", description=__doc__)
     top.add_argument("--version", action="version", version=f"amapump {__version__}")
@@ -271,6 +300,18 @@ def parser():
     command.add_argument("--check", action="store_true", help="exit non-zero on any miss")
     command.add_argument("-o", "--output", default="build/logic")
     command.set_defaults(run=logic_runs)
+
+    command = commands.add_parser("stress", help="voltage stress on every device of the extracted pump")
+    command.add_argument("design")
+    command.add_argument("--spec", default="specs/indoor_pump.yaml")
+    command.add_argument("--extracted", default="build/extracted/indoor_pump.spice", help="the flat extracted pump")
+    command.add_argument("--bench", default="build/spice/indoor_pump_bench.spice", help="the bench parameter file")
+    command.add_argument("--only", default="load,enable,ratio", help="run kinds, all three when not given")
+    command.add_argument("--jobs", type=int, default=2)
+    command.add_argument("--work", default="build/stress")
+    command.add_argument("-o", "--output", default="build/stress")
+    command.add_argument("--pending", default="signoff/pending", help="the list whose stress: rows are listed misses")
+    command.set_defaults(run=stress)
     return top
 
 

@@ -30,8 +30,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `amapump bench --short --corner ss --temp 0` | `signoff/indoor_pump.toml`, the built layout and netlists | `signoff sim` of the load and leak benches at one locked corner, its progress and a table of the figures (`build/bench`) |
 | `amapump mc --runs 40 --seed 11 --vin 0.40` | the same | `signoff sim` of the mc bench's samples, its progress and a table of each sample's vout and reach (`build/mc`) |
 | `amapump bench-compare designs/indoor_pump.json` | sizing file, specification, the last sign-off run's load and leak runs, `signoff/pending` | `build/bench-compare/report.md`: Pin, Pout and the leakage at one point against the sizing model and a second simulation |
+| `amapump stress designs/indoor_pump.json` | sizing file, specification, `build/extracted/indoor_pump.spice`, the bench parameter file | `build/stress/report.md`: the worst voltage across every device of the extracted pump in 15 runs of its own (`doc/stress.md`); exits non-zero on any excess |
 
-`make characterise`, `make size`, `make layout`, `make netlist`, `make logic-runs` and `make bench-compare` run them, and `make mc-full` runs `amapump mc` with 500 samples. `amapump bench` and `amapump mc` take their corners, models and seeds from `signoff sim`, and stop with a message on a corner that is not locked, a kit that is not installed or a build that is missing. `make extract` writes the extracted netlists of the logic strip, the switch strip and the array with `signoff extract`, and `make logic-check` runs the dead-time runs at ff_60 with a 1.8 V rail and the leakage run, failing on any miss. `make check-size` sizes the pump afresh and compares the result with the committed sizing byte for byte, as CI does. A sizing takes about 4 minutes on one core, and a characterisation about 150 s on six. A design file or specification that is missing, garbled, names a kit that is not installed, or breaks the device grid stops the command with a message and writes nothing.
+`make characterise`, `make size`, `make layout`, `make netlist`, `make logic-runs`, `make bench-compare` and `make stress` run them, the last after extracting the whole pump, and `make mc-full` runs `amapump mc` with 500 samples. `amapump bench` and `amapump mc` take their corners, models and seeds from `signoff sim`, and stop with a message on a corner that is not locked, a kit that is not installed or a build that is missing. `make extract` writes the extracted netlists of the logic strip, the switch strip and the array with `signoff extract`, and `make logic-check` runs the dead-time runs at ff_60 with a 1.8 V rail and the leakage run, failing on any miss. `make check-size` sizes the pump afresh and compares the result with the committed sizing byte for byte, as CI does. A sizing takes about 4 minutes on one core, and a characterisation about 150 s on six. A design file or specification that is missing, garbled, names a kit that is not installed, or breaks the device grid stops the command with a message and writes nothing.
 
 ## The sizing file
 
@@ -55,6 +56,6 @@ The run of `signoff run signoff/indoor_pump.toml` on 2026-12-22, on the committe
 
 ## Status
 
-`signoff run` ends with `SIGNOFF OPEN`. DRC, LVS and extraction pass on the whole pump and its four cells. The load and leak benches (`benches/load.sp`, `benches/leak.sp`) run on the extracted pump at every locked corner, and vout_ratio3, efficiency_ratio3, reverse_leakage and area are met (worst 1.239 V at ss_0, 39.26 % at ff_60, 0.458 nA at ff_60, 91,825 um2; `doc/pump.md`). Three planted faults are caught (C1's strap cut and the guard ring removed by LVS, the narrowed phase bus by DRC), and the weakened S_out2 escapes the efficiency row, as the plan expects, and is a listed miss. The mismatch row has no bench yet. `doc/logic_strip.md` gives the transistor-level runs of the extracted logic strip. `signoff/pending` lists each open item with its reason, and `doc/design_review.rst` tracks the review findings.
+`signoff run` ends with `SIGNOFF OPEN`. DRC, LVS and extraction pass on the whole pump and its four cells. The load and leak benches (`benches/load.sp`, `benches/leak.sp`) run on the extracted pump at every locked corner, and vout_ratio3, efficiency_ratio3, reverse_leakage and area are met (worst 1.239 V at ss_0, 39.26 % at ff_60, 0.458 nA at ff_60, 91,825 um2; `doc/pump.md`). The mc bench meets mismatch_yield (40 of 40 samples at 1.10 V or more, least 1.10500 V). Four planted faults are caught (C1's strap cut and the guard ring removed by LVS, the narrowed phase bus by DRC, C1 cut to 147 units by the mismatch row), and the weakened S_out2 escapes the efficiency row, as the plan expects, and is a listed miss. `make stress`, the project's own voltage-stress check over every device of the extracted pump (`doc/stress.md`), finds the logic strip's delay stages and boost cells over the 1.95 V oxide rating for about a ns at each phase edge at a 1.8 V rail, and these excesses stand in `signoff/pending` as listed misses. `doc/logic_strip.md` gives the transistor-level runs of the extracted logic strip. `signoff/pending` lists each open item with its reason, and `doc/design_review.rst` tracks the review findings.
 
 `benches/probes/` holds short ngspice probes of the power stage under ideal phase sources. They were written for the hand sizing that came before `amapump size`, and are run by hand after `make netlist` (for example `ngspice -b benches/probes/ratio2_drive.sp`).
