@@ -76,9 +76,17 @@ The power-stage switches outside the last case stay within 1.95 V in every gatin
 
 ## Fixes the excesses need
 
-- The delay stage drives its output through the long nfet's own gate, so the channel charge of that 0.42 x 5 um device lands on a node of a few fF. A pull-down made of a short nfet switched by the stage's input in series with the long nfet, its gate held at VOUT, keeps the long channel's charge off the output.
-- The boost cell's BB node needs a path that holds it at VSS while the boost capacitor's charge is shared onto the gate, or a smaller share of that charge taken from BB.
-- Neither is drawn yet, so both stand as listed misses.
+The delay stage drives its output through the long nfet's own gate, so the channel charge of that 0.42 x 5 um device lands on a node of a few fF. Two other pull-downs were drawn, checked in DRC and LVS and run in a scratch copy on 2026-12-22, and neither was kept:
+
+| Pull-down of the delay node | Least dead time, ff_60, 1.8 V rail | Worst stress, gating runs | Why it was dropped |
+|---|---|---|---|
+| 0.42 x 5 um nfet driven by the stage's input (as built) | 2.39 ns | 2.377 V on the delay stage | the excess above |
+| short switch on the node, over the long nfet with its gate at VOUT | 1.39 ns (1.23 ns at L 10 um) | 2.18 V, now on the boost cells | the node shares its charge with the long channel as the switch closes and falls at once, so the dead time misses 2 ns |
+| long nfet with its gate at VOUT on the node, over a short switch to VSS | 2.71 ns | 2.262 V on pb_d | the long channel forms as the switch pulls its source down, and the inversion charge it takes from the node kicks it 0.45 V above VOUT |
+
+A load capacitor on the delay node would hold the kick down, but about 40 fF on pa_d and pb_d adds about 11 nA of control current at a 1.2 V rail and 125 kHz, which costs about 5 mV of Vout at VIN 0.40 V, as much as the mismatch row's margin. The delay stage therefore needs a different structure, which is not drawn yet.
+
+The boost cell's BB node needs a path that holds it at VSS while the boost capacitor's charge is shared onto the gate, or a smaller share of that charge taken from BB. This is not drawn either, so both stand as listed misses.
 
 ## Hand check
 
