@@ -48,6 +48,8 @@ The constraints at each of the 9 corners (tt, ss and ff at 0, 27 and 60 C, each 
 
 The clock for the 10 nA stretch row is then chosen as the one with the best worst-corner efficiency that keeps Vout at 1.22 V.
 
+The search runs in one process and numpy's vectorised fitness keeps it on one core, so more cores do not shorten it. `make size` on the committed specification on 2026-12-22 took 245.5 s with `taskset -c 0,1` (2 cores) and 231.6 s with all 8 cores of this machine free, with user time equal to wall time in both, and both runs wrote a `pump.json` equal to `designs/indoor_pump.json`. This is a benchmark, not a timed test, and CI's `make check-size` runs the same command.
+
 ## The committed sizing
 
 The run of `make size` on 2026-12-22 (its `build/size/report.md`) gave the committed `designs/indoor_pump.json`. It is the first sizing made with what the extracted logic strip taught: 25 fF of wiring on each boosted gate and its capacitor's top (2 fF before), and a boosted gate that sits at k (VOUT + VIN) when on and near k VOUT when parked, k being the boost capacitor's share, because the boost capacitor itself closes the gate (`doc/logic_strip.md`). Both raised the boost capacitors to 6 to 10 um.
