@@ -129,7 +129,7 @@ Findings of the first review
      - The half-C1 entry fails spec:mismatch_yield.
      - The ``half_c1`` entry leaves C1 7 of its 13 columns (147 units), the
        nearest whole-column count at or above half. ``amapump size``
-       predicted 1.104 V at tt with C1 at exactly half, an escape by 4 mV,
+       predicts 1.108 V at tt with C1 at 147 units, an escape by 8 mV,
        but on the extracted pump the mc bench reads 1.0819 to 1.0826 V over
        the 40 samples and no sample reaches 1.10 V, so it is caught (sign-off
        run of 2026-12-22). The clean pump reads 1.10500 to 1.10568 V and

@@ -68,16 +68,23 @@ def main_series_switch(space, ratio):
 
 
 def fault_predictions(space, x, clocks):
-    """The sizing with C1 halved and with the main series switch of the binding ratio at a tenth of its width."""
+    """The sizing with C1 halved and with the main series switch of the binding ratio at a tenth of its width.
+
+    Each is cut as its planted patch cuts it: C1 to the fewest whole columns that
+    hold half its units, and the switch, where no narrower finger exists, to the
+    grid's weakest size.
+    """
     spec = space.spec
     binding = [row for row in spec.rows if row.predict == "efficiency" and not row.stretch][0]
     ratio = int(binding.at["ratio"])
-    base, _, _, _ = space.decode(np.atleast_2d(x))
+    base, rows, _, _ = space.decode(np.atleast_2d(x))
     table = {load: np.array([float(clock)]) for load, clock in clocks}
 
     halved = base.take(np.array([0]))
     halved.units = halved.units.copy()
-    halved.units[0, 0] = halved.units[0, 0] // 2
+    row_count = int(np.atleast_1d(rows)[0])
+    half = -(-int(halved.units[0, 0]) // 2)
+    halved.units[0, 0] = -(-half // row_count) * row_count
 
     index = main_series_switch(space, ratio)
     tenth = base.take(np.array([0]))
@@ -90,6 +97,9 @@ def fault_predictions(space, x, clocks):
     else:
         same_length = [size for size in kind.sizes if size[1] == l] or kind.sizes
         chosen = min(same_length, key=lambda size: (abs(size[0] - target), size))
+        if chosen[0] >= w * tenth.fingers[0, index]:
+            # no narrower finger: the weakest size on the grid, the least W/L
+            chosen = min(kind.sizes, key=lambda size: (size[0] / size[1], size))
         tenth.size[0, index] = kind.index[chosen]
         tenth.fingers[0, index] = 1
     new_w, new_l = kind.sizes[tenth.size[0, index]]
@@ -224,9 +234,10 @@ def write_report(spec, spec_name, space, result, found, content, stress, faults)
     before, after = faults["half_c1_units"]
     share = new_fingers * new_w / (fingers * w)
     if share >= 1:
+        strength = (new_fingers * new_w / new_l) / (fingers * w / l)
         cut = (f"- tenth_s_out: {name} is already one finger of the grid's smallest width ({fingers} x {w:g} x {l:g} um), "
-               f"so the grid holds no narrower size and the fault can't be planted as written. Its rows below "
-               "repeat the sizing's own figures.")
+               f"so no tenth of its width exists. It is cut to the grid's weakest size instead, {new_fingers} x "
+               f"{new_w:g} x {new_l:g} um, {strength:.2f} of its W/L, as the planted patch cuts it.")
     else:
         cut = (f"- tenth_s_out: {name} cut from {fingers} x {w:g} x {l:g} um to {new_fingers} x {new_w:g} x {new_l:g} um, "
                f"{share:.2f} of its width.")
@@ -234,7 +245,8 @@ def write_report(spec, spec_name, space, result, found, content, stress, faults)
             cut += (f" A tenth ({target:.3f} um) is under the smallest finger on the grid ({smallest:g} um), "
                     "so this is the deepest cut that the grid holds.")
     lines += ["## Planted faults, predicted", "",
-              f"- half_c1: C1 cut from {before} to {after} units.", cut,
+              f"- half_c1: C1 cut from {before} to {after} units, the fewest whole columns that hold half of them, "
+              "as the planted patch cuts it.", cut,
               "", "| Fault | Figure | " + " | ".join(corners) + " |", "|" + "---|" * (2 + len(corners))]
     for fault, figures in (("half_c1", halved), ("tenth_s_out", tenth)):
         for (ratio, vin, iload), point in figures.items():

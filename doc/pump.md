@@ -63,7 +63,7 @@ In the sign-off run of 2026-12-22 every sample reached 1.10 V (reach 1.00 agains
 
 ## Planted fault `half_c1`
 
-C1 fills 13 columns of the array's 21 rows, and a band must fill whole columns, so the patch leaves C1 7 columns (147 units, 54 % of its 273) rather than rounding down to 6. The whole pump is rebuilt and extracted from the patched sizing file. In the sign-off run of 2026-12-22 the 40 samples then read 1.0819 to 1.0826 V at VIN 0.40 V, none reaches 1.10 V, and the row fails with reach 0, so the fault is caught. The sizing tool had predicted 1.104 V with C1 at exactly half, which would have escaped by 4 mV.
+C1 fills 13 columns of the array's 21 rows, and a band must fill whole columns, so the patch leaves C1 7 columns (147 units, 54 % of its 273) rather than rounding down to 6. The whole pump is rebuilt and extracted from the patched sizing file. In the sign-off run of 2026-12-22 the 40 samples then read 1.0819 to 1.0826 V at VIN 0.40 V, none reaches 1.10 V, and the row fails with reach 0, so the fault is caught. The sizing tool predicts 1.108 V at tt for the same cut, an escape by 8 mV, because it takes the control current at its pre-layout estimate.
 
 ## Planted fault `tenth_s_out`
 

@@ -70,8 +70,8 @@ The control estimate (24 unit gates, 1.5 fF of wiring each, 30 fF of phase bus) 
 
 Two predictions bear on later planted faults:
 
-- With C1 halved, Vout at VIN 0.40 V is 1.104 V at tt, above the 1.10 V of the mismatch row, which runs at tt. The fault is predicted to escape that row by 4 mV, where the plan's finding R10 expected 1.075 V with three equal capacitors.
-- S_out2 is one finger of the grid's smallest width, 0.42 x 0.5 um, so the tenth-width fault has no narrower size to go to.
+- With C1 cut as its planted patch cuts it, to 147 units (the fewest whole columns that hold half of its 273), Vout at VIN 0.40 V is 1.108 V at tt, above the 1.10 V of the mismatch row, which runs at tt. The fault is predicted to escape that row by 8 mV, where the plan's finding R10 expected 1.075 V with three equal capacitors. On the extracted pump it is caught (1.082 V, `doc/pump.md`).
+- S_out2 is one finger of the grid's smallest width, 0.42 x 0.5 um, so the tenth-width fault has no narrower size to go to. The prediction, like the planted patch, takes it to the grid's weakest size instead, 0.42 x 1.5 um (a third of its W/L), and efficiency moves by 0.4 point at most at any corner (up at ff_60, down elsewhere).
 
 ## Checks against ngspice
 
