@@ -41,17 +41,14 @@ def test_guard_rings_are_closed_and_hold_every_device(which, request):
     assert nfets.interacting(nwell).is_empty()
 
 
+def ring_layers(layout, cell):
+    return [region(layout, cell, name) for name in ("tap", "licon", "met1", "via", "met2", "via2", "met3", "nsdm")]
+
+
 @pytest.mark.parametrize("which", ["design", "small_design"])
 def test_rings_are_tied_to_their_buses(which, request):
     design, cell, layout = strip(which, request)
-    tap = region(layout, cell, "tap")
-    licon = region(layout, cell, "licon")
-    met1 = region(layout, cell, "met1")
-    via = region(layout, cell, "via")
-    met2 = region(layout, cell, "met2")
-    via2 = region(layout, cell, "via2")
-    met3 = region(layout, cell, "met3")
-    nsdm = region(layout, cell, "nsdm")
+    tap, licon, met1, via, met2, via2, met3, nsdm = ring_layers(layout, cell)
     bus_labels = labels(layout, cell, "met3")
     assert tap.count() == 2
     for ring in tap.each_merged():
@@ -68,14 +65,7 @@ def test_rings_are_tied_to_their_buses(which, request):
 @pytest.mark.parametrize("which", ["design", "small_design"])
 def test_both_sides_of_every_ring_are_strapped_to_its_bus(which, request):
     design, cell, layout = strip(which, request)
-    tap = region(layout, cell, "tap")
-    licon = region(layout, cell, "licon")
-    met1 = region(layout, cell, "met1")
-    via = region(layout, cell, "via")
-    met2 = region(layout, cell, "met2")
-    via2 = region(layout, cell, "via2")
-    met3 = region(layout, cell, "met3")
-    nsdm = region(layout, cell, "nsdm")
+    tap, licon, met1, via, met2, via2, met3, nsdm = ring_layers(layout, cell)
     bus_labels = labels(layout, cell, "met3")
     for ring in tap.each_merged():
         ring = kdb.Region(ring)

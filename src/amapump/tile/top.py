@@ -91,6 +91,13 @@ class _Wiring:
             for x in (low, high):
                 self.rect("met3", x - TRACK // 2, y - TRACK // 2, x + TRACK // 2, y + TRACK // 2)
 
+    def gate(self, y, x, gate_x, riser_y):
+        """A gate track from an exit at x to the gate's riser, and met4 on to the riser's via stack."""
+        self.track(y, x, gate_x, GATE_TRACK)
+        self.via3(gate_x, y)
+        self.met4(gate_x, y, riser_y)
+        self.riser_stack(gate_x, riser_y)
+
     def riser_stack(self, x, y):
         """via2, a met3 pad and via3 stacked on a gate riser at (x, y)."""
         self.rect("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
@@ -165,10 +172,7 @@ def plan_top(design):
         wiring.met4(x, top, track_y[net])
         wiring.via3(x, track_y[net])
         if net in gates:
-            wiring.track(track_y[net], x, gate_x[net], GATE_TRACK)
-            wiring.via3(gate_x[net], track_y[net])
-            wiring.met4(gate_x[net], track_y[net], riser_y)
-            wiring.riser_stack(gate_x[net], riser_y)
+            wiring.gate(track_y[net], x, gate_x[net], riser_y)
 
     # LOWER EXITS: down to the lower channel, then to the gate risers or up the gap to a node
     node_climb = gap_left + 1500
@@ -177,10 +181,7 @@ def plan_top(design):
         wiring.met4(x, logic_y + bottom, low_y[net])
         wiring.via3(x, low_y[net])
         if net in gates:
-            wiring.track(low_y[net], x, gate_x[net], GATE_TRACK)
-            wiring.via3(gate_x[net], low_y[net])
-            wiring.met4(gate_x[net], low_y[net], riser_y)
-            wiring.riser_stack(gate_x[net], riser_y)
+            wiring.gate(low_y[net], x, gate_x[net], riser_y)
         else:
             wiring.track(low_y[net], x, node_climb)
             wiring.via3(node_climb, low_y[net])
