@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from amapump.corners import model_lines
-from amapump.flop_cell import dffr_subckt
+from amapump.flop_subckt import dffr_subckt
 from amapump.tile import logic_cells as cells
 from amapump.tile.draw import new_layout
 from amapump.tile.flop_cell import plan_dffr

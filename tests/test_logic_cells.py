@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from amapump import logic_cells as spice
+from amapump import logic_subckts as spice
 from amapump.tile import logic_cells as cells
 from amapump.tile.draw import new_layout
 from amapump.tile.layers import DRAWING

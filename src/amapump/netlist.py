@@ -113,11 +113,11 @@ def netlists(design, source):
 
 def logic_cell_lines(gate, name):
     """Subcircuit of a gate's row cell, renamed; its parameters are the writer's arguments too."""
-    from . import logic_cells
-    from .flop_cell import dffr_subckt
-    writers = {"inv": logic_cells.inv_subckt, "nand": logic_cells.nand_subckt, "nor": logic_cells.nor_subckt,
-               "nfet": logic_cells.nfet_subckt, "pfet": logic_cells.pfet_subckt, "mim": logic_cells.mim_subckt,
-               "boost": logic_cells.boost_subckt, "dffr": dffr_subckt}
+    from . import logic_subckts
+    from .flop_subckt import dffr_subckt
+    writers = {"inv": logic_subckts.inv_subckt, "nand": logic_subckts.nand_subckt, "nor": logic_subckts.nor_subckt,
+               "nfet": logic_subckts.nfet_subckt, "pfet": logic_subckts.pfet_subckt, "mim": logic_subckts.mim_subckt,
+               "boost": logic_subckts.boost_subckt, "dffr": dffr_subckt}
     lines = writers[gate.cell](**gate.param)
     first = lines[0].split()
     return [" ".join([first[0], name] + first[2:])] + lines[1:-1] + [f".ends {name}"]

@@ -2,11 +2,11 @@
 
 from .capacitor import draw_array, draw_unit, plan_array
 from .draw import new_layout
-from .floorplan import (BUS_ORDER, PumpPlan, array_plan, bus_nets, floorplan, logic_plan, plan_pump,
-                        strip_plan, switch_rows)
+from .floorplan import (BUS_ORDER, PumpPlan, array_plan, bus_nets, logic_plan, plan_pump, strip_plan,
+                        switch_rows)
 from .logic_strip import draw_strip as draw_logic_strip
 from .switches import draw_strip, plan_finger_array, plan_strip
-from .top import TopPlan, draw_top, plan_top
+from .top import TopPlan, draw_top, floorplan, plan_top
 
 
 def layouts(design):

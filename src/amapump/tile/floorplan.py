@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from ..grid import on_grid
 from .capacitor import plan_array
-from .rules import nm, rule_nm
+from .rules import nm
 from .switches import plan_strip
 
 DBU_UM = 0.001                 # database unit of every layout new_layout makes
@@ -30,32 +30,6 @@ def array_plan(design):
 
 def strip_plan(design):
     return plan_strip(switch_rows(design), bus_nets(design))
-
-
-def floorplan(design, logic=True):
-    """Width and height in um of every cell the tiler draws, as its bounding box will measure.
-
-    The logic strip takes its placement search, about a third of a second, so
-    logic=False leaves it out where only the power stage's cells are wanted.
-    """
-    array = array_plan(design)
-    strip = strip_plan(design)
-
-    # the unit's met3 plate overhangs its capm on every side, and holds every other shape
-    overhang = rule_nm("capm.3")
-    sizes = {
-        design.cell("unit_cap"): ((array.unit_w + 2 * overhang) * DBU_UM,
-                                  (array.unit_l + 2 * overhang) * DBU_UM),
-        design.cell("cap_array"): (array.width * DBU_UM, array.height * DBU_UM),
-        design.cell("switch_strip"): (strip.width * DBU_UM, strip.height * DBU_UM),
-    }
-    if logic and design.drivers and design.logic:
-        plan = logic_plan(design)
-        sizes[design.cell("logic_strip")] = (plan.width * DBU_UM, plan.height * DBU_UM)
-        from .top import plan_top
-        top = plan_top(design)
-        sizes[design.name] = (top.width * DBU_UM, top.height * DBU_UM)
-    return sizes
 
 
 def logic_plan(design):

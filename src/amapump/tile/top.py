@@ -267,6 +267,31 @@ def plan_top(design):
                    tuple(wiring.shapes), tuple(wiring.ports), tracks)
 
 
+def floorplan(design, logic=True):
+    """Width and height in um of every cell the tiler draws, as its bounding box will measure.
+
+    The logic strip takes its placement search, about a third of a second, so
+    logic=False leaves it out where only the power stage's cells are wanted.
+    """
+    array = array_plan(design)
+    strip = strip_plan(design)
+
+    # the unit's met3 plate overhangs its capm on every side, and holds every other shape
+    overhang = rule_nm("capm.3")
+    sizes = {
+        design.cell("unit_cap"): ((array.unit_w + 2 * overhang) * DBU_UM,
+                                  (array.unit_l + 2 * overhang) * DBU_UM),
+        design.cell("cap_array"): (array.width * DBU_UM, array.height * DBU_UM),
+        design.cell("switch_strip"): (strip.width * DBU_UM, strip.height * DBU_UM),
+    }
+    if logic and design.drivers and design.logic:
+        plan = logic_plan(design)
+        sizes[design.cell("logic_strip")] = (plan.width * DBU_UM, plan.height * DBU_UM)
+        top = plan_top(design)
+        sizes[design.name] = (top.width * DBU_UM, top.height * DBU_UM)
+    return sizes
+
+
 def draw_top(layout, design):
     """The top cell and every cell under it, into one layout; returns the top cell's canvas."""
     plan = plan_top(design)

@@ -1,4 +1,4 @@
-from .logic_cells import NFET, PFET, _fet
+from .logic_subckts import NFET, PFET, _fet
 from .tile.flop_cell import L, WN, WP, plan_dffr
 
 # index, then drain, gate and source of the nfet and of its pfet partner
