@@ -173,7 +173,7 @@ def test_pump_outline_with_a_tall_logic_strip(hand_design):
     assert plan.cap_array == pytest.approx((3, 3 + 20 + 10))
     assert plan.channel == pytest.approx((3, 3 + 20))
     assert plan.channel_size == pytest.approx((349.6, 10))
-    assert plan.switch_strip == pytest.approx((3 + 0.125, 3 + 20 - 16.77))
+    assert plan.switch_strip == pytest.approx((3, 3))
     assert plan.logic_strip == pytest.approx((3 + 78.955 + 5, 3))
 
 
@@ -184,7 +184,7 @@ def test_pump_outline_with_a_wide_logic_strip(hand_design):
     assert plan.area_um2 == pytest.approx(389.955 * 251.37)
     assert plan.cap_array == pytest.approx((3, 3 + 16.77 + 10))
     assert plan.channel_size == pytest.approx((383.955, 10))
-    assert plan.switch_strip == pytest.approx((3.125, 3))
+    assert plan.switch_strip == pytest.approx((3, 3))
     assert plan.logic_strip == pytest.approx((86.955, 3 + 16.77 - 10))
 
 

@@ -56,14 +56,17 @@ def test_every_switch_is_off_while_disabled(design, phase):
 
 def test_parked_switches_are_held_without_boost(design):
     netlist = build(design)
-    # S_top3 is parked at ratios 2 and 3: its bottom plate follows the far terminal only through LIFT
-    lift = [g for g in netlist.gates if g.cell == "boost" and g.net["FAR"] == "C3T"]
-    assert len(lift) == 1 and lift[0].param["parkable"]
+    # S_top3 is parked at ratios 2 and 3: its bottom plate follows the far terminal only through
+    # its lift nfet, whose gate is the boost term of the switching ratio alone
+    lift = [g for g in netlist.gates if g.cell == "nfet" and g.net["D"] == "C3T"]
+    assert len(lift) == 1
+    boost = [g for g in netlist.gates if g.cell == "boost" and g.net["G"] == "G_TOP3"]
+    assert len(boost) == 1 and boost[0].param["parkable"] and "FAR" not in boost[0].net
     for ratio in (2, 3):
         levels = evaluate(netlist, fixed_levels(ratio, "A"))
-        assert levels[lift[0].net["LIFT"]] is False
+        assert levels[lift[0].net["G"]] is False
     levels = evaluate(netlist, fixed_levels(4, "A"))
-    assert levels[lift[0].net["LIFT"]] is True
+    assert levels[lift[0].net["G"]] is True
 
 
 def test_ratio_codes_merge_to_the_fewest_terms():

@@ -121,24 +121,22 @@ def test_bad_arguments_are_refused():
 @pytest.mark.parametrize("parkable", [True, False])
 def test_boost_cell_pins_and_ports(parkable):
     plan = cells.plan_boost(parkable)
-    extra = ["LIFT", "LIFTB"] if parkable else []
-    assert list(plan.pins) == ["G", "FAR", "ON", "OFF", "BT", "BB"] + extra
+    expected = ["G", "ON", "OFF", "BT", "BB", "LIFTB"] if parkable else ["G", "FAR", "ON", "OFF", "BT", "BB"]
+    assert list(plan.pins) == expected
     lines = spice.boost_subckt(parkable)
     assert lines[0].split()[2:] == list(plan.pins) + ["VOUT", "VSS"]
     # the router needs complementary pins far apart
     assert abs(plan.pins["ON"] - plan.pins["OFF"]) >= 2400
-    if parkable:
-        assert abs(plan.pins["LIFT"] - plan.pins["LIFTB"]) >= 2400
 
 
-@pytest.mark.parametrize("parkable, nfets", [(True, 6), (False, 5)])
+@pytest.mark.parametrize("parkable, nfets", [(True, 4), (False, 5)])
 def test_boost_cell_device_count(parkable, nfets):
     lines = spice.boost_subckt(parkable)
     devices = [line for line in lines if line.startswith("X")]
     assert sum(spice.NFET + " " in line for line in devices) == nfets
     assert sum(spice.PFET + " " in line for line in devices) == 3
     assert all(line.endswith("w=0.42 l=0.15") for line in devices)
-    internal = {"X", "PD"} | ({"BF"} if parkable else set())
+    internal = {"X", "PD"}
     nets = {net for line in devices for net in line.split()[1:5]}
     assert internal <= nets and not internal & set(cells.plan_boost(parkable).pins)
 

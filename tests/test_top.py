@@ -37,8 +37,11 @@ def test_each_switch_gate_is_reached_once(design, plan):
 
 def test_gate_tracks_are_thin_and_kept_apart(design, plan):
     gates = {s.gate for s in design.switches}
-    channels = [dict(plan.tracks[:10]), dict(plan.tracks[10:])]
-    assert sorted(channels[0]) == sorted(["G_TOP2", "G_TOP3", "G_IN", "G_OUT2", "C1T", "C1B", "C2T", "C2B", "C3T", "C3B"])
+    nodes = ["C1T", "C1B", "C2T", "C2B", "C3T", "C3B"]
+    channels = [dict(plan.tracks[:len(nodes)]), dict(plan.tracks[len(nodes):])]
+    # every gate runs below the strips, towards the switch strip's gate risers
+    assert sorted(channels[0]) == sorted(nodes)
+    assert gates <= set(channels[1])
     for tracks in channels:
         for net, y in tracks.items():
             if net in gates:

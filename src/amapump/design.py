@@ -20,7 +20,7 @@ KITS_DRAWN = ("sky130A",)
 TOP_KEYS = {"name", "kit", "topology", "clock_hz", "unit_capacitor", "array_rows",
             "capacitors", "switches"}
 OPTIONAL_KEYS = {"generator", "boost_capacitors", "driver_unit", "drivers", "load_clocks", "logic"}
-LOGIC_KEYS = {"delay_l_um", "phase_bus_pitch_um"}
+LOGIC_KEYS = {"delay_res_um", "delay_cap_l_um", "phase_bus_pitch_um"}
 SWITCH_KEYS = {"kind", "w_um", "l_um", "fingers"}
 
 
@@ -55,7 +55,7 @@ class Design:
     driver_unit: dict = None   # {"nfet": {kind, w_um, l_um}, "pfet": {...}}
     drivers: tuple = ()        # (switch name, (stage sizes in unit inverters, first to last))
     load_clocks: tuple = ()    # (load current in A, clock in Hz)
-    logic: dict = None         # {delay_l_um, phase_bus_pitch_um} of the logic strip
+    logic: dict = None         # {delay_res_um, delay_cap_l_um, phase_bus_pitch_um} of the logic strip
 
     def cell(self, part):
         return f"{self.name}_{part}"

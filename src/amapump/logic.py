@@ -1,6 +1,5 @@
 """Gate-level netlist of the logic strip, built from the sizing file and the topology's conduction table."""
 
-import math
 from dataclasses import dataclass, field
 
 from .chargeflow import conduction
@@ -11,6 +10,7 @@ RATIO_CODES = {2: ("00", "01"), 3: ("10",), 4: ("11",)}
 CONTROL_PORTS = ("CLK", "EN", "RATIO1", "RATIO0")
 MIM_ROW_L_NM = 4500            # longest capacitor side a logic row holds
 BOOST_OUTPUTS = ("G", "BT", "BB")
+GATE_CELLS = ("inv", "nand", "nor", "delay")   # one output, Y
 
 
 class LogicError(ValueError):
@@ -20,7 +20,7 @@ class LogicError(ValueError):
 @dataclass(frozen=True)
 class Gate:
     name: str
-    cell: str                  # inv, nand, nor, nfet, pfet, mim, boost, dffr
+    cell: str                  # inv, nand, nor, delay, nfet, pfet, mim, boost, dffr
     params: tuple              # (argument, value) pairs of the cell's plan and subcircuit, sorted
     pins: tuple                # (pin, net) pairs, in the cell's port order
     group: str                 # clock, flops, decode, drivers, boost
@@ -53,9 +53,9 @@ class LogicNetlist:
 
 
 class _Builder:
-    def __init__(self, unit, delay_l_um):
+    def __init__(self, unit, delay):
         self.unit = unit
-        self.delay_l_um = delay_l_um
+        self.delay_size = delay       # {res_um, cap_l_um} of the delay cell
         self.gates = []
         self.count = {}
         self.polarity = {}       # net -> net of the opposite level, once built
@@ -102,14 +102,8 @@ class _Builder:
         return self.polarity[net]
 
     def delay(self, a, y):
-        """y follows a; its fall waits on a long nfet, its rise does not."""
-        middle = f"{y}_m"
-        self.inv(a, middle, logic=False)
-        n, p = self.unit["nfet"], self.unit["pfet"]
-        self.add("dlp", "pfet", {"w_um": p["w_um"], "l_um": p["l_um"], "fingers": 1, "source_to_vout": True,
-                                 "own_well": False}, [("D", y), ("G", middle)])
-        self.add("dln", "nfet", {"w_um": n["w_um"], "l_um": self.delay_l_um, "fingers": 1, "source_to_vss": True},
-                 [("D", y), ("G", middle)])
+        """y is a inverted, both edges delayed by the cell's resistor and load."""
+        self.add("dly", "delay", dict(self.logic_size(), **self.delay_size), [("A", a), ("Y", y)])
         return y
 
     def flop(self, prefix, d, clock, clear, q, qb):
@@ -156,34 +150,39 @@ def build(design, name=None):
     unit = design.driver_unit
     if not design.logic:
         raise LogicError("the sizing file has no logic section; rerun amapump size")
-    b = _Builder(unit, design.logic["delay_l_um"])
+    b = _Builder(unit, {"res_um": design.logic["delay_res_um"], "cap_l_um": design.logic["delay_cap_l_um"]})
 
     # CLOCK INPUT AND NON-OVERLAP LATCH
     # CLK high is phase A. Each phase waits for the other's enabled form to
     # fall and then for one delay, so the dead time adds to the gating's own.
+    # The clock input, which rises first, gates the pfet on VOUT, so the node
+    # inside the stack is never left floating at the rail.
     b.inv("CLK", "clk_b")
     b.inv("clk_b", "clk_p")
-    b.nor(["clk_b", "pb_d"], "phase_a")
-    b.nor(["clk_p", "pa_d"], "phase_b")
+    b.nor(["pb_d", "clk_b"], "phase_a")
+    b.nor(["pa_d", "clk_p"], "phase_b")
 
     # EN SYNCHRONISER AND RATIO LATCH, on the rising edge of phase A
     b.group = "flops"
     b.flop("en", "EN", "phase_a", "EN", "en_s", "en_s_b")
     b.flop("r1", "RATIO1", "phase_a", "EN", "r1", "r1_b")
     b.flop("r0", "RATIO0", "phase_a", "EN", "r0", "r0_b")
-    # the tops wait one delay after the bottoms when the pump is enabled
-    b.delay("en_s", "en_s_d")
-    b.nand(["en_s", "en_s_d"], "en_t_b")
-    b.inv("en_t_b", "en_t")
-
     # ENABLED PHASES
     b.group = "clock"
     b.nand(["phase_a", "en_s"], "pa_b")
     b.inv("pa_b", "pa")
     b.nand(["phase_b", "en_s"], "pb_b")
     b.inv("pb_b", "pb")
-    b.delay("pa", "pa_d")
-    b.delay("pb", "pb_d")
+    b.delay("pa_b", "pa_d")
+    b.delay("pb_b", "pb_d")
+
+    # The tops wait one delay after the bottoms once the pump is enabled: en_t is
+    # set by the first delayed phase A and held until EN falls. Each static input
+    # gates the pfet on VOUT, which keeps the node inside the stack off the rail.
+    b.group = "flops"
+    b.nor(["pa_d", "en_t"], "en_t_n")
+    b.nor(["en_t_n", "en_s_b"], "en_t")
+    b.group = "clock"
     b.nand(["phase_a", "pa_d", "en_t"], "pal_b")
     b.inv("pal_b", "pal")
     b.group = "decode"
@@ -300,19 +299,30 @@ def build(design, name=None):
         off = b.inverse(on)
         tag = switch.name.lower()
         top, bottom = f"bt_{tag}", f"bb_{tag}"
-        pins = [("G", switch.gate), ("FAR", switch.b), ("ON", on), ("OFF", off), ("BT", top), ("BB", bottom)]
-        # a parked switch lifts its capacitor's bottom only while it switches
+        pins = [("G", switch.gate), ("ON", on), ("OFF", off), ("BT", top), ("BB", bottom)]
+        # A parked switch lifts its capacitor's bottom only while it switches, so
+        # its lift has a term of its own and its cell no path from FAR.
         parkable = switch.name in boost_on
         if parkable:
             lift = either(boost_on[switch.name], f"boost_{switch.name.lower()}")
-            pins += [("LIFT", lift), ("LIFTB", b.inverse(lift))]
+            pins.append(("LIFTB", b.inverse(lift)))
+        else:
+            lift = on
+            pins.insert(1, ("FAR", switch.b))
         b.add("bst", "boost", {"parkable": parkable}, pins)
-        # a capacitor longer than a row holds is drawn as equal pieces side by side
+        # The lift nfet ties the capacitor's bottom to the far terminal as the gate
+        # closes, so sharing the capacitor's charge with the gate can't pull the
+        # bottom below VSS. In the plain cell MBB then lifts it the rest of the way.
+        n = b.unit["nfet"]
+        b.add("lift", "nfet", {"w_um": n["w_um"], "l_um": n["l_um"], "fingers": 1, "source_to_vss": False},
+              [("D", switch.b), ("G", lift), ("S", bottom)])
+        # A capacitor taller than a row holds is drawn as one plate of the same area
+        # as tall as the row allows, so its plates need no wiring between pieces.
         w, l = boost[switch.name]
-        pieces = math.ceil(round(l * 1000) / MIM_ROW_L_NM)
-        piece_nm = round(l * 1000) // pieces // 5 * 5
-        for _ in range(pieces):
-            b.add("cb", "mim", {"w_um": w, "l_um": piece_nm / 1000}, [("T", top), ("B", bottom)])
+        w_nm, l_nm = round(w * 1000), round(l * 1000)
+        if l_nm > MIM_ROW_L_NM:
+            w_nm, l_nm = -(-w_nm * l_nm // MIM_ROW_L_NM // 5) * 5, MIM_ROW_L_NM
+        b.add("cb", "mim", {"w_um": w_nm / 1000, "l_um": l_nm / 1000}, [("T", top), ("B", bottom)])
 
     ports = ("VOUT", "VSS") + CONTROL_PORTS + tuple(s.gate for s in design.switches) + tuple(
         sorted({s.b for s in design.switches if spec[s.name].get("drive") == "boost"}))
@@ -329,7 +339,7 @@ def _prune(gates, ports):
     gates = list(gates)
     while True:
         read = {net for gate in gates for pin, net in gate.pins if pin != "Y"}
-        kept = [g for g in gates if g.cell not in ("inv", "nand", "nor")
+        kept = [g for g in gates if g.cell not in GATE_CELLS
                 or g.net["Y"] in read or g.net["Y"] in ports]
         if len(kept) == len(gates):
             return kept
@@ -343,21 +353,21 @@ def _check(netlist):
         if gate.cell == "dffr":
             for pin in ("Q", "QB"):
                 outputs[gate.net[pin]] = gate.name
-        if gate.cell in ("inv", "nand", "nor"):
+        if gate.cell in GATE_CELLS:
             net = gate.net["Y"]
             if net in outputs:
                 raise LogicError(f"{net} is driven by {outputs[net]} and {gate.name}")
             outputs[net] = gate.name
     # device cells drive their channel and plate nets, a boost cell its switch gate and capacitor
     for gate in netlist.gates:
-        if gate.cell in ("inv", "nand", "nor", "dffr"):
+        if gate.cell in GATE_CELLS + ("dffr",):
             continue
         for pin, net in gate.pins:
             driven = pin in BOOST_OUTPUTS if gate.cell == "boost" else pin != "G"
             if driven:
                 outputs.setdefault(net, gate.name)
     for gate in netlist.gates:
-        if gate.cell in ("inv", "nand", "nor"):
+        if gate.cell in GATE_CELLS:
             for pin, net in gate.pins:
                 if pin != "Y" and net not in outputs and net not in netlist.ports:
                     raise LogicError(f"{gate.name}.{pin} reads {net}, which nothing drives")
@@ -366,7 +376,7 @@ def _check(netlist):
 # ACTIVITY
 
 LOGIC_CELLS = {"inv": lambda levels: not levels[0], "nand": lambda levels: not all(levels),
-               "nor": lambda levels: not any(levels)}
+               "nor": lambda levels: not any(levels), "delay": lambda levels: not levels[0]}
 
 
 def settle(netlist, fixed):
@@ -394,7 +404,7 @@ def phase_levels(ratio, phase, enabled=True):
     r1, r0 = (int(bit) for bit in codes[ratio])
     a, b = phase == "A", phase == "B"
     return {"CLK": a, "phase_a": a, "phase_b": b, "pa_d": a, "pb_d": b, "en_s": enabled, "en_s_b": not enabled,
-            "en_s_d": enabled, "en_t": enabled, "r1": bool(r1), "r1_b": not r1, "r0": bool(r0), "r0_b": not r0,
+            "en_t": enabled, "r1": bool(r1), "r1_b": not r1, "r0": bool(r0), "r0_b": not r0,
             "EN": enabled, "RATIO1": bool(r1), "RATIO0": bool(r0)}
 
 

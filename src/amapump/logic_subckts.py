@@ -6,6 +6,7 @@ KIT_PREFIX = "sky130_fd_pr__"
 NFET = KIT_PREFIX + "nfet_01v8"
 PFET = KIT_PREFIX + "pfet_01v8_hvt"
 MIM = KIT_PREFIX + "cap_mim_m3_1"
+RESISTOR = KIT_PREFIX + "res_xhigh_po_0p35"
 
 
 def _number(value):
@@ -80,6 +81,19 @@ def pfet_subckt(w_um, l_um=0.15, fingers=1, source_to_vout=False, own_well=False
     return _subckt(plan, body)
 
 
+def delay_subckt(res_um, cap_l_um, wn_um=0.42, wp_um=0.84, l_um=0.15):
+    """Ports A Y VOUT VSS; Y is A inverted and delayed by the resistor chain into the MOS load."""
+    plan = cells.plan_delay(res_um, cap_l_um, wn_um, wp_um, l_um)
+    lanes = cells.RES_LANES
+    nodes = ["M"] + [f"R{index}" for index in range(1, lanes)] + ["Y"]
+    body = [_fet("XMN", "M", "A", "VSS", "VSS", NFET, wn_um, l_um),
+            _fet("XMP", "M", "A", "VOUT", "VOUT", PFET, wp_um, l_um)]
+    body += [f"XR{index} {nodes[index - 1]} {nodes[index]} VSS {RESISTOR} l={_number(res_um / lanes)}"
+             for index in range(1, lanes + 1)]
+    body.append(_fet("XMC", "VSS", "Y", "VSS", "VSS", NFET, cells.CAP_W / 1000, cap_l_um))
+    return _subckt(plan, body)
+
+
 def mim_subckt(w_um, l_um):
     """Ports T B VOUT VSS, the top plate first."""
     plan = cells.plan_mim(w_um, l_um)
@@ -87,22 +101,19 @@ def mim_subckt(w_um, l_um):
 
 
 def boost_subckt(parkable):
-    """Ports G FAR ON OFF BT BB [LIFT LIFTB] VOUT VSS; X, PD and BF stay inside."""
+    """Ports G FAR ON OFF BT BB VOUT VSS, or G ON OFF BT BB LIFTB VOUT VSS when parkable; X and PD stay inside."""
     plan = cells.plan_boost(parkable)
     w, l = cells.BOOST_W / 1000, cells.BOOST_L / 1000
-    bottom_drain = "BF" if parkable else "FAR"
-    bottom_gate = "LIFTB" if parkable else "OFF"
     body = [
         _fet("XMX", "G", "X", "BT", "BT", PFET, w, l),
         _fet("XMC", "BT", "G", "VOUT", "BT", PFET, w, l),
         _fet("XMXP", "X", "ON", "VOUT", "VOUT", PFET, w, l),
         _fet("XMXN", "X", "ON", "BB", "VSS", NFET, w, l),
-        _fet("XMBB", bottom_drain, "G", "BB", "VSS", NFET, w, l),
     ]
-    if parkable:
-        body.append(_fet("XMBE", "FAR", "LIFT", "BF", "VSS", NFET, w, l))
+    if not parkable:
+        body.append(_fet("XMBB", "FAR", "G", "BB", "VSS", NFET, w, l))
     body += [
-        _fet("XMBD", "BB", bottom_gate, "VSS", "VSS", NFET, w, l),
+        _fet("XMBD", "BB", "LIFTB" if parkable else "OFF", "VSS", "VSS", NFET, w, l),
         _fet("XMGC", "G", "VOUT", "PD", "VSS", NFET, w, l),
         _fet("XMGD", "PD", "OFF", "VSS", "VSS", NFET, w, l),
     ]

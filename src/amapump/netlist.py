@@ -117,7 +117,7 @@ def logic_cell_lines(gate, name):
     from .flop_subckt import dffr_subckt
     writers = {"inv": logic_subckts.inv_subckt, "nand": logic_subckts.nand_subckt, "nor": logic_subckts.nor_subckt,
                "nfet": logic_subckts.nfet_subckt, "pfet": logic_subckts.pfet_subckt, "mim": logic_subckts.mim_subckt,
-               "boost": logic_subckts.boost_subckt, "dffr": dffr_subckt}
+               "boost": logic_subckts.boost_subckt, "dffr": dffr_subckt, "delay": logic_subckts.delay_subckt}
     lines = writers[gate.cell](**gate.param)
     first = lines[0].split()
     return [" ".join([first[0], name] + first[2:])] + lines[1:-1] + [f".ends {name}"]

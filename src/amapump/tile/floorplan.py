@@ -68,8 +68,9 @@ def plan_pump(design, logic_size_um, channel_um, gap_um, margin_um, lower_um=0.0
 
     The capacitor array is on top. Below it runs a routing channel of
     channel_um, and below that the switch strip (left) and the logic strip
-    stand side by side, gap_um apart, with their tops on the channel. A
-    second channel of lower_um runs under both strips. Every part starts at
+    stand side by side, gap_um apart, the logic strip with its top on the
+    channel and the switch strip on the bottom of the row, so its gate pins
+    face a second channel of lower_um that runs under both strips. Every part starts at
     the left margin, and margin_um is kept all round for the pins. The
     logic strip's (width, height) comes in as logic_size_um, because the
     sizing search can't afford to place it, and its outline is taken to
@@ -102,7 +103,7 @@ def plan_pump(design, logic_size_um, channel_um, gap_um, margin_um, lower_um=0.0
         height=height * DBU_UM,
         area_um2=width * height / 1e6,
         cap_array=um(margin, row_top + channel),
-        switch_strip=um(margin - strip.box[0], row_top - strip.height - strip.box[1]),
+        switch_strip=um(margin - strip.box[0], margin + lower - strip.box[1]),
         logic_strip=um(margin + strip.width + gap, row_top - logic_h),
         channel=um(margin, row_top),
         channel_size=um(inner, channel),

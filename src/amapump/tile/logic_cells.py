@@ -31,6 +31,10 @@ WELL_OVER_DIFF = rule_nm("difftap.8")
 WELL_OVER_TAP = rule_nm("difftap.10")
 CAPM_ENCLOSURE = rule_nm("capm.3")
 PLATE_SPACE = rule_nm("capm.2b_a")
+RES_HEAD = rule_nm("licon.1c")              # contact head at each end of a resistor body
+RES_SLOT = (190, 2000)                      # the licon slot Magic writes in a 0.35 um head
+RES_WIDTH = 350                             # sky130_fd_pr__res_xhigh_po_0p35
+RES_CLEAR = rule_nm("poly.9") + 45          # Magic asks 0.525 um from a precision resistor to N+ diffusion
 
 # ROW
 ROW_HEIGHT = 5500
@@ -64,6 +68,7 @@ STUB = 400
 PIN_EDGE = 400
 PIN_SPACE = 800
 GATE_PITCH = 820
+STACK_NODE = 1200                           # diffusion between the gates of a series stack
 MIN_W = 420
 MIN_L = 150
 MAX_FINGERS = 16
@@ -218,8 +223,15 @@ def _gate_cell(name, n_nets, p_nets, inputs, wn, wp, l, pitch, joined):
     """Shared poly gates over an n and a p diffusion; Y joins on a met1 track."""
     shapes = []
     add = shapes.append
-    columns = [index * pitch for index in range(len(n_nets))]
-    gates = [x + (pitch - l) // 2 for x in columns[:-1]]
+    # A node inside a series stack floats once both of its gates are off, and the
+    # charge of the last channel to close kicks it past the rail. Its diffusion is
+    # drawn long, because its junction is what holds that kick down.
+    internal = [n is None or p is None for n, p in zip(n_nets, p_nets)]
+    columns = [0]
+    for index in range(1, len(n_nets)):
+        step = l + STACK_NODE if internal[index] or internal[index - 1] else pitch
+        columns.append(columns[-1] + step)
+    gates = [(left + right - l) // 2 for left, right in zip(columns, columns[1:])]
     n_low, n_high = N_BASE, N_BASE + wn
     p_low, p_high = P_BASE - wp, P_BASE
     track = (N_EDGE + TRACK[0], N_EDGE + TRACK[1])
@@ -323,6 +335,149 @@ def plan_nor(inputs, wn_um, wp_um, l_um=0.15):
     p_nets = ["Y"] + [None] * (inputs - 1) + ["VOUT"]
     name = f"nor{inputs}_n{_tag(wn_um)}_p{_tag(wp_um)}_l{_tag(l_um)}"
     return _gate_cell(name, n_nets, p_nets, names, wn, wp, l, _multi_pitch(l), False)
+
+
+# DELAY STAGE
+# An inverter drives a chain of xhigh_po lanes into a MOS load, so the delayed
+# node is only ever driven through a resistor and never kicked past the rails.
+# The resistor needs psdm without hvtp and no n-well, so its stretch of the row
+# carries the rails and the p-tap alone.
+
+RES_LANES = 5                               # odd, so the chain ends at the right
+RES_LANE0 = 1000                            # bottom of the first lane
+RES_LANE_PITCH = 700
+RES_POLYRES_INTO_HEAD = 80                  # poly.res reaches this far into each head
+RES_URPM = 200                              # urpm past the poly
+RES_NPC = 95
+RES_PSDM = 300
+CAP_W = 840                                 # MOS load's width
+CAP_CONTACT_Y = N_BASE + CAP_W + CONTACT_TO_DIFF
+
+
+def _rails(width):
+    """Rails, the p-tap and the implant under each rail, with no n-well."""
+    shapes = [
+        ("met1", 0, 0, width, RAIL),
+        ("met1", 0, ROW_HEIGHT - RAIL, width, ROW_HEIGHT),
+        ("tap", 0, P_TAP[0], width, P_TAP[1]),
+        ("psdm", 0, 0, width, RAIL),
+        ("nsdm", 0, HIGH_SPLIT, width, ROW_HEIGHT),
+        ("li", 0, LOW_STRIPE[0], width, LOW_STRIPE[1]),
+        ("li", 0, HIGH_STRIPE[0], width, HIGH_STRIPE[1]),
+    ]
+    low_y = (P_TAP[0] + P_TAP[1]) // 2 - LICON // 2
+    high_y = (N_TAP[0] + N_TAP[1]) // 2 - LICON // 2
+    for x in centred_cuts(TAP_CONTACT_INSET, width - TAP_CONTACT_INSET, LICON, TAP_CONTACT_PITCH - LICON):
+        shapes.append(("licon", x, low_y, x + LICON, low_y + LICON))
+        shapes.append(("mcon", x, low_y, x + MCON, low_y + MCON))
+        shapes.append(("mcon", x, high_y, x + MCON, high_y + MCON))
+    return shapes
+
+
+def _well_span(x0, x1):
+    """Device implants, n-well and n-tap of the row between x0 and x1."""
+    shapes = [
+        ("nsdm", x0, RAIL, x1, IMPLANT_SPLIT),
+        ("psdm", x0, IMPLANT_SPLIT, x1, HIGH_SPLIT),
+        ("hvtp", x0, IMPLANT_SPLIT, x1, HIGH_SPLIT),
+        ("nwell", x0, WELL_BOTTOM, x1, ROW_HEIGHT),
+        ("tap", x0 + WELL_OVER_TAP, N_TAP[0], x1 - WELL_OVER_TAP, N_TAP[1]),
+    ]
+    high_y = (N_TAP[0] + N_TAP[1]) // 2 - LICON // 2
+    for x in centred_cuts(x0 + TAP_CONTACT_INSET, x1 - TAP_CONTACT_INSET, LICON, TAP_CONTACT_PITCH - LICON):
+        shapes.append(("licon", x, high_y, x + LICON, high_y + LICON))
+    return shapes
+
+
+def plan_delay(res_um, cap_l_um, wn_um=0.42, wp_um=0.84, l_um=0.15):
+    """Inverter, xhigh_po chain and MOS load; pins A and Y, Y the delayed inverse of A.
+
+    res_um is the summed poly.res length of the lanes, as the kit's l counts it.
+    """
+    wn, wp, l = _gate_sizes(wn_um, wp_um, l_um)
+    cap_l = _length(cap_l_um, "load length", MIN_L)
+    lane = _length(res_um / RES_LANES, "resistor lane", 2 * RES_POLYRES_INTO_HEAD + 500)
+    if lane * RES_LANES != round(res_um * 1000):
+        raise ValueError(f"a resistor of {res_um} um does not split into {RES_LANES} lanes on the 5 nm grid")
+    shapes = []
+    add = shapes.append
+
+    # INVERTER: VSS and VOUT on the left column, the output on the right
+    pitch = l + SD
+    c0 = PIN_EDGE
+    c1 = c0 + pitch
+    gate = c0 + SD // 2
+    n_low, n_high = N_BASE, N_BASE + wn
+    p_low, p_high = P_BASE - wp, P_BASE
+    track = (N_EDGE + TRACK[0], N_EDGE + TRACK[1])
+    add(("diff", c0 - SD // 2, n_low, c1 + SD // 2, n_high))
+    add(("diff", c0 - SD // 2, p_low, c1 + SD // 2, p_high))
+    add(("poly", gate, n_low - POLY_END, gate + l, p_high + POLY_END))
+    _, last = _column(add, c0, n_low, n_high, False)
+    add(("li", c0 - LICON // 2, LOW_STRIPE[0], c0 + LICON // 2, last + LI_END))
+    first, _ = _column(add, c0, p_low, p_high, False)
+    add(("li", c0 - LICON // 2, first - LI_END, c0 + LICON // 2, HIGH_STRIPE[1]))
+    first, _ = _column(add, c1, n_low, n_high, True)
+    add(("met1", c1 - STRAP // 2, first - M1_END, c1 + STRAP // 2, track[1]))
+    _, last = _column(add, c1, p_low, p_high, True)
+    add(("met1", c1 - STRAP // 2, track[0], c1 + STRAP // 2, last + M1_END))
+    centre = _gate_contact(add, c0, N_EDGE + BAR_LICON, (c0, gate + l))
+    _pin(add, c0, centre)
+
+    # RESISTOR LANES, joined head to head in li
+    left = c1 + SD // 2 + RES_CLEAR + RES_PSDM
+    x0, x1 = left, left + lane - 2 * RES_POLYRES_INTO_HEAD + 2 * RES_HEAD
+    ys = [RES_LANE0 + k * RES_LANE_PITCH for k in range(RES_LANES)]
+    for y in ys:
+        add(("poly", x0, y, x1, y + RES_WIDTH))
+        add(("polyres", x0 + RES_HEAD - RES_POLYRES_INTO_HEAD, y, x1 - RES_HEAD + RES_POLYRES_INTO_HEAD, y + RES_WIDTH))
+        for head in (x0, x1 - RES_HEAD):
+            slot_x = head + (RES_HEAD - RES_SLOT[1]) // 2
+            slot_y = y + (RES_WIDTH - RES_SLOT[0]) // 2
+            add(("licon", slot_x, slot_y, slot_x + RES_SLOT[1], slot_y + RES_SLOT[0]))
+    top = ys[-1] + RES_WIDTH
+    ends = {0: (x0, [0]), RES_LANES - 1: (x1 - RES_HEAD, [RES_LANES - 1])}
+    for k in range(RES_LANES - 1):
+        head = x1 - RES_HEAD if k % 2 == 0 else x0
+        ends[("pair", k)] = (head, [k, k + 1])
+    for head, lanes in ends.values():
+        add(("li", head, ys[lanes[0]], head + RES_HEAD, ys[lanes[-1]] + RES_WIDTH))
+    add(("npc", x0 - RES_NPC, ys[0] - RES_NPC, x1 + RES_NPC, top + RES_NPC))
+    add(("urpm", x0 - RES_URPM, ys[0] - RES_URPM, x1 + RES_URPM, top + RES_URPM))
+    block = (x0 - RES_PSDM, x1 + RES_PSDM)
+    add(("psdm", block[0], RAIL, block[1], top + RES_PSDM))
+
+    # m: the inverter's output track on to the first lane's left head
+    m_x = x0 + RES_HEAD // 2
+    m_y = ys[0] + RES_WIDTH // 2
+    add(("met1", c1 - STRAP // 2, track[0], m_x + STRAP // 2, track[1]))
+    add(("mcon", m_x - MCON // 2, m_y - MCON // 2, m_x + MCON // 2, m_y + MCON // 2))
+    add(("met1", m_x - STRAP // 2, m_y - MCON // 2 - M1_END, m_x + STRAP // 2, track[1]))
+
+    # MOS LOAD: an nfet whose gate is Y and whose source and drain are on VSS
+    d0 = block[1] + RES_CLEAR - RES_PSDM + SD // 2
+    d1 = d0 + SD + cap_l
+    load_gate = d0 + SD // 2
+    add(("diff", d0 - SD // 2, N_BASE, d1 + SD // 2, N_BASE + CAP_W))
+    add(("poly", load_gate, N_BASE - POLY_END, load_gate + cap_l, CAP_CONTACT_Y))
+    for x in (d0, d1):
+        _, last = _column(add, x, N_BASE, N_BASE + CAP_W, False)
+        add(("li", x - LICON // 2, LOW_STRIPE[0], x + LICON // 2, last + LI_END))
+    y_x = _round_up(load_gate + cap_l // 2 - 5, 10)
+    _gate_contact(add, y_x, CAP_CONTACT_Y, (load_gate, load_gate + cap_l))
+
+    # Y: the last lane's right head, the load's gate and the pin on one met1 riser
+    head_x = x1 - RES_HEAD // 2
+    head_y = ys[-1] + RES_WIDTH // 2
+    add(("mcon", head_x - MCON // 2, head_y - MCON // 2, head_x + MCON // 2, head_y + MCON // 2))
+    add(("met1", head_x - STRAP // 2, head_y - PAD_HALF, y_x + STRAP // 2, head_y + PAD_HALF))
+    add(("met1", y_x - STRAP // 2, CAP_CONTACT_Y, y_x + STRAP // 2, head_y + PAD_HALF))
+    _pin(add, y_x, (track[0] + track[1]) // 2)
+
+    width = _round_up(max(d1 + SD // 2 + HALF["diff"], y_x + PIN_EDGE), 50)
+    rows = _rails(width) + _well_span(0, block[0]) + _well_span(block[1], width)
+    name = f"delay_r{_tag(res_um)}_c{_tag(cap_l_um)}"
+    return CellPlan(name, width, {"A": c0, "Y": y_x}, tuple(rows) + tuple(shapes))
 
 
 # SINGLE DEVICES
@@ -467,13 +622,13 @@ P_CUT = 4465
 # Pin places. Complementary pins (ON and OFF, LIFT and LIFTB) are kept 2.4 um
 # apart, so that no inverter between them can close a cycle in the channel.
 BOOST_PINS = {
-    True: {"ON": 400, "LIFTB": 1200, "BB": 2000, "OFF": 2800, "G": 3600, "LIFT": 4400, "FAR": 5200, "BT": 6000},
+    True: {"ON": 400, "LIFTB": 1200, "BB": 2000, "OFF": 2800, "G": 3600, "BT": 4400},
     False: {"ON": 400, "BB": 1200, "G": 2000, "OFF": 2800, "FAR": 3800, "BT": 4600},
 }
 
 
 def plan_boost(parkable):
-    """Bootstrapped gate driver of one switch; pins G, FAR, ON, OFF, BT, BB, and LIFT, LIFTB when parkable."""
+    """Bootstrapped gate driver of one switch; pins G, FAR, ON, OFF, BT, BB, or G, ON, OFF, BT, BB, LIFTB when parkable."""
     if not isinstance(parkable, bool):
         raise ValueError(f"parkable must be True or False, not {parkable!r}")
     shapes = []
@@ -547,7 +702,8 @@ def plan_boost(parkable):
     stub(contact, pad_y)
 
     # NFET CHAIN
-    # [G] MGC [PD] MGD [VSS] MBD [BB] MBB [BF] MBE [FAR]; without MBE, MBB drains to FAR
+    # [G] MGC [PD] MGD [VSS] MBD [BB] MBB [FAR]; a parkable cell ends at BB, and its
+    # lift is a separate nfet gated by LIFT, so no node of the chain can float
     g_col = BOOST_CHAIN
     mgc = g_col + STRAP_GAP
     mgd = mgc + 2 * HALF_PITCH
@@ -555,10 +711,9 @@ def plan_boost(parkable):
     mbd = vss_col + HALF_PITCH
     bb_col = mbd + HALF_PITCH
     mbb = bb_col + HALF_PITCH
-    mbe = mbb + 2 * HALF_PITCH
-    far_col = (mbe if parkable else mbb) + HALF_PITCH
-    chain_gates = [mgc, mgd, mbd, mbb] + ([mbe] if parkable else [])
-    add(("diff", g_col - SD // 2, n_low, far_col + SD // 2, n_high))
+    far_col = mbb + HALF_PITCH
+    chain_gates = [mgc, mgd, mbd] + ([] if parkable else [mbb])
+    add(("diff", g_col - SD // 2, n_low, (bb_col if parkable else far_col) + SD // 2, n_high))
     for x in chain_gates:
         gate(x, n_low - POLY_END, poly_top)
     add(("npc", mgc - LICON // 2 - NPC_ENCLOSURE, N_GATE - NPC_ENCLOSURE,
@@ -582,10 +737,11 @@ def plan_boost(parkable):
     stub(pins["BB"], stack_y)
 
     # FAR column on its own track to the pin
-    column(far_col, N_CUT, True)
-    via1(far_col, stack_y)
-    track(0, far_col - VIA1 // 2 - M2_VIA, pins["FAR"] + 185)
-    stub(pins["FAR"], stack_y)
+    if not parkable:
+        column(far_col, N_CUT, True)
+        via1(far_col, stack_y)
+        track(0, far_col - VIA1 // 2 - M2_VIA, pins["FAR"] + 185)
+        stub(pins["FAR"], stack_y)
 
     # MGC: gate on a met1 strap up to the VOUT rail
     gate_contact(mgc, N_GATE)
@@ -613,18 +769,14 @@ def plan_boost(parkable):
         add(("met2", pins["OFF"] - 185, LEVEL[1][0], pins["OFF"] + 185, LEVEL[1][1]))
         stub(pins["OFF"], pad_y)
 
-    # MBB: gate on the G riser, which climbs to the own well's G
-    gate_contact(mbb, N_GATE)
+    # G RISER from the G track up to the own well's G; MBB's gate sits on it
     riser_top = OWN_GATE + LICON + 60
-    add(("met1", mbb - 130, N_GATE - 75, mbb + 130, riser_top))
-    via1(mbb, g_y)
-
-    # LIFT on MBE, jogged right to its pin
     if parkable:
-        gate_contact(mbe, N_GATE)
-        via1(mbe, pad_y)
-        track(1, mbe - VIA1 // 2 - M2_VIA, pins["LIFT"] + 185)
-        stub(pins["LIFT"], pad_y)
+        add(("met1", mbb - 130, g_y - VIA1 // 2 - M1_VIA, mbb + 130, riser_top))
+    else:
+        gate_contact(mbb, N_GATE)
+        add(("met1", mbb - 130, N_GATE - 75, mbb + 130, riser_top))
+    via1(mbb, g_y)
 
     # OWN WELL: [G] MX [BT] MC [VOUT], gates contacted above the pdiff
     own_g = OWN_LEFT + SD // 2
@@ -681,7 +833,7 @@ def plan_boost(parkable):
     row_well = ("nwell", 0, WELL_BOTTOM, row_right, ROW_HEIGHT)
 
     width = _round_up(max(own_right + WELL_OVER_DIFF + WELL_SPACE, max(pins.values()) + PIN_EDGE), 50)
-    order = ["G", "FAR", "ON", "OFF", "BT", "BB"] + (["LIFT", "LIFTB"] if parkable else [])
+    order = ["G", "ON", "OFF", "BT", "BB", "LIFTB"] if parkable else ["G", "FAR", "ON", "OFF", "BT", "BB"]
     name = "boost_parkable" if parkable else "boost"
     rows = tuple(_rows(width, False)) + (row_well,)
     return CellPlan(name, width, {pin: pins[pin] for pin in order}, rows + tuple(shapes))

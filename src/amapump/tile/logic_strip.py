@@ -1,7 +1,11 @@
 """The logic strip: two rows of row cells facing a routing channel, inside a p+ guard ring."""
 
+import functools
 from dataclasses import dataclass
 
+import numpy as np
+
+from ..logic import CONTROL_PORTS
 from . import logic_cells as cells
 from .draw import Canvas
 from .rules import rule_nm
@@ -23,7 +27,10 @@ RING = 410
 RING_CLEAR = 1500              # rows and straps to the guard ring
 SUPPLIES = ("VOUT", "VSS")
 PLACEMENT_SEED = 11
-PLACEMENT_PASSES = 40
+PLACEMENT_MOVES = 100000
+PLACEMENT_START = 1.0                  # temperature over the mean cost of a cell, first and last move
+PLACEMENT_END = 0.0005
+BUSY_WEIGHT = 10.0
 PORT_STRAP = 400               # met4 from a port's pin across its row to the strip's edge
 
 
@@ -76,59 +83,80 @@ def cell_plan(gate):
     """The row cell of one gate of the logic netlist; its parameters are the plan's arguments."""
     from .flop_cell import plan_dffr
     plans = {"inv": cells.plan_inv, "nand": cells.plan_nand, "nor": cells.plan_nor, "nfet": cells.plan_nfet,
-             "pfet": cells.plan_pfet, "mim": cells.plan_mim, "boost": cells.plan_boost, "dffr": plan_dffr}
+             "pfet": cells.plan_pfet, "mim": cells.plan_mim, "boost": cells.plan_boost, "dffr": plan_dffr,
+             "delay": cells.plan_delay}
     if gate.cell not in plans:
         raise RoutingError(f"{gate.name}: no row cell for {gate.cell}")
     return plans[gate.cell](**gate.param)
 
 
-def _folded_cost(order, plans, nets_of, total, weight):
-    """Summed span of every net, by its weight, once the order is folded into two rows."""
-    half = total / 2
-    where = {}
-    position = 0
-    for index in order:
-        middle = position + plans[index].width / 2
-        where[index] = middle if middle < half else 2 * half - middle
-        position += plans[index].width
-    return sum(weight.get(net, 1) * (max(where[i] for i in members) - min(where[i] for i in members))
-               for net, members in nets_of.items())
+def _middles(order, widths):
+    """Centre of each cell along the unfolded order, indexed by cell."""
+    ordered = widths[order]
+    middle = np.empty(len(order))
+    middle[order] = np.cumsum(ordered) - ordered / 2
+    return middle
 
 
-def _order(gates, plans, busy=frozenset()):
+@functools.lru_cache(maxsize=8)
+def _order(gates, widths, busy=frozenset(), anchored=frozenset(), lower=frozenset()):
     """A cell order that keeps connected cells close once folded into two rows.
 
-    Starts from the netlist's own order and keeps every swap of two cells that
-    shortens the summed net spans, pass after pass, in a seeded order. Nets
-    that switch every period (busy) weigh ten times more.
+    The cost is the summed span of every net, a net that switches every period
+    weighing BUSY_WEIGHT times more. A net in anchored also spans from the
+    strip's left end, where it leaves for the switch strip, and a cell in lower
+    (by index) must fall in the lower row, whose ports leave at the bottom
+    edge. The cost is brought down by annealing over swaps of two cells, a
+    fixed count of them from a seeded draw, so the order is the same on every
+    run.
     """
-    import random
+    members, weights, anchors = [], [], []
+    for net in sorted({net for gate in gates for _, net in gate.pins} - set(SUPPLIES)):
+        cells = sorted(index for index, gate in enumerate(gates) if any(n == net for _, n in gate.pins))
+        if len(cells) > 1 or net in anchored:
+            members.append(cells)
+            weights.append(BUSY_WEIGHT if net in busy else 1.0)
+            anchors.append(net in anchored)
+    widths = np.array(widths, float)
+    total = widths.sum()
+    flat = np.array([index for cells in members for index in cells], int)
+    starts = np.cumsum([0] + [len(cells) for cells in members[:-1]])
+    weights = np.array(weights)
+    anchors = np.array(anchors)
+    lower = np.array(sorted(lower), int)
 
-    weight = {net: 10 for net in busy}
-    nets_of = {}
-    for index, gate in enumerate(gates):
-        for _, net in gate.pins:
-            if net not in SUPPLIES:
-                nets_of.setdefault(net, set()).add(index)
-    nets_of = {net: members for net, members in nets_of.items() if len(members) > 1}
-    total = sum(plan.width for plan in plans)
-    order = list(range(len(gates)))
-    best = _folded_cost(order, plans, nets_of, total, weight)
-    chooser = random.Random(PLACEMENT_SEED)
-    for _ in range(PLACEMENT_PASSES):
-        improved = False
-        pairs = [(i, j) for i in range(len(order)) for j in range(i + 1, min(len(order), i + 12))]
-        chooser.shuffle(pairs)
-        for i, j in pairs:
+    def cost(order):
+        middle = _middles(order, widths)
+        folded = np.where(middle < total / 2, middle, total - middle)
+        where = folded[flat]
+        high = np.maximum.reduceat(where, starts)
+        low = np.where(anchors, 0.0, np.minimum.reduceat(where, starts))
+        stray = np.count_nonzero(middle[lower] >= total / 2) if len(lower) else 0
+        return float(np.dot(weights, high - low)) + stray * total * BUSY_WEIGHT
+
+    order = np.arange(len(gates))
+    if not members:
+        return list(order)
+    chooser = np.random.default_rng(PLACEMENT_SEED)
+    current = best = cost(order)
+    best_order = order.copy()
+    temperature = PLACEMENT_START * current / len(gates)
+    cooling = (PLACEMENT_END / PLACEMENT_START) ** (1 / PLACEMENT_MOVES)
+    pairs = chooser.integers(0, len(gates), size=(PLACEMENT_MOVES, 2))
+    draws = chooser.random(PLACEMENT_MOVES)
+    for (i, j), draw in zip(pairs, draws):
+        temperature *= cooling
+        if i == j:
+            continue
+        order[i], order[j] = order[j], order[i]
+        trial = cost(order)
+        if trial <= current or draw < np.exp((current - trial) / temperature):
+            current = trial
+            if trial < best - 1e-6:
+                best, best_order = trial, order.copy()
+        else:
             order[i], order[j] = order[j], order[i]
-            cost = _folded_cost(order, plans, nets_of, total, weight)
-            if cost < best - 1e-6:
-                best, improved = cost, True
-            else:
-                order[i], order[j] = order[j], order[i]
-        if not improved:
-            break
-    return order
+    return [int(index) for index in best_order]
 
 
 def _split(plans):
@@ -217,7 +245,16 @@ def plan_strip(netlist, prefix, pitch, attempts=400):
     plans = [cell_plan(gate) for gate in gates]
     from ..logic import toggling
     busy = set().union(*(toggling(netlist, ratio) for ratio in (2, 3, 4)))
-    order = _order(gates, plans, frozenset(busy))
+    # the boost capacitors' plates move with every boost
+    busy |= {net for gate in gates if gate.cell == "mim" for _, net in gate.pins}
+    # gate and control ports leave at the bottom edge, the gates towards the switch strip on the left;
+    # every gate and far terminal moves once a period
+    gate_ports = {net for net in netlist.ports if net.startswith("G_")}
+    busy |= {net for net in netlist.ports if net not in SUPPLIES and net not in CONTROL_PORTS}
+    bottom = set(gate_ports) | {net for net in netlist.ports if net in CONTROL_PORTS}
+    lower = {index for index, gate in enumerate(gates) if any(net in bottom for _, net in gate.pins)}
+    order = _order(tuple(gates), tuple(plan.width for plan in plans), frozenset(busy), frozenset(gate_ports),
+                   frozenset(lower))
     gates = [gates[i] for i in order]
     plans = [plans[i] for i in order]
     split = _split(plans)

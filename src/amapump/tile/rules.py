@@ -36,6 +36,10 @@ RULES = {
     "poly.4": 0.075,       # poly spacing to diffusion
     "poly.7": 0.25,        # diffusion overhang of gate
     "poly.8": 0.13,        # poly overhang of gate
+    "poly.9": 0.48,        # poly resistor spacing to diffusion and to other poly
+    "urpm.1a": 1.27,
+    "urpm.2": 0.84,
+    "licon.1c": 2.16,      # contact head past a precision resistor's body, li.5 included
 
     # contacts and local interconnect
     "licon.3": 0.17,
@@ -105,7 +109,7 @@ RULES = {
 
 MAGIC_ONLY = {
     "difftap.8", "difftap.9", "difftap.10", "difftap.11", "nsd.5a", "lvtn.3a",
-    "poly.4", "poly.7", "poly.8", "licon.5a", "licon.5c", "licon.7", "licon.8",
+    "poly.4", "poly.7", "poly.8", "poly.9", "licon.1c", "licon.5a", "licon.5c", "licon.7", "licon.8",
     "licon.8a", "licon.9", "licon.11", "licon.14", "capm.8",
 }
 

@@ -273,7 +273,7 @@ class PlacedArray:
 @dataclass(frozen=True)
 class StripPlan:
     """Where everything in the switch strip sits, in nm from the cell's origin."""
-    arrays: tuple              # PlacedArray, VSS ring first
+    arrays: tuple              # PlacedArray, VOUT ring first
     rings: tuple               # (body, implant, (x0, y0, x1, y1)) of each tap ring
     wells: tuple               # n-well boxes
     buses: tuple               # (net, y) of each met3 bus, bottom up
@@ -336,9 +336,8 @@ def plan_strip(switches, nets):
     """Floorplan of the switch strip.
 
     switches: list of dicts with name, kind, w_um, l_um, fingers, a, b (nets),
-    gate (port name) and body (VSS or VOUT). nfets go in the p ring on the
-    left, pfets in the n-well ring on the right. nets are the met3 buses,
-    bottom up.
+    gate (port name) and body (VSS or VOUT). pfets go in the n-well ring on the
+    left, nfets in the p ring on the right. nets are the met3 buses, bottom up.
     """
     if not switches:
         raise ValueError("the switch strip needs one switch or more")
@@ -364,18 +363,20 @@ def plan_strip(switches, nets):
     base_y = ring_inner_bottom + RING_CLEAR - device_bottom
     ring_top = base_y + device_top + RING_CLEAR + RING
 
-    # RINGS, left to right
+    # RINGS, left to right: the pfets first, so the nfets, whose drivers and boost
+    # cells are most of the logic strip's outputs, face the logic strip on the right
     x = 0
     rings = []
     wells = []
     arrays = []
-    for body in ("VSS", "VOUT"):
+    for body in ("VOUT", "VSS"):
         members = groups[body]
         if not members:
             continue
         well = WELL if body == "VOUT" else 0
-        if body == "VOUT":
-            x += WELL_GAP + well
+        if rings:
+            x += WELL_GAP
+        x += well
         ring_left = x
         cursor = ring_left + RING + RING_CLEAR
         for switch, plan in members:

@@ -119,14 +119,18 @@ def plan_top(design):
     stray = [e[0] for e in logic.exits if e[0] not in gates and e[0] not in nodes and e[0] not in CONTROL_PINS]
     if stray:
         raise ValueError(f"logic strip ports {', '.join(stray)} have nothing to reach in the top cell")
-    upper_gates = [e for e in upper if e[0] in gates]
+    high = sorted(e[0] for e in upper if e[0] in gates or e[0] in CONTROL_PINS)
+    if high:
+        raise ValueError(f"logic strip ports {', '.join(high)} leave at its top edge, away from the switch strip's "
+                         "gates and the control pins")
 
-    # CHANNELS: gate tracks then node tracks above the strips, one track per net below them.
-    # A gate track is met3 at its least width, GATE_PITCH from the next one, because met3 is
-    # thick and at the least spacing the coupling to its neighbours took most of a gate's
-    # wiring, and that charge is drawn from VOUT every period.
-    channel_tracks = [e[0] for e in sorted(upper_gates, key=lambda e: e[1])] + nodes
-    lower_tracks = [e[0] for e in sorted(lower, key=lambda e: -e[1])]
+    # CHANNELS: node tracks above the strips, and below them one track per gate and per far
+    # terminal that leaves downwards. A gate track is met3 at its least width, GATE_PITCH from
+    # the next one, because met3 is thick and at the least spacing the coupling to its
+    # neighbours took most of a gate's wiring, and that charge is drawn from VOUT every period.
+    # The gate that reaches furthest runs lowest, so no gate wire crosses a shorter one's risers.
+    channel_tracks = nodes
+    lower_tracks = [e[0] for e in sorted(lower, key=lambda e: (e[0] not in gates, -e[1]))]
 
     def offsets(nets):
         """Centre of each track above the first one's."""
@@ -153,7 +157,7 @@ def plan_top(design):
     logic_x, logic_y = nm_xy(pump.logic_strip)
     logic_x -= logic.box[0]
     logic_y -= logic.box[1]
-    row_top = strip_y + strip.box[3]
+    row_top = round(pump.channel[1] / DBU_UM)
 
     track_y = {net: row_top + CLEAR + TRACK // 2 + offset for net, offset in channel_offsets.items()}
     low_y = {net: MARGIN + TRACK // 2 + offset for net, offset in lower_offsets.items()}
@@ -203,15 +207,13 @@ def plan_top(design):
             wiring.rect("met2", x0, track_y[net] - TRACK // 2, x1, array_y + 1000)
             wiring.via2_row(x0, x1, track_y[net])
 
-    # SWITCH STRIP BUSES up to the node tracks, left of the gates that come down over the strip
+    # SWITCH STRIP BUSES up to the node tracks
     tap_x = strip_x + 3000
     for net in nodes:
         wiring.via3(tap_x, bus_y[net])
         wiring.met4(tap_x, bus_y[net], track_y[net])
         wiring.via3(tap_x, track_y[net])
         tap_x += BUS_TAPS
-    if tap_x > min(gate_x[e[0]] for e in upper_gates) - PITCH:
-        raise ValueError("the switch strip's bus taps run into the gate wires over it")
 
     # a node track runs from its leftmost to its rightmost via
     for net in nodes:
