@@ -310,6 +310,270 @@ def test_ratio_deck(design, spec):
     assert levels == [0, 0, spec.vout_max, spec.vout_max, 0]
 
 
+# LIGHT-LOAD RUNS
+
+def light_run(design, spec, corner="tt_27"):
+    return next(run for run in stress.run_set(design, spec, ["light"]) if run.corner == corner)
+
+
+def test_light_runs_at_the_sized_clock(design, spec):
+    runs = stress.run_set(design, spec, ["light"])
+    assert [run.name for run in runs] == [f"light_{corner.name}" for corner in spec.corners]
+    run = runs[0]
+    assert (run.vin, run.iload, run.ratio, run.vout) == (0.45, 10e-9, 3, None)
+    assert run.period_s == pytest.approx(1 / 9e3)
+    assert run.gating
+    assert run.long_step_s == pytest.approx(run.period_s / 100)
+
+
+def test_light_run_windows_cover_every_clock_and_enable_edge(design, spec):
+    run = light_run(design, spec)
+    half = run.period_s / 2
+    assert run.edges() == pytest.approx([half / 2] + [half * (1 + index) for index in range(2 * stress.LIGHT_PERIODS)])
+    for (start, end, limit), edge in zip(run.windows(), run.edges()):
+        assert start == pytest.approx(edge - stress.WINDOW_LEAD * NS)
+        assert end == pytest.approx(edge + stress.WINDOW_POINTS * NS)
+        assert limit == NS
+
+
+def deck_lines(run, design, spec):
+    netlist = stress.read_netlist(STRESS / "ports.spice", "indoor_pump")
+    corner = next(corner for corner in spec.corners if corner.name == run.corner)
+    return stress.deck(run, corner, design, netlist, STRESS / "ports.spice", STRESS / "missing",
+                       stress.vector_names(netlist)).splitlines()
+
+
+def pwl_times(lines, name):
+    start = next(index for index, line in enumerate(lines) if line.startswith(name + " "))
+    text = lines[start].split("PWL(", 1)[1]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        text += " " + line[1:]
+    words = text.replace(")", " ").split()
+    return words[0::2]
+
+
+def test_light_deck_holds_1_ns_breakpoints_over_each_window(design, spec):
+    run = light_run(design, spec)
+    lines = deck_lines(run, design, spec)
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert float(tran.split()[4]) == pytest.approx(run.period_s / 100)
+    assert tran.split()[-1] == "uic"
+    grid = np.array([float(word) for word in pwl_times(lines, "VGRID")])
+    assert np.all(np.diff(grid) > 0)
+    for start, end, _ in run.windows():
+        inside = grid[(grid >= start - 1e-15) & (grid <= end + 1e-15)]
+        assert inside[0] == pytest.approx(start, abs=1e-15) and inside[-1] == pytest.approx(end, abs=1e-15)
+        assert np.diff(inside).max() <= NS * (1 + 1e-6)
+        assert len(inside) == stress.WINDOW_LEAD + stress.WINDOW_POINTS + 1
+    # every corner of the CLK and EN references is the same text as a grid point
+    words = set(pwl_times(lines, "VGRID"))
+    for name in ("VCLKREF", "VENREF"):
+        corners = [word for word in pwl_times(lines, name) if word != "0"]
+        assert corners and set(corners) <= words
+
+
+def test_load_deck_keeps_the_pulse_clock_and_1_ns_steps(design, spec):
+    run = next(run for run in stress.run_set(design, spec, ["load"]))
+    lines = deck_lines(run, design, spec)
+    assert any(line.startswith("VCLKREF clkref 0 PULSE(") for line in lines)
+    assert not any(line.startswith("VGRID") for line in lines)
+    assert next(line for line in lines if line.startswith("tran ")).split()[4] == "1e-09"
+    assert run.windows() == [(0.0, run.stop_s, NS)]
+
+
+def test_light_corners_must_be_locked_corners(design, spec):
+    runs = stress.run_set(design, spec, ["light"], light_corners=["tt_27", "ff_60"])
+    assert [run.name for run in runs] == ["light_tt_27", "light_ff_60"]
+    for corners in (["nokit_27"], []):
+        with pytest.raises(stress.StressError, match="light-load corners"):
+            stress.run_set(design, spec, ["light"], light_corners=corners)
+
+
+def test_light_runs_need_a_stretch_load_row_and_its_clock(design, spec):
+    from dataclasses import replace
+    from amapump.design import load
+    rows = [row for row in spec.rows if not (row.stretch and row.figure.startswith("load."))]
+    with pytest.raises(stress.StressError, match="0 stretch load points"):
+        stress.run_set(design, replace(spec, rows=rows), ["light"])
+    with pytest.raises(stress.StressError, match="no clock sized"):
+        stress.run_set(load(CASES / "pump_no_load_clocks.json"), spec, ["light"])
+
+
+# TIME STEPS IN THE EDGE WINDOWS
+# light_window_start.txt is an excerpt of light_tt_27 where its steps lengthen after the EN
+# edge's window and shorten again into the first CLK edge's window; light_window_gap.txt is
+# the same with one row inside that window taken out.
+
+def test_steps_of_a_real_run_hold_inside_its_windows(design, spec):
+    run = light_run(design, spec)
+    names, data = stress.waveforms(STRESS / "light_window_start.txt", 0.0)
+    times = data[:, 0]
+    clipped = [(max(start, times[0]), min(end, times[-1]), limit) for start, end, limit in run.windows()
+               if start <= times[-1] and end >= times[0]]
+    found = stress.longest_steps(run.name, times, clipped, run.resolution)
+    assert len(found) == len(clipped) >= 1
+    assert all(step <= NS * (1 + 1e-6) for _, _, step, _ in found)
+    # the excerpt also holds steps far longer than 1 ns outside the windows
+    assert np.diff(times).max() > 100 * NS
+
+
+def test_a_step_taken_out_of_a_window_fails(design, spec):
+    run = light_run(design, spec)
+    names, data = stress.waveforms(STRESS / "light_window_gap.txt", 0.0)
+    times = data[:, 0]
+    windows = [(max(start, times[0]), min(end, times[-1]), limit) for start, end, limit in run.windows()
+               if start <= times[-1] and end >= times[0]]
+    with pytest.raises(stress.StressError, match="over 1 ns"):
+        stress.longest_steps(run.name, times, windows, run.resolution)
+
+
+@pytest.mark.parametrize("step, passes", [(1.0, True), (1.01, False)])
+def test_step_limit_inside_a_window(step, passes):
+    times = [0.0, 1.0, 2.0, 2.0 + step, 4.0, 10.0]
+    times = [at * NS for at in times]
+    if passes:
+        found = stress.longest_steps("case", times, [(1 * NS, 4 * NS, NS)])
+        assert found[0][2] == pytest.approx(NS)
+    else:
+        with pytest.raises(stress.StressError, match="over 1 ns"):
+            stress.longest_steps("case", times, [(1 * NS, 4 * NS, NS)])
+
+
+@pytest.mark.parametrize("times, at", [([0.0, 0.5, 1.4, 2.0, 9.0], 0.5), ([0.0, 0.9, 1.4, 2.0, 9.0], 0.0)])
+def test_longest_step_either_way(times, at):
+    found = stress.longest_steps("case", [value * NS for value in times], [(0.0, 2.0 * NS, NS)])
+    assert found[0][2] == pytest.approx(0.9 * NS)
+    assert found[0][3] == pytest.approx(at * NS)
+
+
+@pytest.mark.parametrize("times, window", [
+    ([0.0, 0.5, 3.0, 3.5], (1.0, 2.0)),       # a step across the whole window
+    ([0.0, 0.5, 1.6, 2.0, 3.0, 4.0], (1.0, 3.0)),       # the step into the window
+])
+def test_a_long_step_reaching_into_a_window_fails(times, window):
+    with pytest.raises(stress.StressError, match="over 1 ns"):
+        stress.longest_steps("case", [value * NS for value in times], [(window[0] * NS, window[1] * NS, NS)])
+
+
+def test_a_long_step_outside_every_window_passes():
+    times = [at * NS for at in (0.0, 1.0, 2.0, 50.0, 51.0)]
+    assert stress.longest_steps("case", times, [(0.0, 2.0 * NS, NS)])[0][2] == pytest.approx(NS)
+
+
+@pytest.mark.parametrize("times", [[0.0, 1.0, 2.0], [2.5, 3.0, 5.0]])
+def test_waveforms_that_miss_part_of_a_window_fail(times):
+    with pytest.raises(stress.StressError, match="do not cover"):
+        stress.longest_steps("case", [at * NS for at in times], [(1 * NS, 5 * NS, NS)])
+
+
+def test_the_first_point_of_a_uic_run_starts_the_window():
+    times = [1e-12] + [at * NS for at in (1.0, 2.0, 3.0)]
+    assert stress.longest_steps("case", times, [(0.0, 3 * NS, NS)])[0][2] == pytest.approx(NS)
+
+
+def test_the_check_of_a_light_run_fails_on_a_long_step(tmp_path, design, spec, monkeypatch):
+    run = light_run(design, spec)
+    netlist = stress.read_netlist(STRESS / "two_nfets.spice", "pump")
+    times = np.arange(0.0, run.stop_s + run.long_step_s / 2, run.long_step_s)
+    waves = write_waves(tmp_path / "waves.txt", {"v(vss)": 0.0, "v(xdut.d1)": 0.2, "v(xdut.g1)": 0.0,
+                                                 "v(xdut.d2)": 0.0, "v(xdut.g2)": 0.0}, samples=len(times))
+    text = waves.read_text().splitlines()
+    text = [text[0]] + [f" {at: .8e}" + line.split(None, 1)[1].join("  ") for at, line in zip(times, text[1:])]
+    waves.write_text("\n".join(text) + "\n")
+    monkeypatch.setattr(stress, "simulate", lambda *args, **kwargs: (waves, 1.0, False))
+    corner = next(corner for corner in spec.corners if corner.name == run.corner)
+    outcome = stress.check_run(run, corner, design, netlist, {"netlist": None, "bench": None}, (1.95, 3.3),
+                               tmp_path)
+    assert "over 1 ns" in outcome.error
+    assert not outcome.passed
+
+
+# LEAK RUNS
+
+def test_leak_runs_hold_the_leak_bench_state(design, spec):
+    runs = stress.run_set(design, spec, ["leak"])
+    assert [run.name for run in runs] == [f"leak_{corner}" for corner in stress.HELD_CORNERS]
+    run = runs[0]
+    assert (run.vin, run.vout, run.gating) == (max(spec.vin_max.values()), spec.vout_max, True)
+    assert run.judged_from_s == stress.LEAK_SETTLE_S == 100.0
+    assert run.stop_s - run.judged_from_s == pytest.approx(1 / design.clock_hz)
+    assert run.edges() == []
+    assert run.windows() == [(run.judged_from_s, run.stop_s, pytest.approx(run.period_s / 100))]
+    assert run.phase(run.stop_s) == "disabled"
+
+
+def test_leak_deck_starts_from_the_operating_point(design, spec):
+    run = next(run for run in stress.run_set(design, spec, ["leak"]))
+    lines = deck_lines(run, design, spec)
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert "uic" not in tran
+    assert not any(line.startswith(".ic") for line in lines)
+    for name, node in (("VCLK", "clk"), ("VEN", "en"), ("VR1", "ratio1"), ("VR0", "ratio0")):
+        assert f"{name} {node} 0 0" in lines
+    assert f"VOUT vout 0 {spec.vout_max:g}" in lines
+    assert any("gmin=1e-18" in line for line in lines if line.startswith(".option"))
+
+
+@pytest.mark.parametrize("log, fallback", [
+    ("Note: Starting true gmin stepping\nNote: True gmin stepping completed\n", False),
+    ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n", True),
+])
+def test_leak_run_notes_the_transient_fallback(tmp_path, design, spec, monkeypatch, log, fallback):
+    run = next(run for run in stress.run_set(design, spec, ["leak"]))
+    netlist = stress.read_netlist(STRESS / "ports.spice", "indoor_pump")
+    corner = next(corner for corner in spec.corners if corner.name == run.corner)
+    monkeypatch.setattr(stress.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, log, ""))
+    wave, _, found = stress.simulate(run, corner, design, netlist, STRESS / "ports.spice", None, tmp_path)
+    assert found is fallback
+    assert wave == tmp_path / run.name / "waves.txt"
+
+
+@pytest.mark.parametrize("swing, still", [(stress.HELD_V - 1e-4, True), (stress.HELD_V + 1e-4, False)])
+def test_a_leak_run_must_hold_still(tmp_path, swing, still):
+    netlist = stress.read_netlist(STRESS / "two_nfets.spice", "pump")
+    waves = nfets(tmp_path, d1=[0.5, 0.5 + swing, 0.5, 0.5, 0.5])
+    names, data = stress.waveforms(waves, 0.0)
+    if still:
+        assert stress.held_still(netlist, names, data) == ("d1", pytest.approx(swing))
+    else:
+        with pytest.raises(stress.StressError, match="d1 moves"):
+            stress.held_still(netlist, names, data)
+
+
+@pytest.mark.parametrize("d1, d2, net", [(0.003, 0.001, "d1"), (0.001, 0.003, "d2")])
+def test_most_moved_net_either_way(tmp_path, d1, d2, net):
+    netlist = stress.read_netlist(STRESS / "two_nfets.spice", "pump")
+    waves = nfets(tmp_path, d1=[0.0, d1, 0.0, 0.0, 0.0], d2=[0.0, 0.0, d2, 0.0, 0.0])
+    names, data = stress.waveforms(waves, 0.0)
+    assert stress.held_still(netlist, names, data)[0] == net
+
+
+def test_a_leak_run_is_judged_after_the_leak_bench_settling(design, spec, tmp_path):
+    from dataclasses import replace
+    run = replace(next(run for run in stress.run_set(design, spec, ["leak"])), judged_from_s=2 * NS)
+    netlist = stress.read_netlist(STRESS / "two_nfets.spice", "pump")
+    names, data = stress.waveforms(nfets(tmp_path, d1=[2.2, 0.5, 1.96, 0.5, 0.5]), 0.0)
+    outcome = stress.Outcome(run)
+    stress.judge_run(outcome, netlist, names, data, (1.95, 3.3))
+    assert not outcome.within
+    assert outcome.verdict["oxide"].at_s == pytest.approx(2 * NS)
+    assert outcome.start.volts == pytest.approx(2.2)
+
+
+def test_leak_deck_settles_as_the_leak_bench_then_holds_its_steps(design, spec):
+    run = next(run for run in stress.run_set(design, spec, ["leak"]))
+    lines = deck_lines(run, design, spec)
+    assert next(line for line in lines if line.startswith("tran ")).split()[1:] == [
+        "1", f"{run.stop_s:.15g}", "0", "1"]
+    grid = np.array([float(word) for word in pwl_times(lines, "VGRID")])
+    assert grid[0] == run.judged_from_s and grid[-1] == pytest.approx(run.stop_s, abs=1e-12)
+    assert np.diff(grid) == pytest.approx(np.full(100, run.period_s / 100), abs=1e-12)
+    assert "set numdgt=15" in lines
+
+
 # RUNS THAT CAN'T BE MADE
 
 def test_specification_without_a_ratio_limit_fails(design, spec):
@@ -448,59 +712,182 @@ def test_fingers_of_a_switch(design):
 
 # LISTED MISSES
 
-def listed_case(design, spec, volts):
+def excess_outcome(run, figures):
+    """An outcome whose devices have the given {name: (pair, volts)} as their only peaks."""
+    found = []
+    for line, (name, (pair, volts)) in enumerate(figures.items(), start=1):
+        device = stress.Device(name, "nfet_01v8", ("a", "g", "VSS", "VSS"), line)
+        found.append(stress.Peak(device, pair, stress.PAIRS[pair], volts, 5e-6))
+    spare = stress.Device("X0", "nfet_01v8", ("a", "g", "VSS", "VSS"), 99)
+    found += [stress.Peak(spare, "drain-body", "junction", 1.0, 5e-6), stress.Peak(spare, "gate-source", "oxide", 1.0, 5e-6)]
+    return stress.Outcome(run, 10.0, found, stress.judge(found, 1.95, 3.3))
+
+
+LIMITS = {"oxide": 1.95, "junction": 3.3}
+
+
+class FakeNetlist:
+    devices = [stress.Device(name, "nfet_01v8", ("a", "g", "VSS", "VSS"), 1) for name in ("X0", "X7", "X8", "X9")]
+
+
+def listed_rows(run, rows):
+    return {(run.name, device): stress.Listed(run.name, device, volts, pair, 1) for device, (pair, volts) in rows.items()}
+
+
+def verdicts_of(design, spec, figures, rows, skipped=()):
     run = next(run for run in stress.run_set(design, spec, ["enable"]))
-    return run, [outcome_with(run, volts)]
+    outcome = excess_outcome(run, figures)
+    listed = listed_rows(run, rows) if isinstance(rows, dict) else rows
+    verdicts = stress.listed_verdicts([outcome], listed, FakeNetlist, LIMITS, skipped)
+    return {verdict.subject.split(":")[-1]: verdict for verdict in verdicts}
 
 
-def test_a_listed_excess_within_its_figure_fails_nothing(design, spec):
-    run, outcomes = listed_case(design, spec, 2.300)
-    judged = stress.listed_verdicts(outcomes, {run.name: 2.300})
-    assert not judged[0][2] and "listed" in judged[0][1]
+def test_listed_excesses_within_their_figures_fail_nothing(design, spec):
+    verdicts = verdicts_of(design, spec, {"X7": ("drain-source", 2.300), "X8": ("gate-drain", 2.100)},
+                           {"X7": ("drain-source", 2.300), "X8": ("gate-drain", 2.100)})
+    assert sorted(verdicts) == ["X7", "X8"]
+    assert not any(verdict.fails for verdict in verdicts.values())
+    assert "listed" in verdicts["X7"].text
 
 
-def test_a_listed_run_that_grows_worse_fails(design, spec):
-    run, outcomes = listed_case(design, spec, 2.300 + stress.LISTED_SLACK_V + 0.001)
-    judged = stress.listed_verdicts(outcomes, {run.name: 2.300})
-    assert judged[0][2] and "worse than the listed" in judged[0][1]
+@pytest.mark.parametrize("step, fails", [(0.001, True), (-0.001, False)])
+def test_a_listed_device_fails_just_past_its_slack(design, spec, step, fails):
+    volts = 2.300 + stress.LISTED_SLACK_V + step
+    verdicts = verdicts_of(design, spec, {"X7": ("drain-source", volts)}, {"X7": ("drain-source", 2.300)})
+    assert verdicts["X7"].fails is fails
+    assert ("worse than the listed" in verdicts["X7"].text) is fails
 
 
-def test_a_listed_run_that_passes_fails_until_its_row_goes(design, spec):
-    run, outcomes = listed_case(design, spec, 1.90)
-    judged = stress.listed_verdicts(outcomes, {run.name: 2.300})
-    assert judged[0][2] and "remove the row" in judged[0][1]
+def test_an_excess_on_another_device_of_a_listed_run_fails(design, spec):
+    # X8 is below X7's listed figure, which a row per run would have let through
+    verdicts = verdicts_of(design, spec, {"X7": ("drain-source", 2.300), "X8": ("gate-source", 2.000)},
+                           {"X7": ("drain-source", 2.300)})
+    assert not verdicts["X7"].fails
+    assert verdicts["X8"].fails and "not listed" in verdicts["X8"].text
 
 
-def test_an_unlisted_excess_fails(design, spec):
-    run, outcomes = listed_case(design, spec, 1.96)
-    assert stress.listed_verdicts(outcomes, {})[0][2]
+def test_an_excess_in_a_run_without_rows_fails(design, spec):
+    verdicts = verdicts_of(design, spec, {"X7": ("drain-source", 1.96)}, {})
+    assert verdicts["X7"].fails and "not listed" in verdicts["X7"].text
+
+
+def test_a_run_without_excess_or_rows_passes(design, spec):
+    verdicts = verdicts_of(design, spec, {"X7": ("drain-source", 1.95)}, {})
+    assert [(key, verdict.text, verdict.fails) for key, verdict in verdicts.items()] == [
+        ("enable_r3_0.6_tt_27", "passes", False)]
+
+
+def test_a_listed_device_now_within_its_limit_fails_until_its_row_goes(design, spec):
+    verdicts = verdicts_of(design, spec, {"X7": ("drain-source", 2.300), "X8": ("gate-drain", 1.94)},
+                           {"X7": ("drain-source", 2.300), "X8": ("gate-drain", 2.100)})
+    assert verdicts["X8"].fails
+    assert "remove the row" in verdicts["X8"].text and "1.940 V" in verdicts["X8"].text
+
+
+def test_a_junction_excess_is_not_covered_by_an_oxide_row(design, spec):
+    run = next(run for run in stress.run_set(design, spec, ["enable"]))
+    outcome = excess_outcome(run, {"X7": ("drain-body", 3.31)})
+    verdicts = stress.listed_verdicts([outcome], listed_rows(run, {"X7": ("drain-source", 3.40)}), FakeNetlist, LIMITS)
+    assert all(verdict.fails for verdict in verdicts)
+    messages = [verdict.text for verdict in verdicts]
+    assert any("junction limit and not listed" in text for text in messages)
+    assert any("remove the row" in text for text in messages)
+
+
+def test_a_row_naming_no_device_of_the_netlist_fails(design, spec):
+    verdicts = verdicts_of(design, spec, {"X7": ("drain-source", 2.3)},
+                           {"X7": ("drain-source", 2.3), "X4242": ("drain-source", 2.3)})
+    assert verdicts["X4242"].fails and "no device" in verdicts["X4242"].text
+
+
+def test_a_row_naming_no_run_fails_unless_the_run_was_left_out(design, spec):
+    run = next(run for run in stress.run_set(design, spec, ["enable"]))
+    outcome = excess_outcome(run, {"X7": ("drain-source", 2.3)})
+    rows = {**listed_rows(run, {"X7": ("drain-source", 2.3)}),
+            ("nosuchrun", "X7"): stress.Listed("nosuchrun", "X7", 2.3, "drain-source", 2)}
+    verdicts = {verdict.subject: verdict for verdict in stress.listed_verdicts([outcome], rows, FakeNetlist, LIMITS)}
+    assert not verdicts[f"stress:{run.name}:X7"].fails
+    assert verdicts["stress:nosuchrun:X7"].fails
+    assert "no run that was judged" in verdicts["stress:nosuchrun:X7"].text
+    skipped = stress.listed_verdicts([outcome], rows, FakeNetlist, LIMITS, skipped={"nosuchrun"})
+    assert not any(verdict.fails for verdict in skipped)
 
 
 def test_a_listed_run_that_cannot_be_judged_fails(design, spec):
     run = next(run for run in stress.run_set(design, spec, ["enable"]))
-    judged = stress.listed_verdicts([stress.Outcome(run, error="ngspice failed")], {run.name: 2.3})
-    assert judged[0][2]
+    verdicts = stress.listed_verdicts([stress.Outcome(run, error="ngspice failed")],
+                                      listed_rows(run, {"X7": ("drain-source", 2.3)}), FakeNetlist, LIMITS)
+    assert [(verdict.subject, verdict.fails) for verdict in verdicts] == [(run.name, True)]
 
 
-def test_a_row_for_no_run_fails(design, spec):
-    run, outcomes = listed_case(design, spec, 2.3)
-    with pytest.raises(stress.StressError, match="stress:nosuchrun"):
-        stress.listed_verdicts(outcomes, {"nosuchrun": 2.3})
+def test_a_row_naming_a_printed_run_fails(design, spec):
+    run = next(run for run in stress.run_set(design, spec, ["enable"]) if not run.gating)
+    outcome = excess_outcome(run, {"X7": ("drain-source", 2.3)})
+    verdicts = stress.listed_verdicts([outcome], listed_rows(run, {"X7": ("drain-source", 2.3)}), FakeNetlist, LIMITS)
+    assert [verdict.fails for verdict in verdicts] == [False, True]
 
 
-def test_pending_rows_give_their_figure(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text("indoor_pump:spec:area   a row of signoff's\nstress:enable_r3_0.6_tt_27   worst 2.330 V on X699\n")
-    assert stress.listed_misses(pending) == {"enable_r3_0.6_tt_27": 2.330}
+@pytest.mark.parametrize("first, second, name", [(2.10, 2.05, "gate-source"), (2.05, 2.10, "drain-source")])
+def test_the_excess_of_a_device_is_its_highest_pair(design, spec, first, second, name):
+    run = next(run for run in stress.run_set(design, spec, ["enable"]))
+    device = stress.Device("X7", "nfet_01v8", ("a", "g", "VSS", "VSS"), 1)
+    found = [stress.Peak(device, "gate-source", "oxide", first, 1e-6),
+             stress.Peak(device, "drain-source", "oxide", second, 2e-6)]
+    outcome = stress.Outcome(run, 1.0, found, stress.judge(found + [stress.Peak(device, "drain-body", "junction",
+                                                                                  1.0, 1e-6)], 1.95, 3.3))
+    excess = stress.device_excesses(outcome, LIMITS)
+    assert list(excess) == [("X7", "oxide")]
+    assert excess[("X7", "oxide")].pair == name
 
 
-def test_a_pending_row_without_its_figure_fails(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text("stress:enable_r3_0.6_tt_27   the delay stages overshoot\n")
-    with pytest.raises(stress.StressError, match="worst N.NNN V"):
-        stress.listed_misses(pending)
+def test_pending_rows_give_their_device_and_figure():
+    listed = stress.listed_misses(STRESS / "pending_rows")
+    assert sorted(listed) == [("enable_r3_0.6_tt_27", "X46"), ("enable_r3_0.6_tt_27", "X699"),
+                              ("ratio_tt_27", "X34")]
+    row = listed[("enable_r3_0.6_tt_27", "X699")]
+    assert (row.volts, row.pair, row.rating, row.key) == (2.330, "drain-source", "oxide",
+                                                          "stress:enable_r3_0.6_tt_27:X699")
+    assert listed[("ratio_tt_27", "X34")].pair == "gate-body off"
 
 
-def test_a_missing_pending_list_fails(tmp_path):
-    with pytest.raises(stress.StressError, match="can't be read"):
-        stress.listed_misses(tmp_path / "pending")
+@pytest.mark.parametrize("case, words", [
+    ("pending_run_row", "does not read"),          # the form of one row per run
+    ("pending_bad_pair", "does not read"),
+    ("pending_no_figure", "does not read"),
+    ("pending_twice", "listed twice"),
+    ("pending_missing", "can't be read"),
+])
+def test_pending_rows_that_cant_be_read_fail(case, words):
+    with pytest.raises(stress.StressError, match=words):
+        stress.listed_misses(STRESS / case)
+
+
+def test_a_stale_device_row_fails_against_a_run(design, spec):
+    # the fixture lists X46, which this run holds within the limit
+    run = next(run for run in stress.run_set(design, spec, ["enable"]))
+    outcome = excess_outcome(run, {"X699": ("drain-source", 2.330), "X46": ("drain-source", 1.90)})
+
+    class Netlist:
+        devices = [stress.Device(name, "nfet_01v8", ("a", "g", "VSS", "VSS"), 1) for name in ("X0", "X46", "X699")]
+
+    listed = {key: row for key, row in stress.listed_misses(STRESS / "pending_rows").items() if key[0] == run.name}
+    verdicts = {verdict.subject: verdict for verdict in stress.listed_verdicts([outcome], listed, Netlist, LIMITS)}
+    assert not verdicts["stress:enable_r3_0.6_tt_27:X699"].fails
+    assert verdicts["stress:enable_r3_0.6_tt_27:X46"].fails
+    assert "remove the row" in verdicts["stress:enable_r3_0.6_tt_27:X46"].text
+
+
+def test_the_committed_pending_rows_read():
+    listed = stress.listed_misses(ROOT / "signoff" / "pending")
+    assert listed
+    assert all(row.rating == "oxide" and row.volts >= 1.95 for row in listed.values())
+
+
+@pytest.mark.parametrize("option, words", [(["--only", "light,nokind"], "no run kind nokind"),
+                                           (["--light-corners", "nokit_27"], "light-load corners nokit_27")])
+def test_cli_refuses_unknown_kinds_and_corners(tmp_path, capsys, option, words):
+    status = main(["stress", str(ROOT / "designs" / "indoor_pump.json"), "--spec", str(ROOT / "specs" / "indoor_pump.yaml"),
+                   "--extracted", str(STRESS / "ports.spice"), "--bench", str(STRESS / "ports.spice"),
+                   "--pending", str(STRESS / "pending_rows"), "-o", str(tmp_path), "--work", str(tmp_path), *option])
+    assert status == 1
+    assert words in capsys.readouterr().err

@@ -199,24 +199,44 @@ def stress(args):
     design = load(args.design)
     spec = load_spec(args.spec)
     kinds = [word for word in args.only.split(",") if word]
-    unknown = sorted(set(kinds) - {"load", "enable", "ratio"})
+    unknown = sorted(set(kinds) - set(check.KINDS))
     if unknown:
         raise DesignError(f"--only names no run kind {', '.join(unknown)}")
+    light_corners = [word for word in args.light_corners.split(",") if word] if args.light_corners else None
+    listed = check.listed_misses(args.pending)
     netlist, outcomes = check.check(design, spec, args.extracted, args.bench, args.work, args.jobs, kinds,
-                                    progress=lambda line: print(line, flush=True))
+                                    light_corners, progress=lambda line: print(line, flush=True))
     generator = f"amapump stress {args.design} --spec {args.spec}" + (
-        f" --only {args.only}" if set(kinds) != {"load", "enable", "ratio"} else "")
+        f" --only {args.only}" if set(kinds) != set(check.KINDS) else "") + (
+        f" --light-corners {args.light_corners}" if args.light_corners else "")
     text, passed = check.report(design, netlist, outcomes, spec, generator, args.jobs)
-    # rows of run kinds left out by --only name runs that were not asked for
-    listed = {name: volts for name, volts in check.listed_misses(args.pending).items() if name.split("_")[0] in kinds}
-    judged = check.listed_verdicts(outcomes, listed)
-    text += "\n## Against the pending list\n\n" + "\n".join(
-        f"- {outcome.run.name}: {verdict}" for outcome, verdict, _ in judged) + "\n"
+
+    # rows of runs left out by --only or --light-corners name runs that were not asked for
+    made = {outcome.run.name for outcome in outcomes}
+    skipped = {run.name for run in check.run_set(design, spec)} - made
+    limits = {"oxide": spec.oxide_v, "junction": spec.junction_v}
+    judged = check.listed_verdicts(outcomes, listed, netlist, limits, skipped)
+    text += "\n## Against the pending list\n\n| Run | Row or run | Verdict |\n|---|---|---|\n" + "\n".join(
+        f"| {verdict.run} | {verdict.subject} | {verdict.text} |" for verdict in judged) + "\n"
     for path in _write_all(args.output, {"report.md": text.encode()}):
         print(f"wrote {path}")
-    for outcome, verdict, _ in judged:
-        print(f"{outcome.run.name}: {verdict}")
-    failed = any(fails for *_, fails in judged)
+
+    for outcome in outcomes:
+        own = [verdict for verdict in judged if verdict.run == outcome.run.name]
+        held = sum(1 for verdict in own if verdict.subject != outcome.run.name and not verdict.fails)
+        for verdict in own:
+            if verdict.fails or verdict.subject == outcome.run.name:
+                print(f"{verdict.subject}: {verdict.text}")
+        if held:
+            print(f"{outcome.run.name}: {held} listed excesses, each within its listed figure")
+    unmade = [verdict for verdict in judged if verdict.run not in made]
+    for verdict in unmade:
+        if verdict.fails:
+            print(f"{verdict.subject}: {verdict.text}")
+    unchecked = sum(1 for verdict in unmade if not verdict.fails)
+    if unchecked:
+        print(f"{unchecked} pending rows of runs not made this time were not checked")
+    failed = any(verdict.fails for verdict in judged)
     print("stress: FAIL" if failed else "stress: PASS" if passed else "stress: PASS with listed misses")
     return 1 if failed else 0
 
@@ -306,7 +326,8 @@ def parser():
     command.add_argument("--spec", default="specs/indoor_pump.yaml")
     command.add_argument("--extracted", default="build/extracted/indoor_pump.spice", help="the flat extracted pump")
     command.add_argument("--bench", default="build/spice/indoor_pump_bench.spice", help="the bench parameter file")
-    command.add_argument("--only", default="load,enable,ratio", help="run kinds, all three when not given")
+    command.add_argument("--only", default="load,light,enable,ratio,leak", help="run kinds, all five when not given")
+    command.add_argument("--light-corners", help="locked corners of the light-load runs, all of them when not given")
     command.add_argument("--jobs", type=int, default=2)
     command.add_argument("--work", default="build/stress")
     command.add_argument("-o", "--output", default="build/stress")

@@ -41,13 +41,33 @@ ENABLE_LEAD_S = 0.5e-6         # EN rises this long before it
 # biased); the worst figure before it is printed only. EN is low until later in every run.
 SETTLE_S = 1e-6
 LOAD_PERIODS = 2
+LIGHT_PERIODS = 2
 ENABLE_PERIODS = 2
 RATIO_PERIODS = 3
+LEAK_PERIODS = 1
 HELD_CORNERS = ("tt_27", "ss_0", "ff_60")
 PRINTED_CORNERS = ("tt_27",)
+KINDS = ("load", "light", "enable", "ratio", "leak")
+
+# The light-load runs hold their steps to MAX_STEP_S only near the edges, with a breakpoint
+# every MAX_STEP_S from WINDOW_LEAD points before each CLK and EN edge to WINDOW_POINTS after
+# it, and let ngspice take up to a hundredth of a period elsewhere. At the 10 nA point the
+# switching transients slow below 1 mV/ns within about 60 ns of a CLK edge (doc/stress.md).
+WINDOW_LEAD = 10
+WINDOW_POINTS = 200
+LONG_STEPS_PER_PERIOD = 100
+
+# A leak run is the leak bench's own transient, 100 s from the operating point with steps of up
+# to 1 s, and is judged over one period of the design clock after it, with a breakpoint every
+# hundredth of that period.
+LEAK_SETTLE_S = 100.0
+LEAK_STEP_S = 1.0
+
 HAND_TOLERANCE = 0.05
 TIMEOUT_S = 900
 FAILED_RUN = re.compile(r"^(Error|.*simulation\(s\) aborted|.*timestep too small)", re.M | re.I)
+FALLBACK_OP = re.compile(r"transient op started", re.I)
+HELD_V = 5e-3                  # every net of a judged leak run, the leak bench's bound on its flying nodes
 
 
 class StressError(DesignError):
@@ -211,6 +231,11 @@ class Peak:
     at_s: float
 
 
+PAIRS = {"gate-source": "oxide", "gate-drain": "oxide", "drain-source": "oxide", "gate-body off": "oxide",
+         "source-body": "junction", "drain-body": "junction", "body-source": "junction", "body-drain": "junction",
+         "well-substrate": "junction", "cathode-anode": "junction"}
+
+
 def _peak(device, pair, rating, times, values):
     index = int(np.argmax(values))
     if not np.isfinite(values[index]):
@@ -291,6 +316,56 @@ def waveforms(path, stop_s):
     return names, data
 
 
+# TIME STEP
+# wrdata prints nine significant digits unless numdgt asks for more, so a printed step is
+# known to within 1e-8 of its time. With sixteen digits the breakpoints' own text, twelve
+# digits, sets the resolution.
+
+NINE_DIGITS = 1e-8
+TWELVE_DIGITS = 1e-12
+
+
+def longest_steps(name, times, windows, resolution=NINE_DIGITS):
+    """[(start, end, longest step, its time)] of each (start, end, limit) window.
+
+    A step counts inside a window when any of it lies there, so the step that enters the
+    window and the one that leaves it are held to the limit too.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.size < 2:
+        raise StressError(f"{name}: the waveforms hold {times.size} time points")
+    slack = resolution * np.abs(times[1:])
+    steps = np.diff(times)
+    found = []
+    for start, end, limit in windows:
+        # ngspice writes its first point with uic at 1 ps, not at 0
+        if times[0] > start + limit or times[-1] < end - slack[-1]:
+            raise StressError(f"{name}: the waveforms do not cover the window {start:.9g} to {end:.9g} s")
+        inside = (times[1:] > start + slack) & (times[:-1] < end - slack)
+        if not inside.any():
+            raise StressError(f"{name}: no step lies in the window {start:.9g} to {end:.9g} s")
+        index = int(np.flatnonzero(inside)[np.argmax(steps[inside])])
+        found.append((start, end, float(steps[index]), float(times[index])))
+        if steps[index] > limit + slack[index]:
+            raise StressError(f"{name}: a step of {steps[index] * 1e9:.3f} ns at {times[index]:.9g} s lies "
+                              f"in the window {start:.9g} to {end:.9g} s, over {limit * 1e9:g} ns")
+    return found
+
+
+def held_still(netlist, names, data, limit=HELD_V):
+    """The net that moves most over the run, with its swing; raises if it moves by limit or more."""
+    vectors = vector_names(netlist)
+    try:
+        swings = {net: float(np.ptp(deadtime.trace(names, data, vector))) for net, vector in vectors.items()}
+    except deadtime.WaveformError as error:
+        raise StressError(str(error)) from None
+    net = max(swings, key=lambda name: (swings[name], name))
+    if swings[net] >= limit:
+        raise StressError(f"{net} moves by {swings[net] * 1e3:.1f} mV while the disabled pump is judged, "
+                          f"which must hold still")
+    return net, swings[net]
+
+
 # HAND CHECK
 # In phase B each used capacitor k is stacked on VIN, so the bottom of capacitor k sits
 # on k - 1 capacitors charged to VIN, and the bottom switch of capacitor k, off, holds k x VIN.
@@ -338,7 +413,7 @@ def hand_check(netlist, names, data, design, ratio, vin, at_s):
 @dataclass(frozen=True)
 class Run:
     name: str
-    kind: str                  # load, enable or ratio
+    kind: str                  # load, light, enable, ratio or leak
     corner: str
     vin: float
     ratios: tuple              # (time, ratio) of the RATIO pins, the first at 0
@@ -351,10 +426,44 @@ class Run:
     gating: bool = True
     hand_at_s: float = None    # middle of the last phase B, where the hand check reads
     drifted: bool = False      # a parked capacitor starts charged to the rail, not with both plates there
+    long_step_s: float = None  # largest step away from the edges; None holds every step to MAX_STEP_S
+    judged_from_s: float = SETTLE_S
 
     @property
     def ratio(self):
         return self.ratios[0][1]
+
+    def clock_edges(self):
+        """Times of the CLK edges before the stop; an edge at the stop has no transient to judge."""
+        if not math.isfinite(self.first_edge_s):
+            return []
+        count = math.ceil((self.stop_s - self.first_edge_s) / (self.period_s / 2)) + 1
+        times = [self.first_edge_s + index * self.period_s / 2 for index in range(count)]
+        return [at for at in times if at < self.stop_s - MAX_STEP_S]
+
+    def edges(self):
+        """Times of the EN, RATIO and CLK edges before the stop."""
+        times = [self.enable_s] + [at for at, _ in self.ratios[1:]] + self.clock_edges()
+        return sorted(at for at in times if at < self.stop_s - MAX_STEP_S)
+
+    def windows(self):
+        """[(start, end, longest step allowed)] of the spans whose steps the check reads."""
+        if self.long_step_s is None:
+            return [(0.0, self.stop_s, MAX_STEP_S)]
+        if self.kind == "leak":
+            return [(self.judged_from_s, self.stop_s, self.period_s / LONG_STEPS_PER_PERIOD)]
+        spans = [(max(0.0, edge - WINDOW_LEAD * MAX_STEP_S), min(self.stop_s, edge + WINDOW_POINTS * MAX_STEP_S),
+                  MAX_STEP_S) for edge in self.edges()]
+        for (_, end, _), (start, _, _) in zip(spans, spans[1:]):
+            if start <= end:
+                raise StressError(f"{self.name}: two edges lie closer than the edge window of "
+                                  f"{WINDOW_LEAD + WINDOW_POINTS} ns")
+        return spans
+
+    @property
+    def resolution(self):
+        """Relative resolution of the written time column."""
+        return NINE_DIGITS if self.long_step_s is None else TWELVE_DIGITS
 
     def phase(self, at_s):
         """Phase at a time, with the time since that phase's CLK edge."""
@@ -366,16 +475,29 @@ class Run:
         return f"{name} +{since * 1e9:.1f} ns" if since < 1e-6 else f"{name} +{since * 1e6:.3f} us"
 
 
-def load_point(spec):
-    """(vin, iload, ratio) of the load bench's binding rows."""
+def load_point(spec, stretch=False):
+    """(vin, iload, ratio) of the load bench's binding rows, or of its stretch rows."""
     points = {(float(row.at["vin"]), float(row.at["iload"]), int(row.at["ratio"]))
-              for row in spec.rows if row.figure.startswith("load.") and not row.stretch}
+              for row in spec.rows if row.figure.startswith("load.") and row.stretch == stretch}
     if len(points) != 1:
-        raise StressError(f"the limits file gives {len(points)} binding load points, not one")
+        raise StressError(f"the limits file gives {len(points)} {'stretch' if stretch else 'binding'} "
+                          "load points, not one")
     return points.pop()
 
 
-def run_set(design, spec, kinds=("load", "enable", "ratio")):
+def _load_runs(design, spec, prefix, stretch, periods, corners, windowed):
+    vin, iload, ratio = load_point(spec, stretch)
+    try:
+        period = 1.0 / load_clock(design, iload)
+    except BenchParameterError as error:
+        raise StressError(str(error)) from None
+    return [Run(f"{prefix}_{corner}", prefix, corner, vin, ((0.0, ratio),), period,
+                period / 2 + periods * period, period / 2, period / 4, iload=iload,
+                long_step_s=period / LONG_STEPS_PER_PERIOD if windowed else None)
+            for corner in corners]
+
+
+def run_set(design, spec, kinds=KINDS, light_corners=None):
     corners = [corner.name for corner in spec.corners]
     missing = [name for name in HELD_CORNERS if name not in corners]
     if missing:
@@ -389,14 +511,14 @@ def run_set(design, spec, kinds=("load", "enable", "ratio")):
     runs = []
 
     if "load" in kinds:
-        vin, iload, ratio = load_point(spec)
-        try:
-            period = 1.0 / load_clock(design, iload)
-        except BenchParameterError as error:
-            raise StressError(str(error)) from None
-        for corner in corners:
-            runs.append(Run(f"load_{corner}", "load", corner, vin, ((0.0, ratio),), period,
-                            period / 2 + LOAD_PERIODS * period, period / 2, period / 4, iload=iload))
+        runs += _load_runs(design, spec, "load", False, LOAD_PERIODS, corners, windowed=False)
+    if "light" in kinds:
+        chosen = corners if light_corners is None else light_corners
+        unknown = [name for name in chosen if name not in corners]
+        if unknown or not chosen:
+            raise StressError(f"the light-load corners {', '.join(chosen) or 'none'} are not "
+                              f"a choice of the locked corners {', '.join(corners)}")
+        runs += _load_runs(design, spec, "light", True, LIGHT_PERIODS, chosen, windowed=True)
 
     period = 1.0 / design.clock_hz
     first = FIRST_EDGE_S
@@ -424,6 +546,13 @@ def run_set(design, spec, kinds=("load", "enable", "ratio")):
         for corner in PRINTED_CORNERS:
             runs.append(Run(f"ratio_drifted_{corner}", "ratio", corner, vin, steps, period,
                             first + RATIO_PERIODS * period, first, enable, vout=rail, gating=False, drifted=True))
+
+    if "leak" in kinds:
+        # the leak bench's pins, all low, decode ratio 2
+        for corner in HELD_CORNERS:
+            runs.append(Run(f"leak_{corner}", "leak", corner, highest, ((0.0, 2),), period,
+                            LEAK_SETTLE_S + LEAK_PERIODS * period, math.inf, math.inf, vout=rail,
+                            judged_from_s=LEAK_SETTLE_S, long_step_s=LEAK_STEP_S))
     return runs
 
 
@@ -442,6 +571,45 @@ def _ratio_source(name, node, run, index, rail):
     return f"{name} {node} 0 PWL({' '.join(points)})"
 
 
+def grid_time(edge, points):
+    """A point of an edge's breakpoint grid, as the deck writes it.
+
+    The sources' corners are written with the same text as the grid's points, so ngspice
+    reads one breakpoint where they meet and not two a few fs apart, whose rows wrdata
+    would print with the same time.
+    """
+    return f"{edge + points * MAX_STEP_S:.12g}"
+
+
+def breakpoints(run):
+    """A source whose points, one step limit apart over every window, are breakpoints to ngspice."""
+    times = []
+    if run.kind == "leak":
+        count = LEAK_PERIODS * LONG_STEPS_PER_PERIOD
+        times = [f"{run.judged_from_s + index * run.period_s / LONG_STEPS_PER_PERIOD:.15g}"
+                 for index in range(count + 1)]
+    for edge in run.edges():
+        times += [text for index in range(-WINDOW_LEAD, WINDOW_POINTS + 1)
+                  if 0.0 <= float(text := grid_time(edge, index)) <= run.stop_s]
+    points = [f"{text} 0" for text in times]
+    rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return ["* breakpoints that hold the steps in each window", f"VGRID grid 0 PWL({rows[0]}",
+            *(f"+ {row}" for row in rows[1:]), "+ )", "RGRID grid 0 1"]
+
+
+def _gridded_references(run):
+    """CLK and EN references of a windowed run, their corners on the breakpoint grid."""
+    ramp = round(BENCH_EDGE_S / MAX_STEP_S)
+    clock, level = ["0 0"], 0
+    for edge in run.clock_edges():
+        clock += [f"{grid_time(edge, 0)} {level}", f"{grid_time(edge, ramp)} {1 - level}"]
+        level = 1 - level
+    rows = [" ".join(clock[index:index + 8]) for index in range(0, len(clock), 8)]
+    enable = f"0 0 {grid_time(run.enable_s, 0)} 0 {grid_time(run.enable_s, ramp)} 1"
+    return [f"VCLKREF clkref 0 PWL({rows[0]}", *(f"+ {row}" for row in rows[1:]), "+ )",
+            f"VENREF enref 0 PWL({enable})"]
+
+
 def deck(run, corner, design, netlist, netlist_path, bench_path, vectors):
     nodes = {port: port_node(port) for port in netlist.ports}
     missing = [port for port in PORTS if port not in nodes]
@@ -449,13 +617,16 @@ def deck(run, corner, design, netlist, netlist_path, bench_path, vectors):
         raise StressError(f"subcircuit {netlist.cell} lacks ports {', '.join(missing)}")
     node = lambda port: nodes[port]
     caps = [name.lower() for name, _ in design.capacitors]
-    title = {"load": "the load bench's operating point", "enable": "EN rising on empty flying capacitors",
-             "ratio": "RATIO changed in phase A and in phase B"}[run.kind]
+    title = {"load": "the load bench's operating point", "light": "the load bench's light-load point",
+             "enable": "EN rising on empty flying capacitors", "ratio": "RATIO changed in phase A and in phase B",
+             "leak": "the leak bench's disabled state"}[run.kind]
     lines = [f"* stress run {run.name}: {title} at {corner.name}",
              *model_lines(corner.process, corner.res, corner.cap), f".temp {corner.temp:g}",
              # gear and a reltol of 1e-4, as in the load bench, so no latch loses its state at a clock edge
-             ".option gmin=1e-15 method=gear reltol=1e-4"]
-    if run.kind == "load":
+             ".option gmin=1e-15 method=gear reltol=1e-4" if run.kind != "leak" else
+             # the leak bench's gmin and abstol, so the flying nodes start where its leakage holds them
+             ".option gmin=1e-18 abstol=1e-15 method=gear reltol=1e-4"]
+    if run.kind in ("load", "light"):
         lines += [f".param vin={run.vin:g} iload={run.iload:g} ratio={run.ratio}",
                   f".include {Path(bench_path).resolve()}"]
     lines += [f".include {Path(netlist_path).resolve()}",
@@ -463,20 +634,28 @@ def deck(run, corner, design, netlist, netlist_path, bench_path, vectors):
               f"VSS {node('VSS')} 0 0", f"VIN {node('VIN')} 0 {run.vin:g}"]
 
     period = run.period_s
-    if run.kind == "load":
+    if run.kind in ("load", "light"):
         bit1, bit0 = _bits(run.ratio)
         edge = BENCH_EDGE_S
         rail = f"v({node('VOUT')})"
+        if run.long_step_s is None:
+            references = [f"VCLKREF clkref 0 PULSE(0 1 {run.first_edge_s:.9g} {edge:g} {edge:g} "
+                          f"{period / 2 - edge:.9g} {period:.9g})",
+                          f"VENREF enref 0 PWL(0 0 {run.enable_s:.9g} 0 {run.enable_s + edge:.9g} 1)"]
+        else:
+            references = _gridded_references(run)
         lines += [f"CSTORE {node('VOUT')} 0 {STORAGE_F:g}", f"ILOAD {node('VOUT')} 0 {run.iload:g}",
-                  f"VCLKREF clkref 0 PULSE(0 1 {run.first_edge_s:.9g} {edge:g} {edge:g} {period / 2 - edge:.9g} "
-                  f"{period:.9g})",
+                  *references,
                   f"BCLK {node('CLK')} 0 V = {rail}*v(clkref)",
-                  f"VENREF enref 0 PWL(0 0 {run.enable_s:.9g} 0 {run.enable_s + edge:.9g} 1)",
                   f"BEN {node('EN')} 0 V = {rail}*v(enref)",
                   f"BR1 {node('RATIO[1]')} 0 V = {bit1}*{rail}",
                   f"BR0 {node('RATIO[0]')} 0 V = {bit0}*{rail}",
                   ".ic " + " ".join([f"v({node('VOUT')})={{pump_vout}}"] +
                                     [f"v({INSTANCE}.{c}t)={{pump_{c}_start}} v({INSTANCE}.{c}b)=0" for c in caps])]
+    elif run.kind == "leak":
+        # no .ic and no uic: the run starts from the operating point of the disabled pump
+        lines += [f"VOUT {node('VOUT')} 0 {run.vout:g}", f"VCLK {node('CLK')} 0 0", f"VEN {node('EN')} 0 0",
+                  f"VR1 {node('RATIO[1]')} 0 0", f"VR0 {node('RATIO[0]')} 0 0"]
     else:
         rail = run.vout
         enable = run.enable_s
@@ -498,16 +677,29 @@ def deck(run, corner, design, netlist, netlist_path, bench_path, vectors):
         lines.append(".ic " + " ".join(f"v({INSTANCE}.{c}t)={top:g} v({INSTANCE}.{c}b)={bottom:g}"
                                        for c, (top, bottom) in start.items()))
 
-    lines += [".control", "set num_threads=1",
-              f"tran {MAX_STEP_S / 10:g} {run.stop_s:.9g} 0 {MAX_STEP_S:g} uic",
+    if run.long_step_s is not None and run.windows():
+        lines += breakpoints(run)
+    if run.kind == "leak":
+        tran = f"tran {LEAK_STEP_S:g} {run.stop_s:.15g} 0 {LEAK_STEP_S:g}"
+    else:
+        tran = f"tran {MAX_STEP_S / 10:g} {run.stop_s:.9g} 0 {run.long_step_s or MAX_STEP_S:.9g} uic"
+    lines += [".control", "set num_threads=1", tran,
               "set wr_singlescale", "set wr_vecnames",
+              # Nine digits resolve only 1e-12 s at the light-load runs' late times, and ngspice cut
+              # its step below that 35 ns after a CLK edge, which printed rows with one time. The
+              # leak runs are judged at 100 s.
+              *(["set numdgt=15"] if run.long_step_s is not None else []),
               "wrdata waves.txt " + " ".join(sorted(set(vectors.values()))),
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def simulate(run, corner, design, netlist, netlist_path, bench_path, work):
-    """Write and run one deck in its own folder; returns the waveform path and the wall time."""
+    """Write and run one deck in its own folder.
+
+    Returns the waveform path, the wall time and whether ngspice reached its operating
+    point only by the transient fallback.
+    """
     if shutil.which("ngspice") is None:
         raise StressError("ngspice is not on PATH")
     folder = Path(work) / run.name
@@ -529,7 +721,7 @@ def simulate(run, corner, design, netlist, netlist_path, bench_path, work):
     if result.returncode or failed:
         reason = failed.group(0).strip() if failed else f"exit status {result.returncode}"
         raise StressError(f"{run.name}: ngspice failed ({reason}), see {folder / 'run.log'}")
-    return folder / "waves.txt", wall
+    return folder / "waves.txt", wall, bool(FALLBACK_OP.search(text))
 
 
 # THE CHECK
@@ -542,7 +734,12 @@ class Outcome:
     verdict: dict = None
     hand: list = None
     error: str = None
-    start: Peak = None         # worst oxide figure before SETTLE_S, printed only
+    start: Peak = None         # worst oxide figure before the run is judged, printed only
+    longest_step: list = None  # [(start, end, step, at)] of each edge window
+    start_nodes: dict = None   # flying nodes where a leak run is first judged
+    settle_drift: float = None # how far they moved from the operating point to there, summed
+    still: tuple = None        # (net, swing) of the net that moves most in a leak run
+    fallback: bool = False     # the run started from ngspice's transient fallback, not an operating point
 
     def hand_holds(self):
         return all(abs(measured - expected) <= HAND_TOLERANCE * expected for *_, measured, expected in self.hand or [])
@@ -559,53 +756,136 @@ class Outcome:
 
 
 # LISTED MISSES
-# A gating run that exceeds the oxide limit for a cause the project lists stands in
-# signoff/pending as stress:RUN, its reason starting "worst N.NNN V". It is printed and fails
-# nothing while its worst oxide figure stays within LISTED_SLACK_V of that. A worse figure, a
-# listed run that now passes, a run that can't be judged and a row naming no run all fail.
-LISTED = re.compile(r"^stress:(\S+)\s+worst (\d+(?:\.\d+)?) V\b")
+# An excess that the project lists stands in signoff/pending as stress:RUN:DEVICE, its reason
+# starting "worst N.NNN V, PAIR". It is printed and fails nothing while the device's highest
+# figure on that pair's rating stays within LISTED_SLACK_V of the listed one. An excess with no
+# row, a worse figure, a listed device now within its limit, a run that can't be judged and a
+# row naming no run or device that was judged all fail.
+LISTED = re.compile(r"^stress:([^\s:]+):([^\s:]+)\s+worst (\d+\.\d+) V, ([a-z]+-[a-z]+(?: off)?)(?=[\s:,(]|$)")
 LISTED_SLACK_V = 0.005
 
 
+@dataclass(frozen=True)
+class Listed:
+    run: str
+    device: str
+    volts: float
+    pair: str
+    line: int
+
+    @property
+    def key(self):
+        return f"stress:{self.run}:{self.device}"
+
+    @property
+    def rating(self):
+        return PAIRS[self.pair]
+
+
+@dataclass(frozen=True)
+class Verdict:
+    run: str
+    subject: str               # the run, or the row's key
+    text: str
+    fails: bool
+
+
 def listed_misses(path):
-    """{run name: worst oxide volts listed} from the pending list's stress: rows."""
+    """{(run, device): Listed} from the pending list's stress: rows."""
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise StressError(f"{path} can't be read: {error}") from None
     found = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), start=1):
         if not line.startswith("stress:"):
             continue
         match = LISTED.match(line)
-        if not match:
-            raise StressError(f"{path}: the row {line.split()[0]} does not begin its reason with 'worst N.NNN V'")
-        found[match.group(1)] = float(match.group(2))
+        if not match or match.group(4) not in PAIRS:
+            raise StressError(f"{path} line {number}: the row {line.split()[0]} does not read "
+                              "'stress:RUN:DEVICE  worst N.NNN V, PAIR'")
+        row = Listed(match.group(1), match.group(2), float(match.group(3)), match.group(4), number)
+        if (row.run, row.device) in found:
+            raise StressError(f"{path} line {number}: {row.key} is listed twice")
+        found[(row.run, row.device)] = row
     return found
 
 
-def listed_verdicts(outcomes, listed):
-    """[(outcome, verdict, fails)] with each listed run judged against its listed figure."""
-    names = {outcome.run.name for outcome in outcomes}
-    stale = sorted(set(listed) - names)
-    if stale:
-        raise StressError(f"pending rows {', '.join('stress:' + name for name in stale)} name no run that was made")
-    judged = []
+def device_excesses(outcome, limits):
+    """{(device, rating): highest peak over its limit} of one judged run."""
+    highest = {}
+    for peak in outcome.found:
+        if peak.rating in limits and peak.volts > limits[peak.rating]:
+            key = (peak.device.name, peak.rating)
+            if key not in highest or peak.volts > highest[key].volts:
+                highest[key] = peak
+    return highest
+
+
+def _highest(outcome, device, rating):
+    peaks = [peak for peak in outcome.found if peak.device.name == device and peak.rating == rating]
+    return max(peaks, key=lambda peak: peak.volts) if peaks else None
+
+
+def listed_verdicts(outcomes, listed, netlist, limits, skipped=()):
+    """[Verdict] of every run and every listed or unlisted excess against the pending rows.
+
+    Rows of the runs in skipped, which exist but were not made this time, are left unchecked.
+    """
+    devices = {device.name for device in netlist.devices}
+    rows_of = {}
+    for row in listed.values():
+        rows_of.setdefault(row.run, {})[row.device] = row
+    verdicts = []
     for outcome in outcomes:
-        name = outcome.run.name
-        if name not in listed:
-            judged.append((outcome, "passes" if outcome.passed else "FAILS", not outcome.passed))
-        elif outcome.passed:
-            judged.append((outcome, f"passes, but stress:{name} is listed as a miss: remove the row", True))
-        elif outcome.error or not outcome.hand_holds() or not outcome.verdict["junction_ok"]:
-            judged.append((outcome, "FAILS, and not for the listed oxide excess", True))
-        else:
-            volts = outcome.verdict["oxide"].volts
-            if volts > listed[name] + LISTED_SLACK_V:
-                judged.append((outcome, f"FAILS: {volts:.3f} V, worse than the listed {listed[name]:.3f} V", True))
+        run = outcome.run
+        rows = rows_of.pop(run.name, {})
+        if outcome.error or not outcome.hand_holds():
+            reason = outcome.error or "the hand check fails"
+            verdicts.append(Verdict(run.name, run.name, f"FAILS: {reason}", True))
+            continue
+        if not run.gating:
+            verdicts.append(Verdict(run.name, run.name, "printed only", False))
+            verdicts += [Verdict(run.name, row.key, "FAILS: the row names a printed run, which gates nothing; "
+                                 "remove the row", True) for row in rows.values()]
+            continue
+
+        over = device_excesses(outcome, limits)
+        if not over and not rows:
+            verdicts.append(Verdict(run.name, run.name, "passes", False))
+            continue
+        covered = set()
+        for (device, rating), peak in over.items():
+            row = rows.get(device)
+            key = f"stress:{run.name}:{device}"
+            figure = f"{peak.pair} {peak.volts:.3f} V"
+            if row is None or row.rating != rating:
+                verdicts.append(Verdict(run.name, key, f"FAILS: {figure}, over the {rating} limit and not listed", True))
+                continue
+            covered.add(device)
+            if peak.volts > row.volts + LISTED_SLACK_V:
+                verdicts.append(Verdict(run.name, key, f"FAILS: {figure}, worse than the listed {row.volts:.3f} V",
+                                        True))
             else:
-                judged.append((outcome, f"exceeds, listed as stress:{name} ({volts:.3f} V)", False))
-    return judged
+                verdicts.append(Verdict(run.name, key, f"exceeds, listed ({figure} against {row.volts:.3f} V)", False))
+        for device, row in rows.items():
+            if device in covered:
+                continue
+            if device not in devices:
+                verdicts.append(Verdict(run.name, row.key, "FAILS: the row names no device of the netlist", True))
+                continue
+            peak = _highest(outcome, device, row.rating)
+            figure = f", {peak.pair} {peak.volts:.3f} V" if peak else ""
+            verdicts.append(Verdict(run.name, row.key, f"FAILS: within the {row.rating} limit now{figure}; "
+                                    "remove the row", True))
+
+    for name, rows in rows_of.items():
+        for row in rows.values():
+            if name in skipped:
+                verdicts.append(Verdict(name, row.key, "not checked: the run was not made this time", False))
+            else:
+                verdicts.append(Verdict(name, row.key, "FAILS: the row names no run that was judged", True))
+    return verdicts
 
 
 def hand_applies(run):
@@ -615,20 +895,31 @@ def hand_applies(run):
 
 
 def judge_run(outcome, netlist, names, data, ratings):
-    settled = data[:, 0] >= SETTLE_S
-    if settled.sum() < 2 or settled.all():
-        raise StressError(f"{outcome.run.name}: the waveforms do not start at 0 and run past {SETTLE_S:g} s")
+    run = outcome.run
+    settled = data[:, 0] >= run.judged_from_s
+    if settled.sum() < 2 or (run.judged_from_s > 0 and settled.all()):
+        raise StressError(f"{run.name}: the waveforms do not start at 0 and run past {run.judged_from_s:g} s")
     outcome.found = peaks(netlist, names, data[settled])
     outcome.verdict = judge(outcome.found, *ratings)
-    outcome.start = worst(peaks(netlist, names, data[~settled]), "oxide")
+    if not settled.all():
+        outcome.start = worst(peaks(netlist, names, data[~settled]), "oxide")
 
 
 def check_run(run, corner, design, netlist, paths, ratings, work):
     outcome = Outcome(run)
     try:
-        wave, outcome.wall_s = simulate(run, corner, design, netlist, paths["netlist"], paths["bench"], work)
+        wave, outcome.wall_s, outcome.fallback = simulate(run, corner, design, netlist, paths["netlist"],
+                                                          paths["bench"], work)
         names, data = waveforms(wave, run.stop_s)
+        outcome.longest_step = longest_steps(run.name, data[:, 0], run.windows(), run.resolution)
         judge_run(outcome, netlist, names, data, ratings)
+        if run.kind == "leak":
+            judged = data[data[:, 0] >= run.judged_from_s]
+            outcome.still = held_still(netlist, names, judged)
+            flying = [index for index, name in enumerate(names)
+                      if re.fullmatch(rf"v\({INSTANCE}\.c\d+[tb]\)", name, re.I)]
+            outcome.start_nodes = {names[index]: float(judged[0, index]) for index in flying}
+            outcome.settle_drift = float(sum(abs(judged[0, index] - data[0, index]) for index in flying))
         if hand_applies(run):
             outcome.hand = hand_check(netlist, names, data, design, run.ratio, run.vin, run.hand_at_s)
     except (StressError, KitError) as error:
@@ -638,13 +929,13 @@ def check_run(run, corner, design, netlist, paths, ratings, work):
     return outcome
 
 
-def check(design, spec, netlist_path, bench_path, work, jobs=2, kinds=("load", "enable", "ratio"),
+def check(design, spec, netlist_path, bench_path, work, jobs=2, kinds=KINDS, light_corners=None,
           progress=print):
     netlist = read_netlist(netlist_path, design.name)
-    if "load" in kinds and not Path(bench_path).is_file():
+    if {"load", "light"} & set(kinds) and not Path(bench_path).is_file():
         raise StressError(f"{bench_path} is missing; run make netlist first")
     corners = {corner.name: corner for corner in locked_corners(spec.limits_path)}
-    runs = run_set(design, spec, kinds)
+    runs = run_set(design, spec, kinds, light_corners)
     if not runs:
         raise StressError("no run was chosen")
     ratings = (spec.oxide_v, spec.junction_v)
@@ -726,8 +1017,12 @@ def report(design, netlist, outcomes, spec, generator, jobs):
              f"Generated by `{generator}` on the flat extracted netlist of {netlist.cell}: "
              f"{transistors} transistors and {diodes} diodes judged. Its {netlist.capacitors} MIM capacitors "
              f"have no body terminal and are not judged, and its {netlist.parasitics} parasitic capacitors "
-             f"are not devices. Time step 1 ns or less throughout, {jobs} runs at a time, one ngspice "
-             f"thread each. Every figure is taken from {SETTLE_S * 1e6:g} us on, with EN still low there.", "",
+             f"are not devices. {jobs} runs at a time, one ngspice thread each. Every step is "
+             f"{MAX_STEP_S * 1e9:g} ns or less, except in the light-load runs, whose steps are held to that "
+             f"from {WINDOW_LEAD} ns before each CLK and EN edge to {WINDOW_POINTS} ns after it, and in the "
+             "leak runs, which have no edge. Every figure is taken from "
+             f"{SETTLE_S * 1e6:g} us on, with EN still low there, except in the leak runs, which are judged "
+             f"over one period after {LEAK_SETTLE_S:g} s of the leak bench's transient.", "",
              f"Oxide limit {oxide_v:g} V on gate-source, gate-drain and drain-source at all times, and on "
              f"gate-body while the device is off. A device counts as off unless its gate is more than "
              f"{CHANNEL_V:g} V past the terminal that turns it on (the lower of drain and source for an "
@@ -741,7 +1036,7 @@ def report(design, netlist, outcomes, spec, generator, jobs):
               "|---|---|---:|---|---|---|---|---:|---:|---|---|"]
     for outcome in outcomes:
         run = outcome.run
-        steps = " > ".join(str(ratio) for _, ratio in run.ratios)
+        steps = " > ".join(str(ratio) for _, ratio in run.ratios) if run.kind != "leak" else "pins low"
         rail = f"{run.vout:g} V held" if run.vout is not None else f"{run.iload * 1e9:g} nA load"
         head = f"| {run.name} | {run.corner} | {run.vin:g} | {steps} | {rail} |"
         if outcome.error:
@@ -791,9 +1086,10 @@ def report(design, netlist, outcomes, spec, generator, jobs):
         worst_start = max(starts, key=lambda outcome: outcome.start.volts)
         peak = worst_start.start
         lines += ["", "## Start of each run", "",
-                  f"The first {SETTLE_S * 1e6:g} us of each run, with EN low, is the start from uic and is not "
-                  f"judged. Its worst oxide figure over all runs is {peak.volts:.3f} V ({peak.device.label()}, "
-                  f"{peak.pair}, {_us(peak.at_s)} us, {worst_start.run.name})."]
+                  f"The first {SETTLE_S * 1e6:g} us of each run, with EN low, is the start from uic, and the first "
+                  f"{LEAK_SETTLE_S:g} s of a leak run the leak bench's settling. Neither is judged. The worst oxide "
+                  f"figure there over all runs is {peak.volts:.3f} V ({peak.device.label()}, {peak.pair}, "
+                  f"{_us(peak.at_s)} us, {worst_start.run.name})."]
 
     hand = [outcome for outcome in outcomes if outcome.hand]
     if hand:
@@ -808,11 +1104,42 @@ def report(design, netlist, outcomes, spec, generator, jobs):
                 lines.append(f"| {outcome.run.name} | {switch} | {device.name} | {measured:.3f} | {expected:.3f} | "
                              f"{'holds' if holds else 'FAILS'} |")
 
-    lines += ["", "## Runs", "", "| Run | Gating | Stop (us) | Wall time (s) |", "|---|---|---:|---:|"]
+    leaks = [outcome for outcome in outcomes if outcome.start_nodes]
+    if leaks:
+        nodes = sorted({node for outcome in leaks for node in outcome.start_nodes})
+        lines += ["", "## Leak runs", "",
+                  "EN, CLK and RATIO are low and the rail is held. Each run starts from ngspice's operating point "
+                  "of the disabled pump, or from its transient fallback where every stepping method fails, runs "
+                  f"the leak bench's {LEAK_SETTLE_S:g} s from there, and is judged over the period after it, in "
+                  f"which every net must hold within {HELD_V * 1e3:g} mV. The flying nodes are given where the "
+                  "period begins, with how far they moved over the settling time, summed.", "",
+                  "| Run | Start | " + " | ".join(f"{node} (V)" for node in nodes)
+                  + " | Moved while settling (V) | Most moved net while judged | Swing (mV) |",
+                  "|---|---|" + "---:|" * len(nodes) + "---:|---|---:|"]
+        for outcome in leaks:
+            net, swing = outcome.still
+            start = "transient fallback" if outcome.fallback else "operating point"
+            lines.append(f"| {outcome.run.name} | {start} | "
+                         + " | ".join(f"{outcome.start_nodes.get(node, math.nan):.3f}" for node in nodes)
+                         + f" | {outcome.settle_drift:.3f} | {net} | {swing * 1e3:.3f} |")
+
+    lines += ["", "## Runs", "",
+              "The check reads every step of the written waveforms that lies partly in a window: the whole run "
+              "where its steps are held to 1 ns throughout, each edge window of a light-load run, and the judged "
+              "period of a leak run.", "",
+              "| Run | Gating | Stop (s) | Windows | Step limit in them (ns) | Longest step in them (ns) | "
+              "Step limit elsewhere (s) | Wall time (s) |", "|---|---|---:|---|---:|---:|---:|---:|"]
     for outcome in outcomes:
+        run = outcome.run
         wall = f"{outcome.wall_s:.0f}" if outcome.wall_s is not None else "none"
-        lines.append(f"| {outcome.run.name} | {'yes' if outcome.run.gating else 'no, printed only'} | "
-                     f"{outcome.run.stop_s * 1e6:.1f} | {wall} |")
+        windows = run.windows()
+        count = "whole run" if run.long_step_s is None else str(len(windows))
+        limit = f"{max(limit for *_, limit in windows) * 1e9:g}"
+        longest = (f"{max(step for _, _, step, _ in outcome.longest_step) * 1e9:.3f}"
+                   if outcome.longest_step else "none")
+        elsewhere = f"{run.long_step_s:g}" if run.long_step_s is not None else "none"
+        lines.append(f"| {run.name} | {'yes' if run.gating else 'no, printed only'} | {run.stop_s:.6g} | "
+                     f"{count} | {limit} | {longest} | {elsewhere} | {wall} |")
 
     failures = [outcome for outcome in outcomes if not outcome.passed]
     lines += ["", "## Verdict", ""]
