@@ -429,6 +429,18 @@ def test_a_step_taken_out_of_a_window_fails(design, spec):
         stress.longest_steps(run.name, times, windows, run.resolution)
 
 
+@pytest.mark.parametrize("corner", ["tt_27", "ss_60"])
+def test_the_deck_grid_passes_its_own_check(design, spec, corner):
+    # steps that end and start exactly on the written grid, with long steps between windows
+    run = light_run(design, spec, corner)
+    grid = [float(word) for word in pwl_times(deck_lines(run, design, spec), "VGRID")]
+    times = [0.0, *grid, run.stop_s]
+    found = stress.longest_steps(run.name, times, run.windows(), run.resolution)
+    assert len(found) == len(run.edges())
+    assert max(step for _, _, step, _ in found) == pytest.approx(NS, rel=1e-6)
+    assert max(np.diff(times)) > 1e3 * NS
+
+
 @pytest.mark.parametrize("step, passes", [(1.0, True), (1.01, False)])
 def test_step_limit_inside_a_window(step, passes):
     times = [0.0, 1.0, 2.0, 2.0 + step, 4.0, 10.0]

@@ -318,11 +318,11 @@ def waveforms(path, stop_s):
 
 # TIME STEP
 # wrdata prints nine significant digits unless numdgt asks for more, so a printed step is
-# known to within 1e-8 of its time. With sixteen digits the breakpoints' own text, twelve
-# digits, sets the resolution.
+# known to within 1e-8 of its time. With sixteen digits the breakpoints' own text sets the
+# resolution, since twelve digits place a grid point up to 5e-12 of its time off the edge's.
 
 NINE_DIGITS = 1e-8
-TWELVE_DIGITS = 1e-12
+TWELVE_DIGITS = 1e-11
 
 
 def longest_steps(name, times, windows, resolution=NINE_DIGITS):
