@@ -64,7 +64,7 @@ mc-full: layout netlist
 extract-pump: all
 	signoff extract $(CONFIG) indoor_pump
 
-# voltage stress on every device of the extracted pump, 15 runs; about 7 minutes on 2 cores
+# voltage stress on every device of the extracted pump, 24 runs; their time on 2 cores is in doc/stress.md
 STRESS_JOBS ?= 2
 stress: extract-pump
 	$(AMAPUMP) stress $(DESIGN) --spec $(SPEC) --jobs $(STRESS_JOBS) -o build/stress --work build/stress

@@ -1,6 +1,6 @@
 # Device voltage stress
 
-`amapump stress` judges every transistor of the flat extracted pump (`build/extracted/indoor_pump.spice`, written by `signoff extract`) against the device ratings of the specification. It writes its own ngspice decks on that netlist, saves the voltage of every net that a device touches, and reports for each run the worst device with its terminal nets, the terminal pair, the voltage, the time and the clock phase. `make stress` extracts the pump and runs it, and exits non-zero on any excess in a gating run that `signoff/pending` does not list, on a failed hand check and on any run that can't be judged. signoff does not judge voltages across devices, so this check is the project's own.
+`amapump stress` judges every transistor of the flat extracted pump (`build/extracted/indoor_pump.spice`, written by `signoff extract`) against the device ratings of the specification. It writes its own ngspice decks on that netlist, saves the voltage of every net that a device touches, and reports for each run the worst device with its terminal nets, the terminal pair, the voltage, the time and the clock phase. `make stress` extracts the pump and runs it, and exits non-zero on any excess of a device in a gating run that `signoff/pending` does not list for that run and device, on a failed hand check and on any run that can't be judged. signoff does not judge voltages across devices, so this check is the project's own.
 
 ## Rules
 
@@ -15,27 +15,67 @@ A device counts as off unless its gate is more than 1.1 V past the terminal that
 
 - The netlist's 608 MIM capacitors have no body terminal and are not judged, and the 1279 `Cw` cards are wiring, not devices. A diode card, if extraction writes one, is judged as a junction. Any other card, a kit device without a rating (a 3.3 V device, for example), a second subcircuit or a cut file stops the check.
 - Forward bias is not a rating, but the largest forward bias of each run is printed, because it marks a node driven outside the rails.
-- Each run starts from uic with every node at 0 V except the sources, a start that no real rail makes. The first 1 us, with EN still low, is therefore not judged, and its worst figure is printed (2.107 V on X255, 0.4 ns into the run).
-- A missing tool, netlist, bench parameter file or specification entry, a time-out (900 s), an ngspice error or unconverged step, a waveform file that is missing, cut, garbled or ends before the run's stop, and a device net that the waveforms lack all fail the check.
+- Each run but the leak runs starts from uic with every node at 0 V except the sources, a start that no real rail makes. The first 1 us, with EN still low, is therefore not judged, and its worst figure is printed (2.107 V on X255, 0.4 ns into the run).
+- A missing tool, netlist, bench parameter file or specification entry, a time-out (900 s), an ngspice error or unconverged step, a waveform file that is missing, cut, garbled or ends before the run's stop, a device net that the waveforms lack, a written step longer than its window allows (below) and a leak run that does not hold still all fail the check.
 
 ## Runs
 
-Every run uses a maximum time step of 1 ns over its whole length, gear integration and a reltol of 1e-4 as in the load bench, and one ngspice thread. Phase A is CLK high.
+Every run uses gear integration and a reltol of 1e-4 as in the load bench, and one ngspice thread. The runs at 125 kHz and the held-rail runs take a maximum time step of 1 ns over their whole length. The light-load runs hold it to 1 ns in a window round every CLK and EN edge, and the leak runs, which have no edge, follow the leak bench (both below). Phase A is CLK high.
 
 | Run | Corners | VIN | Ratio | Rail | Start | Length | Gating |
 |---|---|---|---|---|---|---|---|
 | `load_*` | all five locked | 0.45 V | 3 | 20 pF and 100 nA, as in the load bench | the predicted steady state of `indoor_pump_bench.spice`, EN at a quarter period | 2.5 periods at 125 kHz | yes |
+| `light_*` | all five locked | 0.45 V | 3 | 20 pF and 10 nA, as in the load bench | the predicted steady state at 10 nA, EN at a quarter period | 2.5 periods at 9 kHz | yes |
 | `enable_r3_0.6_*` | tt_27, ss_0, ff_60 | 0.6 V | 3 | 1.8 V held | every flying capacitor at 0 V, EN 0.5 us before the first phase A | 2 periods after it | yes |
 | `enable_r4_0.45_*` | tt_27, ss_0, ff_60 | 0.45 V | 4 | 1.8 V held | as above | 2 periods | yes |
 | `enable_r4_0.6_tt_27` | tt_27 | 0.6 V | 4 | 1.8 V held | as above | 2 periods | no, printed |
 | `ratio_*` | tt_27, ss_0, ff_60 | 0.45 V | 3, with the pins changed to 4 in the middle of the first phase A and back to 3 in the middle of the second phase B, each taking effect at the next phase A | 1.8 V held | C1 and C2 at VIN, both plates of the parked C3 at VOUT | 3 periods | yes |
 | `ratio_drifted_tt_27` | tt_27 | 0.45 V | as above | 1.8 V held | C1 and C2 at VIN, the parked C3 with its top at VOUT and its bottom at VSS | 3 periods | no, printed |
+| `leak_*` | tt_27, ss_0, ff_60 | 0.6 V | pins low | 1.8 V held | ngspice's operating point with EN low, then the leak bench's 100 s | one period at 125 kHz after the 100 s | yes |
 
-The VIN of each run is taken from `operating: vin_max` and the rail from `operating: vout_max`. Ratio 4 at VIN 0.6 V is outside the rated range, because its stack reaches 2.4 V by design (Operating range in the architecture), so that run is printed and gates nothing. The gating RATIO runs start the parked capacitor with both plates near VOUT, as after a long disable. The printed one starts it charged to the rail, which is the drift of the design review's finding R21 (the parked C3 drifting towards VOUT while its bottom is held at VSS) that holding the parked gate at VOUT prevents.
+The load points come from the limits file, the binding rows for `load_*` and the stretch row efficiency_10n for `light_*`, and each clock from the sizing file's `load_clocks` (125 kHz and 9 kHz). The held runs and the leak runs take VIN from `operating: vin_max` and the rail from `operating: vout_max`. Ratio 4 at VIN 0.6 V is outside the rated range, because its stack reaches 2.4 V by design (Operating range in the architecture), so that run is printed and gates nothing. The gating RATIO runs start the parked capacitor with both plates near VOUT, as after a long disable. The printed one starts it charged to the rail, which is the drift of the design review's finding R21 (the parked C3 drifting towards VOUT while its bottom is held at VSS) that holding the parked gate at VOUT prevents.
+
+## Time step of the light-load runs
+
+At 9 kHz a run held to 1 ns throughout takes about 111,000 steps a period. A run of `light_tt_27` to 115 us with a 1 ns maximum step took 471 s, so the whole run would run past the 900 s time-out. The light-load deck therefore adds a PWL source, `VGRID`, whose points lie 1 ns apart from 10 ns before each CLK and EN edge to 200 ns after it. ngspice ends a step at every source breakpoint, so no step in a window is longer than 1 ns, and elsewhere it may take up to a hundredth of a period (1.1 us). The CLK and EN references of the light-load deck are PWL sources whose corners are written with the same text as points of the grid. With the corners written to nine digits and the grid to twelve, a corner and a grid point fell 2 fs apart in a trial run, and ngspice took a step between them that wrdata printed as two rows with one time. The light-load and leak runs also write their waveforms with sixteen digits, because nine resolve only 1 ps at their late times, and in a trial run ngspice cut its step below that 35 ns after a CLK edge.
+
+The check does not rely on the deck. It reads the time column of the written waveforms and fails a run if any step that lies partly in a window is longer than 1 ns, within the resolution of the written times (1e-12 of the time, about 0.3 fs at the end of a light-load run). The runs that hold 1 ns throughout are read the same way over their whole length, within 1e-8 of the time, since wrdata prints nine digits there.
+
+The window was chosen from `light_tt_27` run by hand on 2026-12-22 with windows of 1000 points. The table gives the last time after each edge at which any device net still moved faster than a given rate.
+
+| Rate | After the EN edge | After each of the four CLK edges |
+|---|---:|---:|
+| 10 mV/ns | 3.2 ns | 37 to 45 ns |
+| 1 mV/ns | 4.1 ns | 58 to 62 ns |
+| 0.1 mV/ns | 5.2 ns | 327 to 690 ns |
+
+The switching transients end within about 60 ns of a CLK edge. The slower tail is the settling of stack and boost pull-down nodes (`xlogic_xnand7_n1`, `xlogic_xbst4_pd`), which ngspice's own error control follows. 200 points take each window past three times the last rate over 1 mV/ns, and they hold the whole run to 5,372 written steps.
+
+| `light_tt_27`, run by hand on 2026-12-22 | Written steps | Wall time | Worst oxide figure |
+|---|---:|---:|---|
+| 1 ns maximum throughout, to 115 us only | 115,257 | 471 s | 1.610 V, X699 drain-source, A +10.9 ns |
+| windows of 1000 points | 23,040 | 99 s | 1.611 V, same device and time |
+| windows of 200 points | 5,372 | 29 s | 1.611 V, same device and time |
+
+Over the 1 to 115 us that all three cover, no oxide or junction figure above 1.5 V differs by more than 5 mV between them. Outside the 200-point windows no net of the 1 ns run moved faster than 0.29 mV/ns. The largest differences, up to 0.22 V, are gate-body figures of off devices below 1.1 V within 15 ns of an edge, where the windowed runs take about four steps per ns against one, and where the off test itself switches.
+
+## Leak runs
+
+The leak bench holds the rail with EN, CLK and RATIO low, starts from ngspice's operating point, where leakage alone sets the flying nodes, and reads its figure at the end of a 100 s transient with steps of up to 1 s. A leak run repeats that transient at a 1.8 V rail and VIN 0.6 V, with the bench's gmin (1e-18 S) and abstol (1e-15 A), and is judged over one period of the design clock after it (8 us, with a breakpoint every 80 ns). The flying nodes therefore start where the leak bench has them when it reads its figure, after a long disable. The enable runs already judge the disabled pump with every flying capacitor at 0 V (from 1 to 1.5 us). Every net must hold within 5 mV over the judged period, because the state is static.
+
+| Run | Start | c1t | c1b | c2t | c2b | c3t | c3b |
+|---|---|---:|---:|---:|---:|---:|---:|
+| leak_tt_27 | operating point | 1.787 | 0.034 | 1.798 | 1.786 | 1.800 | 1.786 |
+| leak_ss_0 | transient fallback, then 100 s | 1.503 | 1.458 | 1.783 | 1.689 | 1.791 | 1.737 |
+| leak_ff_60 | operating point | 1.797 | 0.035 | 1.799 | 1.796 | 1.800 | 1.795 |
+
+The flying nodes in volts where the judged period begins (`make stress`, 2026-12-22). At tt_27 (by true gmin stepping) and at ff_60 ngspice finds the operating point, and the flying nodes move by less than 0.1 mV over the 100 s. At ss_0 every stepping method fails. It failed as well with gmin from 1e-15 to 1e-17 S, abstol of 1e-12 and 1e-17 A, a reltol of 1e-3, 1000 iterations and a nodeset of every node from the tt_27 operating point, all tried by hand on 2026-12-22. ngspice then starts from its transient fallback, with every flying node at 0.04 to 0.06 V, and over the 100 s they rise to the figures above and are still moving. The ss_0 run therefore judges the pump on its way to the leakage state. A longer settling needs a larger step, and with a maximum step of 10 s or more the fallback itself stopped on a time step too small.
+
+With every node static and between VSS and the held rail, no pair can see more than 1.8 V, so a leak run exceeds a rating only if a node is held outside the rails.
 
 ## Results
 
-`make stress` on 2026-12-22, on the committed sizing, two runs at a time on 2 cores: 6 minutes 21 seconds from the layout to the report. The runs took 41 to 49 s (load), 36 to 42 s (enable) and 51 to 59 s (RATIO) each.
+`make stress` on 2026-12-22, on the committed sizing, two runs at a time on 2 cores (`taskset -c 0,1 make stress STRESS_JOBS=2`): 15 minutes 40 seconds from the layout to the report. Other jobs kept the machine's load average near 3 during that run, and the runs took about twice as long as in the run of the same 16 before these were added (6 minutes 21 seconds, 41 to 49 s a load run). In it the load runs took 87 to 95 s, the enable runs 83 to 104 s and the RATIO runs 123 to 133 s. The light-load runs took 23 to 34 s and the leak runs 4 to 41 s, 197 s of ngspice in all against 1599 s for the others, so the eight new runs add about an eighth to `make stress`. CI therefore runs the light-load runs at all five locked corners.
 
 | Run | Corner | Worst device | Pair | Volts | At (us) | Phase |
 |---|---|---|---|---:|---:|---|
@@ -55,10 +95,36 @@ The VIN of each run is taken from `operating: vin_max` and the rail from `operat
 | ratio_ss_0 | ss_0 | X699 | drain-source | 2.377 | 2.0036 | A +3.6 ns |
 | ratio_ff_60 | ff_60 | X699 | drain-source | 2.263 | 2.0023 | A +2.3 ns |
 | ratio_drifted_tt_27 (printed) | tt_27 | X699 | drain-source | 2.331 | 2.0028 | A +2.8 ns |
+| light_tt_27 | tt_27 | X699 | drain-source | 1.611 | 55.5665 | A +10.9 ns |
+| light_ss_0 | ss_0 | X699 | drain-source | 1.653 | 55.5773 | A +21.7 ns |
+| light_ss_60 | ss_60 | X699 | drain-source | 1.613 | 55.5694 | A +13.9 ns |
+| light_ff_0 | ff_0 | X699 | drain-source | 1.603 | 55.5638 | A +8.2 ns |
+| light_ff_60 | ff_60 | X699 | drain-source | 1.538 | 55.5623 | A +6.8 ns |
+| leak_tt_27 | tt_27 | X55 (d xlogic_xen_dff1_m2, g EN, s VOUT, b VOUT) | gate-source | 1.800 | after 100 s | disabled |
+| leak_ss_0 | ss_0 | X55 | gate-source | 1.800 | after 100 s | disabled |
+| leak_ff_60 | ff_60 | X55 | gate-source | 1.800 | after 100 s | disabled |
 
-The worst junction figure of every run is the same event seen from X699's n-well (1.577 to 2.377 V reverse), well within 3.3 V. The boost wells reach 1.48 V above VSS at the load bench's rail and 2.17 V at a 1.8 V rail and VIN 0.6 V. The worst gate-body figure of an off device is 1.90 V (X34, ss_0).
+The worst junction figure of every run but the leak runs is the same event seen from X699's n-well (1.538 to 2.377 V reverse), well within 3.3 V. In the leak runs it is a pfet's n-well at the held rail, 1.800 V above VSS. The boost wells reach 1.48 V above VSS at the load bench's rail and 2.17 V at a 1.8 V rail and VIN 0.6 V. The worst gate-body figure of an off device is 1.90 V (X34, ss_0).
 
-The five load runs pass. All nine gating runs at the 1.8 V rail exceed the oxide rating. Each stands in `signoff/pending` as `stress:RUN` with its worst figure, so `make stress` passes with listed misses, and it fails on an excess in any other run, on a listed run whose worst figure grows by more than 5 mV, and on a listed run that no longer exceeds.
+The five load runs and the five light-load runs pass. At 10 nA the worst figure is the same delay-stage event as at 100 nA, 23 mV lower at ss_0, and every light-load run has it in the first phase A. The three leak runs pass with 1.800 V, the held rail across EN's gate, and no node more than 1 mV outside the rails. All nine gating runs at the 1.8 V rail with the pump enabled exceed the oxide rating, and their excesses are listed misses (below).
+
+## Listed misses
+
+An excess that the project accepts for now stands in `signoff/pending` as one row per gating run and device. The key is `stress:RUN:DEVICE`, and the reason begins with the device's highest figure over its limit and the pair it was found on:
+
+```
+stress:enable_r3_0.6_tt_27:X699       worst 2.330 V, drain-source: the EN synchroniser's delay stage (en_s_d) is kicked ...
+```
+
+The listed figure covers every pair of the rating that the named pair belongs to (oxide or junction). `make stress` judges every excess and every row:
+
+- An excess on a device that has no row for that run fails, also when the run has rows for other devices.
+- A listed device whose figure exceeds the listed one by more than 5 mV fails.
+- A listed device that is within its limit now fails until its row is removed.
+- A row that names a run or a device that was not judged, or a printed run, fails. A row in another form, such as the earlier `stress:RUN`, stops the check.
+- The rows of runs left out with `--only` or `--light-corners` are counted in the output and not checked.
+
+The nine gating runs at a 1.8 V rail hold 232 listed excesses on 34 devices (19 to 33 a run), all on the oxide rating, from the `make stress` of 2026-12-22. The report keeps its table of every device over a limit and adds the verdict of every row.
 
 ## Excesses
 
@@ -101,8 +167,8 @@ Reading the wrong switch or the wrong terminal pair would give 0.45 or 0.90 V on
 
 ## Known weaknesses
 
-- The load bench's 10 nA point (9 kHz) and the leak bench are not run, although the architecture asks for every bench. At 1 ns steps one period of the 10 nA clock takes 111,000 steps. The leak bench's state (EN low, static pins) is judged only from 1 to 1.5 us of every held run at a 1.8 V rail, and with the flying capacitors where the run starts them, not where leakage leaves them.
-- A listed run is held only to its worst figure, so a new excess below that figure on another device of the same run would not fail the check.
-- The load runs last 2.5 periods, so that `make stress` stays near 7 minutes on 2 cores. Their worst figure is in the first period after EN in every corner.
+- The light-load window of 200 ns after each edge was chosen at tt_27 alone and compared with a run held to 1 ns throughout only over its first 115 us. The other corners' worst figures fall between 6.8 and 21.7 ns after the edge, well inside it, but their tails were not measured.
+- The leak run at ss_0 does not start from an operating point, because ngspice finds none, and after the leak bench's 100 s its flying nodes are still moving. It judges a state on the way to the leakage equilibrium at ss_0, not the equilibrium itself.
+- The load and light-load runs last 2.5 periods, to keep `make stress` short. Their worst figure is in the first period after EN in every corner.
 - The threshold that defines off is one number for all four kinds. It decides the verdict only on the boosted nfets (S_top, S_in and their cells' MBB), whose gates reach 2.02 to 2.18 V above VSS while their channels are formed with 1.42 to 1.58 V of overdrive. A threshold above 1.42 V would fail them.
-- The waveforms of one `make stress` take 640 MB in `build/stress`.
+- The waveforms of one `make stress` take 780 MB in `build/stress`.
