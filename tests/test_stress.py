@@ -52,7 +52,14 @@ def test_netlist_devices_and_skipped_cards():
     assert netlist.devices[0].label() == "X0 (d d1, g g1, s VSS, b VSS)"
 
 
+def test_netlist_counts_resistors_apart():
+    netlist = stress.read_netlist(STRESS / "resistor.spice", "pump")
+    assert [device.name for device in netlist.devices] == ["X0", "X1"]
+    assert (netlist.capacitors, netlist.resistors, netlist.parasitics) == (0, 1, 1)
+
+
 @pytest.mark.parametrize("case, words", [
+    ("resistor_two_nets.spice", "2 nets, not 3"),
     ("garbled.spice", "can't read"),
     ("nokit.spice", "not a kit device"),
     ("unrated.spice", "no rating"),
