@@ -137,3 +137,35 @@ def test_model_refuses_data_it_lacks(spec):
     del missing["devices"]["pfet_01v8_lvt"]
     with pytest.raises(ModelError, match="no pfet_01v8_lvt"):
         Model(spec, load_topology("series_parallel"), Devices(missing, [CORNER]))
+
+
+# PUMPING BACK
+
+def test_pump_back_dip_against_a_hand_calculation(spec):
+    # Ratio 3 from a 1.8 V rail at VIN 0.45 V: the stack takes 1.8 - 3 x 0.45 = 0.45 V too much,
+    # shared by C1 and C2 as 1 / C. With equal capacitors each holds 0.225 V over VIN, and every
+    # finger is 10 kOhm, so one bottom finger against one top finger takes half of it: 0.1125 V.
+    # Two bottom fingers take a third: 0.075 V.
+    model = model_of(spec)
+    one = one_sizing(units=180)
+    assert model.pump_back(one, 3, 0.45, 1.8)[0, 0] == pytest.approx(0.1125, rel=1e-9)
+    two = replace(one, fingers=one.fingers.copy())
+    two.fingers[0, 0:3] = 2
+    assert model.pump_back(two, 3, 0.45, 1.8)[0, 0] == pytest.approx(0.075, rel=1e-9)
+    # at or above the rail nothing pumps back
+    assert model.pump_back(one, 3, 0.60, 1.8)[0, 0] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("units, worst", [((270, 90, 90), 0.3375), ((90, 270, 90), 0.3375)])
+def test_pump_back_takes_the_smaller_capacitor_in_either_order(spec, units, worst):
+    # 1 / 270 against 1 / 90 gives the smaller capacitor three quarters of the 0.45 V excess
+    model = model_of(spec)
+    sizing = replace(one_sizing(), units=np.array([units]))
+    assert model.pump_back(sizing, 3, 0.45, 1.8)[0, 0] == pytest.approx(worst / 2, rel=1e-9)
+
+
+def test_pump_back_points_of_the_specification(spec):
+    from amapump.optimise import pump_back_points
+    # ratios 3 and 4 reach the 1.8 V rail at VIN 0.60 and 0.45 V; at 0.45 V only ratio 3 pumps back
+    assert pump_back_points(spec, [2, 3, 4]) == [(3, 0.45)]
+    assert pump_back_points(replace(spec, vout_max=2.5), [2, 3, 4]) == []

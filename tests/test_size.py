@@ -113,7 +113,7 @@ def test_predicted_faults_cut_as_their_patches_do(committed, root):
     space, design, x = committed
     faults = fault_predictions(space, x, [(load, clock) for load, clock in design.load_clocks])
     halved = re.search(r'^\+\s*"C1": (\d+),', (root / "tests" / "faults" / "half_c1.patch").read_text(), re.M)
-    assert faults["half_c1_units"] == (273, int(halved.group(1)))
+    assert faults["half_c1_units"] == (286, int(halved.group(1)))
     tenth = re.search(r'^\+\s*"l_um": ([0-9.]+),', (root / "tests" / "faults" / "tenth_s_out.patch").read_text(), re.M)
     name, w, l, fingers, new_w, new_l, new_fingers, *_ = faults["tenth_s_out_size"]
     assert (name, new_w, new_l, new_fingers) == ("S_out2", w, float(tenth.group(1)), 1)

@@ -514,6 +514,52 @@ class Model:
         point["net"] = point["gross"] - point["control"]
         return point
 
+    # pumping back from a held rail
+
+    def pump_back(self, cand, ratio, vin, rail):
+        """(S, C) volts below VSS on the worst bottom plate in phase A while a ratio pumps back.
+
+        With the rail above ratio x VIN, phase B charges every stacked capacitor above VIN,
+        each by the excess over its capacitance in proportion to its charge. In phase A the
+        excess flows back to VIN through the capacitor's top switch and up from VSS through
+        its bottom switch, so the bottom plate falls by the bottom switch's share of it.
+        """
+        flow = self.flows[ratio]
+        corner = self.corner_index
+        weights = np.array([abs(flow.capacitor[cap]) for cap in self.capacitors])
+        share = np.where(weights[None, None, :] > 0, weights[None, None, :] / self.flying(cand), 0.0)
+        total = share.sum(axis=2, keepdims=True)
+        excess = max(rail - ratio * vin, 0.0) * share / np.where(total > 0, total, 1.0)
+        worst = np.zeros((cand.count, len(corner)))
+        for k, (top, bottom) in enumerate(self.cap_nodes):
+            if weights[k] == 0:
+                continue
+            resistance = {}
+            for index, switch in enumerate(self.switches):
+                if flow.conducting[switch["name"]] != {"A"}:
+                    continue
+                ends = {switch["a"], switch["b"]}
+                side = "top" if ends == {top, "VIN"} else "bottom" if ends == {bottom, "VSS"} else None
+                if side is None:
+                    continue
+                table = self.tables[index]
+                if side == "bottom":
+                    vgs, vsb = rail, 0.0
+                elif switch["drive"] == "boost":
+                    # the boost lifts the gate with the far terminal, excess and all
+                    held = self._boost_share(cand, index, rail)
+                    vgs, vsb = held * (rail + vin + excess[:, :, k]) - vin, vin
+                else:
+                    vgs, vsb = rail - vin, vin
+                fingers = cand.fingers[:, index][:, None]
+                resistance[side] = table.ron(cand.size[:, index], corner, vgs, vsb) / fingers
+            if set(resistance) != {"top", "bottom"}:
+                raise ModelError(f"capacitor {self.capacitors[k]} has no top and bottom switch in phase A "
+                                 f"at ratio {ratio}")
+            dip = excess[:, :, k] * resistance["bottom"] / (resistance["bottom"] + resistance["top"])
+            worst = np.maximum(worst, dip)
+        return worst
+
     # disabled state
 
     def disabled(self, cand, vins, rail, steps=DISABLED_STEPS):

@@ -185,6 +185,22 @@ def _load_rows(spec):
     return groups
 
 
+def pump_back_points(spec, ratios):
+    """(ratio, VIN) of each ratio that pumps back from the top rail at the lowest VIN that charged it.
+
+    The rail is at vout_max once a ratio whose top VIN reaches it has run, and an input that then
+    dims to the lowest such top VIN leaves every ratio below the rail pumping back.
+    """
+    reaching = [spec.vin_max[ratio] for ratio in ratios
+                if ratio in spec.vin_max and ratio * spec.vin_max[ratio] >= spec.vout_max - 1e-9]
+    if not reaching:
+        return []
+    vin = min(reaching)
+    return [(ratio, vin) for ratio in ratios
+            if ratio in spec.vin_max and ratio * spec.vin_max[ratio] >= spec.vout_max - 1e-9
+            and ratio * vin < spec.vout_max - 1e-9]
+
+
 def figures(space, x, clocks=None, with_leakage=True):
     """Every predicted figure of each sizing, as (S, C) arrays, keyed by name.
 
@@ -204,6 +220,8 @@ def figures(space, x, clocks=None, with_leakage=True):
     for point in spec.design_points:
         result[("held", point.name)] = model.held_point(candidates, point.ratio, point.vin, point.vout,
                                                         candidates.clock_hz)
+    for ratio, vin in pump_back_points(spec, model.ratios):
+        result[("pump_back", ratio)] = model.pump_back(candidates, ratio, vin, spec.vout_max)
     if with_leakage:
         for row in spec.rows_predicted("disabled_leakage"):
             vins = row.at["vin"] if isinstance(row.at["vin"], list) else [row.at["vin"]]
@@ -251,6 +269,10 @@ def shortfalls(space, found, include_stretch=False):
         total += _short(held["gross"], point.share_of_ideal * held["ideal"], 1e-7)
         total += _short(held["net"], point.min_net_a, 1e-7)
         total += _short(np.where(slow[None, :], held["min_drive"], np.inf), spec.nfet_min_drive_v, 0.5)
+
+    for key, dip in found.items():
+        if isinstance(key, tuple) and key[0] == "pump_back":
+            total += _excess(dip, spec.oxide_v - spec.vout_max - spec.pump_back_margin_v, 0.1)
 
     for row in spec.rows_predicted("disabled_leakage"):
         scale = {"nA": 1e-9, "uA": 1e-6, "pA": 1e-12, "A": 1.0}[row.unit]

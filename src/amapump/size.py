@@ -198,6 +198,21 @@ def write_report(spec, spec_name, space, result, found, content, stress, faults)
         lines.append(f"| | least nfet drive, V | " + " | ".join(f"{v:.2f}" for v in held["min_drive"][0]) + " |")
     lines.append("")
 
+    # pumping back
+    points = [key for key in found if isinstance(key, tuple) and key[0] == "pump_back"]
+    if points:
+        bound = spec.oxide_v - spec.vout_max - spec.pump_back_margin_v
+        lines += ["## Pumping back from the top rail", "",
+                  f"A ratio below a {spec.vout_max:g} V rail at the VIN that charged it last pumps back, and in "
+                  "phase A each capacitor's excess flows through its bottom switch: the worst bottom plate's fall "
+                  f"below VSS, against {bound:.3f} V ({spec.oxide_v:g} V less the rail and "
+                  f"{1000 * spec.pump_back_margin_v:g} mV).", "",
+                  "| Ratio, VIN | " + " | ".join(corners) + " |", "|" + "---|" * (1 + len(corners))]
+        for ratio, vin in optimise.pump_back_points(spec, model.ratios):
+            dips = found[("pump_back", ratio)][0]
+            lines.append(f"| {ratio}, {vin:g} V | " + " | ".join(f"{v * 1000:.0f} mV" for v in dips) + " |")
+        lines.append("")
+
     # losses at the binding point
     binding = [row for row in spec.rows if row.predict == "efficiency" and not row.stretch][0]
     key = ("load", int(binding.at["ratio"]), float(binding.at["vin"]), float(binding.at["iload"]))

@@ -63,6 +63,7 @@ class Spec:
     vin_min: float
     vin_max: dict              # ratio -> volts
     vout_max: float
+    pump_back_margin_v: float  # below the oxide rating, on a capacitor's bottom when a ratio pumps back
     oxide_v: float
     junction_v: float
     nfet_min_drive_v: float
@@ -199,7 +200,7 @@ def load(path):
                                   _number(f"{where}.min_net_a", point["min_net_a"])))
 
     operating = data["operating"]
-    _need(f"{path}: operating", operating, {"vin_min", "vin_max", "vout_max"})
+    _need(f"{path}: operating", operating, {"vin_min", "vin_max", "vout_max", "pump_back_margin_v"})
     vin_max = {_integer(f"{path}: operating.vin_max key", int(k) if str(k).isdigit() else k): _number(
         f"{path}: operating.vin_max.{k}", v, 0.0) for k, v in operating["vin_max"].items()}
     ratings = data["ratings"]
@@ -245,6 +246,7 @@ def load(path):
         corners=corners, rows=tuple(rows), design_points=tuple(points),
         vin_min=_number(f"{path}: operating.vin_min", operating["vin_min"], 0.0), vin_max=vin_max,
         vout_max=_number(f"{path}: operating.vout_max", operating["vout_max"], 0.0),
+        pump_back_margin_v=_number(f"{path}: operating.pump_back_margin_v", operating["pump_back_margin_v"], 0.0),
         oxide_v=_number(f"{path}: ratings.oxide_v", ratings["oxide_v"], 0.0),
         junction_v=_number(f"{path}: ratings.junction_v", ratings["junction_v"], 0.0),
         nfet_min_drive_v=_number(f"{path}: ratings.nfet_min_drive_v", ratings["nfet_min_drive_v"], 0.0),

@@ -45,6 +45,9 @@ The constraints at each of the 9 corners (tt, ss and ff at 0, 27 and 60 C, each 
 | area | at most 95,000 um2 from the tiler's floorplan, while the logic strip and wiring are estimates |
 | design points | ratio 4 from 0.35 V into 1.2 V, ratio 2 from 0.60 V into 1.0 V, ratio 3 from 0.60 V into 1.2 V: half the current of ideal switches and the binding rows' 100 nA net |
 | drive | 0.5 V of gate drive on every charge-carrying nfet at ss |
+| pumping back | while a ratio below a 1.8 V rail runs at the lowest VIN that charged the rail (ratio 3 at VIN 0.45 V, after ratio 4), every bottom plate stays within 1.95 V less the rail less `operating: pump_back_margin_v` (30 mV) of VSS, so 0.120 V |
+
+The pump-back constraint is the model of an operating condition that the stress runs found: a rail charged to 1.8 V at VIN 0.6 V, then a dimmer input with the pins still at ratio 3. In phase B the rail charges every stacked capacitor above VIN, and in phase A each one hands its excess back to VIN through its top switch and up from VSS through its bottom switch, so its bottom plate falls below VSS by the bottom switch's share of the excess, set by the two on-resistances (`Model.pump_back` in `src/amapump/losses.py`). The first sizing gave S_bot2 one finger against six of S_top2, and C2's bottom fell to -0.24 V, which put 2.04 V across S_bot2 and S_ser1. `tests/test_losses.py` checks the model against a hand calculation at one point, and `benches/probes/pumpback_dip.sp` gives -0.23 V with one finger and -0.11 V with six in ngspice.
 
 The clock for the 10 nA stretch row is then chosen as the one with the best worst-corner efficiency that keeps Vout at 1.22 V.
 
@@ -52,26 +55,26 @@ The search runs in one process and numpy's vectorised fitness keeps it on one co
 
 ## The committed sizing
 
-The run of `make size` on 2026-12-22 (its `build/size/report.md`) gave the committed `designs/indoor_pump.json`. It is the first sizing made with what the extracted logic strip taught: 25 fF of wiring on each boosted gate and its capacitor's top (2 fF before), and a boosted gate that sits at k (VOUT + VIN) when on and near k VOUT when parked, k being the boost capacitor's share, because the boost capacitor itself closes the gate (`doc/logic_strip.md`). Both raised the boost capacitors to 6 to 10 um.
+The run of `make size` on 2026-12-22 (its `build/size/report.md`; `make check-size` compared it byte for byte the same day) gave the committed `designs/indoor_pump.json`. It is the first sizing made with the pump-back constraint, which took a second finger for S_bot2 and shifted the rest of the search. It keeps the boosted-gate model of the previous sizing: 25 fF of wiring on each boosted gate and its capacitor's top, and a boosted gate that sits at k (VOUT + VIN) when on and near k VOUT when parked, k being the boost capacitor's share.
 
 | Part | Size |
 |---|---|
-| C1, C2, C3 | 273, 147 and 84 units (58.5, 31.5 and 18.0 pF at tt) in 21 rows |
-| S_bot1, S_bot2, S_bot3 | 2, 1 and 1 x 0.42/0.15 um nfet_01v8_lvt |
-| S_top1, S_top2, S_top3, S_in | 2, 6, 5 and 2 x 0.42/0.15 um nfet_01v8_lvt, boosted |
-| S_ser1, S_ser2 | 4 x 0.42/0.5, 1 x 0.6/1.5 um pfet_01v8_lvt |
-| S_out1, S_out2, S_out3 | 2 x 0.42/1.5, 1 x 0.42/0.5, 1 x 0.6/1.5 um pfet_01v8_lvt |
-| Boost capacitors | 10, 8, 6 and 10 um square MIM (S_top1, S_top2, S_top3, S_in) |
-| Clock | 125 kHz at 100 nA, 9 kHz at 10 nA |
+| C1, C2, C3 | 286, 156 and 104 units (61.3, 33.4 and 22.3 pF at tt_0) in 26 rows |
+| S_bot1, S_bot2, S_bot3 | 2, 2 and 3 x 0.42/0.15 um nfet_01v8_lvt |
+| S_top1, S_top2, S_top3, S_in | 3 x 0.6/0.15, 1 x 0.6/0.15, 2 x 0.42/0.15 and 4 x 0.6/0.18 um nfet_01v8_lvt, boosted |
+| S_ser1, S_ser2 | 2 x 0.7/0.5, 1 x 0.6/1.5 um pfet_01v8_lvt |
+| S_out1, S_out2, S_out3 | 5 x 0.42/0.75, 1 x 0.42/0.5, 1 x 0.42/1.5 um pfet_01v8_lvt |
+| Boost capacitors | 10, 8, 6 and 8 um square MIM (S_top1, S_top2, S_top3, S_in) |
+| Clock | 119 kHz at 100 nA, 10 kHz at 10 nA |
 
-Its predicted worst corners are 1.267 V for vout_ratio3 (ff_60), 45.2 % for efficiency_ratio3 (tt_60), 1.120 V at VIN 0.40 V (ss_0), 0.50 nA of reverse leakage (ff_60, VIN 0) and 90,171 um2 of area. The ratio-4 design point binds at ss_0 (100 nA net) and the ratio-2 one at half of ideal at ss_0, and the mismatch row binds at its 20 mV margin. Plate and junction charge is the largest loss at the binding point (84 to 95 nW of 268 to 282 nW in), then control and boost (49 to 51 nW).
+Its predicted worst corners are 1.267 V for vout_ratio3 (ff_60), 45.5 % for efficiency_ratio3 (tt_60), 1.120 V at VIN 0.40 V (ss_0 and ff_60), 0.46 nA of reverse leakage (ff_60, VIN 0) and 94,418 um2 of area. The pump-back dip is 117 to 120 mV against its 120 mV bound, so that constraint binds, and the mismatch row binds at its 20 mV margin. Plate and junction charge is the largest loss at the binding point (84 to 96 nW of 266 to 280 nW in), then control and boost (47 to 49 nW).
 
-The control estimate (24 unit gates, 1.5 fF of wiring each, 30 fF of phase bus) is the one the first sizing was made with. The drawn logic strip draws about twice the control current that the tool predicts with it (`doc/logic_strip.md`). With the strip's extracted figures in its place (23 gates of 5.9 fF and 138 fF of phase bus) a sizing run with the earlier boost model met no row set within the area: the best needed 102,990 um2 for 35.7 % at the binding point. The estimate is kept, and the miss is listed in `signoff/pending`.
+The control estimate (24 unit gates, 1.5 fF of wiring each, 30 fF of phase bus) is the one the first sizing was made with, 36 nA at tt. The drawn logic strip and the top cell's gate wiring draw more than twice that (`doc/logic_strip.md`). With the first strip's extracted figures in its place (23 gates of 5.9 fF and 138 fF of phase bus) a sizing run met no row set within the area: the best needed 102,990 um2 for 35.7 % at the binding point. The estimate is kept, and the miss is listed in `signoff/pending`.
 
-Two predictions bear on later planted faults:
+Two predictions bear on the planted faults:
 
-- With C1 cut as its planted patch cuts it, to 147 units (the fewest whole columns that hold half of its 273), Vout at VIN 0.40 V is 1.108 V at tt, above the 1.10 V of the mismatch row, which runs at tt. The fault is predicted to escape that row by 8 mV, where the plan's finding R10 expected 1.075 V with three equal capacitors. On the extracted pump it is caught (1.082 V, `doc/pump.md`).
-- S_out2 is one finger of the grid's smallest width, 0.42 x 0.5 um, so the tenth-width fault has no narrower size to go to. The prediction, like the planted patch, takes it to the grid's weakest size instead, 0.42 x 1.5 um (a third of its W/L), and efficiency moves by 0.4 point at most at any corner (up at ff_60, down elsewhere).
+- With C1 cut as its planted patch cuts it, to 156 units (6 of its 11 columns of 26 rows, the fewest whole columns that hold half of its 286), Vout at VIN 0.40 V is 1.109 V at tt, above the 1.10 V of the mismatch row, which runs at tt. The fault is predicted to escape that row by 9 mV, because the tool takes the control current at its pre-layout estimate. On the extracted pump it is caught (`doc/pump.md`).
+- S_out2 is one finger of the grid's smallest width, 0.42 x 0.5 um, so the tenth-width fault has no narrower size to go to. The prediction, like the planted patch, takes it to the grid's weakest size instead, 0.42 x 1.5 um (a third of its W/L), and efficiency moves by 0.4 point at most at any corner.
 
 ## Checks against ngspice
 
@@ -83,4 +86,4 @@ Two predictions bear on later planted faults:
 - The control logic and phase bus are the pre-layout estimate, about half of what the drawn strip draws, and the boost's wait on the far terminal (R22) is not modelled.
 - The impedance combination is the usual approximation. Its error at the sizing's ratio of fast- to slow-switching impedance (about 0.3) awaits the model proof.
 - The search is not exhaustive. Runs of the first sizing with other search settings and the 50 nA design points of a first draft ended between 51.7 % and 53.3 % worst-corner efficiency.
-- Stress is checked at ideal node voltages only. Edges, enable after disable and ratio changes belong to the stress check on extracted runs.
+- Stress is checked at ideal node voltages, and pumping back at VIN 0.45 V only. Edges, enable after disable and ratio changes belong to the stress check on extracted runs (`doc/stress.md`).
