@@ -88,3 +88,47 @@ def test_a_sizing_without_drivers_or_logic_is_refused(design):
         build(dataclasses.replace(design, drivers=()))
     with pytest.raises(LogicError, match="logic"):
         build(dataclasses.replace(design, logic=None))
+
+
+def test_latch_stacks_put_the_clock_input_on_the_vout_side(design):
+    # the clock input rises first when a phase falls, so with it on the pfet at VOUT the node
+    # inside the stack is still joined to the output when the delayed input turns off
+    netlist = build(design)
+    latch = {g.net["Y"]: g for g in netlist.gates if g.cell == "nor" and g.net["Y"] in ("phase_a", "phase_b")}
+    assert (latch["phase_a"].net["A"], latch["phase_a"].net["B"]) == ("pb_d", "clk_b")
+    assert (latch["phase_b"].net["A"], latch["phase_b"].net["B"]) == ("pa_d", "clk_p")
+
+
+def test_delays_are_resistor_cells_and_no_long_channel_remains(design):
+    netlist = build(design)
+    delays = {g.net["Y"]: g.net["A"] for g in netlist.gates if g.cell == "delay"}
+    assert delays == {"pa_d": "pa", "pb_d": "pb"}
+    assert all(dict(g.params).get("l_um", 0.15) <= 0.5 for g in netlist.gates if g.cell in ("nfet", "pfet"))
+
+
+def test_en_t_is_set_by_the_first_delayed_phase_a_and_cleared_with_en(design):
+    netlist = build(design)
+    fixed = {"en_s": True, "en_s_b": False}
+    levels = evaluate(netlist, dict(fixed, pa_d=False, en_t=False))
+    assert levels["en_t_n"] is True
+    levels = evaluate(netlist, dict(fixed, pa_d=True, en_t_n=False))
+    assert levels["en_t"] is True
+    # with EN low en_s_b alone holds en_t low, whatever the latch held
+    for held in (True, False):
+        levels = evaluate(netlist, {"en_s": False, "en_s_b": True, "pa_d": False, "en_t_n": held})
+        assert levels["en_t"] is False
+
+
+def test_every_boost_has_its_lift_and_its_precharge(design):
+    netlist = build(design)
+    spec = {s["name"]: s for s in design.topology["switches"]}
+    for switch in design.switches:
+        if spec[switch.name]["drive"] != "boost":
+            continue
+        cell = [g for g in netlist.gates if g.cell == "boost" and g.net["G"] == switch.gate][0]
+        lift = [g for g in netlist.gates if g.cell == "nfet" and g.net.get("S") == cell.net["BB"]]
+        pre = [g for g in netlist.gates if g.cell == "nfet" and g.net["D"] == switch.gate]
+        assert len(lift) == 1 and lift[0].net["D"] == switch.b
+        assert len(pre) == 1 and pre[0].param["source_to_vout"] and pre[0].net["G"] == cell.net["ON"]
+        if not cell.param["parkable"]:
+            assert lift[0].net["G"] == cell.net["ON"]

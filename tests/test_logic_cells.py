@@ -18,6 +18,8 @@ CASES = [
     ("nor", (3, 0.5, 2, 0.15)),
     ("nfet", (1, 0.15, 2, False)),
     ("nfet", (0.42, 0.5, 3, True)),
+    ("nfet", (0.42, 0.15, 1, False, True)),
+    ("nfet", (1, 0.15, 2, False, True)),
     ("pfet", (2, 0.15, 2, False, False)),
     ("pfet", (1, 0.15, 1, True, False)),
     ("pfet", (1.5, 0.15, 3, True, True)),
@@ -26,6 +28,8 @@ CASES = [
     ("mim", (4, 4)),
     ("boost", (True,)),
     ("boost", (False,)),
+    ("delay", (55.0, 1.15)),
+    ("delay", (30.0, 2.0, 0.42, 0.84, 0.15)),
 ]
 
 KINDS = {
@@ -36,6 +40,7 @@ KINDS = {
     "pfet": (cells.plan_pfet, spice.pfet_subckt),
     "mim": (cells.plan_mim, spice.mim_subckt),
     "boost": (cells.plan_boost, spice.boost_subckt),
+    "delay": (cells.plan_delay, spice.delay_subckt),
 }
 
 STRIPES = {"tap", "psdm", "nsdm", "hvtp", "nwell"}
@@ -92,8 +97,10 @@ def test_schematic_devices_match_the_drawn_gates(kind, args):
     if kind == "mim":
         assert len(devices) == 1 and region(layout, cell, "capm").count() == 1
         return
+    resistors = [line for line in devices if spice.RESISTOR in line]
+    assert region(layout, cell, "polyres").count() == len(resistors)
     gates = region(layout, cell, "poly") & region(layout, cell, "diff")
-    assert gates.count() == len(devices)
+    assert gates.count() == len(devices) - len(resistors)
     assert all(" m=" not in line and " nf=" not in line for line in devices)
 
 
@@ -114,6 +121,32 @@ def test_bad_arguments_are_refused():
         cells.plan_nfet(1, 0.15, 0)
     with pytest.raises(ValueError):
         cells.plan_mim(0.9, 2)
+    with pytest.raises(ValueError):
+        cells.plan_nfet(0.42, 0.15, 1, True, True)
+    with pytest.raises(ValueError):
+        cells.plan_delay(55.001, 1.15)
+    with pytest.raises(ValueError):
+        cells.plan_delay(55.0, 0.1)
+
+
+def test_delay_resistor_splits_into_lanes_of_the_kit_length():
+    # 55 um of poly.res in five lanes of 11 um, joined head to head; a lane's poly.res reaches
+    # 0.08 um into each head, and Magic extracts l as its body between the heads plus 0.16 um
+    lines = spice.delay_subckt(55.0, 1.15)
+    lanes = [line for line in lines if spice.RESISTOR in line]
+    assert len(lanes) == cells.RES_LANES == 5
+    assert all(line.endswith("l=11") for line in lanes)
+    nodes = [line.split()[1:3] for line in lanes]
+    assert nodes[0][0] == "M" and nodes[-1][1] == "D"
+    assert all(left[1] == right[0] for left, right in zip(nodes, nodes[1:]))
+    # the delayed node is read inside the cell: only the output inverter's channels reach Y
+    readers = [line.split() for line in lines if " D " in line and spice.RESISTOR not in line]
+    assert sorted(words[0] for words in readers) == ["XMC", "XMON", "XMOP"]
+    assert all(words[1] == "Y" for words in readers if words[0] != "XMC")
+    plan = cells.plan_delay(55.0, 1.15)
+    layout, cell = drawn(plan)
+    bodies = region(layout, cell, "polyres")
+    assert sorted({polygon.bbox().width() for polygon in bodies.each()}) == [11000]
 
 
 # BOOST CELL

@@ -1,3 +1,4 @@
+import dataclasses
 import subprocess
 
 import numpy as np
@@ -275,7 +276,7 @@ def test_run_set(design, spec):
     assert ratio.vout == spec.vout_max
     load = runs["load_tt_27"]
     assert (load.vin, load.iload, load.ratio) == (0.45, 100e-9, 3)
-    assert load.period_s == pytest.approx(1 / 125e3)
+    assert load.period_s == pytest.approx(1 / dict(design.load_clocks)[100e-9])
 
 
 def test_the_drifted_ratio_run_starts_with_the_parked_capacitor_charged(design, spec):
@@ -323,12 +324,19 @@ def light_run(design, spec, corner="tt_27"):
     return next(run for run in stress.run_set(design, spec, ["light"]) if run.corner == corner)
 
 
+def recorded_light_run(design, spec):
+    # the waveform excerpts were written by a light-load run at 9 kHz, so their windows are those of that clock
+    at_9k = dataclasses.replace(design, load_clocks=tuple((load, 9000 if load == 10e-9 else clock)
+                                                          for load, clock in design.load_clocks))
+    return light_run(at_9k, spec)
+
+
 def test_light_runs_at_the_sized_clock(design, spec):
     runs = stress.run_set(design, spec, ["light"])
     assert [run.name for run in runs] == [f"light_{corner.name}" for corner in spec.corners]
     run = runs[0]
     assert (run.vin, run.iload, run.ratio, run.vout) == (0.45, 10e-9, 3, None)
-    assert run.period_s == pytest.approx(1 / 9e3)
+    assert run.period_s == pytest.approx(1 / dict(design.load_clocks)[10e-9])
     assert run.gating
     assert run.long_step_s == pytest.approx(run.period_s / 100)
 
@@ -414,7 +422,7 @@ def test_light_runs_need_a_stretch_load_row_and_its_clock(design, spec):
 # the same with one row inside that window taken out.
 
 def test_steps_of_a_real_run_hold_inside_its_windows(design, spec):
-    run = light_run(design, spec)
+    run = recorded_light_run(design, spec)
     names, data = stress.waveforms(STRESS / "light_window_start.txt", 0.0)
     times = data[:, 0]
     clipped = [(max(start, times[0]), min(end, times[-1]), limit) for start, end, limit in run.windows()
@@ -427,7 +435,7 @@ def test_steps_of_a_real_run_hold_inside_its_windows(design, spec):
 
 
 def test_a_step_taken_out_of_a_window_fails(design, spec):
-    run = light_run(design, spec)
+    run = recorded_light_run(design, spec)
     names, data = stress.waveforms(STRESS / "light_window_gap.txt", 0.0)
     times = data[:, 0]
     windows = [(max(start, times[0]), min(end, times[-1]), limit) for start, end, limit in run.windows()
@@ -897,9 +905,9 @@ def test_a_stale_device_row_fails_against_a_run(design, spec):
 
 
 def test_the_committed_pending_rows_read():
+    # the redrawn logic strip left no stress row; any row that comes back must read
     listed = stress.listed_misses(ROOT / "signoff" / "pending")
-    assert listed
-    assert all(row.rating == "oxide" and row.volts >= 1.95 for row in listed.values())
+    assert all(row.volts > LIMITS[row.rating] for row in listed.values())
 
 
 @pytest.mark.parametrize("option, words", [(["--only", "light,nokind"], "no run kind nokind"),

@@ -31,7 +31,7 @@ def test_each_switch_gate_is_reached_once(design, plan):
     strip = strip_plan(design)
     x0, y0 = plan.switch_strip
     stacks = [(x, y) for layer, *box in plan.shapes if layer == "via2"
-              for x, y in [((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)] if y < y0 + 1000]
+              for x, y in [((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)] if y0 <= y < y0 + 1000]
     assert sorted(x for x, _ in stacks) == sorted(x0 + x for _, x, _ in strip.gates)
 
 
@@ -48,7 +48,7 @@ def test_gate_tracks_are_thin_and_kept_apart(design, plan):
                 nearest = min(abs(v - y) for other, v in tracks.items() if other != net)
                 assert nearest >= GATE_PITCH, net
                 widths = {box[3] - box[1] for layer, *box in plan.shapes
-                          if layer == "met3" and box[1] < y < box[3] and box[2] - box[0] > 5 * TRACK}
+                          if layer == "met2" and box[1] < y < box[3] and box[2] - box[0] > 5 * TRACK}
                 assert widths == {GATE_TRACK}, net
 
 

@@ -8,7 +8,7 @@ from .chargeflow import conduction
 RATIO_CODES = {2: ("00", "01"), 3: ("10",), 4: ("11",)}
 
 CONTROL_PORTS = ("CLK", "EN", "RATIO1", "RATIO0")
-MIM_ROW_L_NM = 4500            # longest capacitor side a logic row holds
+MIM_ROW_L_NM = 4000            # longest capacitor side a logic row holds
 BOOST_OUTPUTS = ("G", "BT", "BB")
 GATE_CELLS = ("inv", "nand", "nor", "delay")   # one output, Y
 
@@ -34,8 +34,13 @@ class Gate:
         return dict(self.pins)
 
 
-# the clock-phase wires, which run side by side as the phase bus
-PHASE_BUS = ("phase_a", "phase_b", "pa", "pa_b", "pal", "pal_b", "pb", "pb_b")
+# The clock-phase wires, which run side by side as the phase bus, bottom track
+# first where the channel's constraints allow. A net and its inverse switch at
+# the same moment the opposite way, which doubles the charge that their
+# coupling takes from VOUT, so no two of them are neighbours; neighbours switch
+# the same way together (phase_b and pb, pa and phase_a, pa_b and pal_b as B
+# begins) or at different moments.
+PHASE_BUS = ("pb_b", "pal_b", "pa_b", "phase_b", "pb", "pal", "pa", "phase_a")
 
 
 @dataclass
@@ -102,7 +107,7 @@ class _Builder:
         return self.polarity[net]
 
     def delay(self, a, y):
-        """y is a inverted, both edges delayed by the cell's resistor and load."""
+        """y follows a, both edges delayed by the cell's resistor and load."""
         self.add("dly", "delay", dict(self.logic_size(), **self.delay_size), [("A", a), ("Y", y)])
         return y
 
@@ -173,8 +178,8 @@ def build(design, name=None):
     b.inv("pa_b", "pa")
     b.nand(["phase_b", "en_s"], "pb_b")
     b.inv("pb_b", "pb")
-    b.delay("pa_b", "pa_d")
-    b.delay("pb_b", "pb_d")
+    b.delay("pa", "pa_d")
+    b.delay("pb", "pb_d")
 
     # The tops wait one delay after the bottoms once the pump is enabled: en_t is
     # set by the first delayed phase A and held until EN falls. Each static input
@@ -314,8 +319,12 @@ def build(design, name=None):
         # closes, so sharing the capacitor's charge with the gate can't pull the
         # bottom below VSS. In the plain cell MBB then lifts it the rest of the way.
         n = b.unit["nfet"]
-        b.add("lift", "nfet", {"w_um": n["w_um"], "l_um": n["l_um"], "fingers": 1, "source_to_vss": False},
-              [("D", switch.b), ("G", lift), ("S", bottom)])
+        size = {"w_um": n["w_um"], "l_um": n["l_um"], "fingers": 1, "source_to_vss": False}
+        b.add("lift", "nfet", dict(size, source_to_vout=False), [("D", switch.b), ("G", lift), ("S", bottom)])
+        # The gate climbs to VOUT less a threshold through this nfet too, as a source
+        # follower from VOUT, so it rises with ON however fast the lift is, and the
+        # share takes less of the capacitor's charge. Once boosted it is cut off.
+        b.add("pre", "nfet", dict(size, source_to_vout=True), [("D", switch.gate), ("G", on)])
         # A capacitor taller than a row holds is drawn as one plate of the same area
         # as tall as the row allows, so its plates need no wiring between pieces.
         w, l = boost[switch.name]
@@ -376,7 +385,7 @@ def _check(netlist):
 # ACTIVITY
 
 LOGIC_CELLS = {"inv": lambda levels: not levels[0], "nand": lambda levels: not all(levels),
-               "nor": lambda levels: not any(levels), "delay": lambda levels: not levels[0]}
+               "nor": lambda levels: not any(levels), "delay": lambda levels: levels[0]}
 
 
 def settle(netlist, fixed):

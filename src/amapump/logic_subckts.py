@@ -62,10 +62,10 @@ def nor_subckt(inputs, wn_um, wp_um, l_um=0.15):
     return _subckt(plan, body)
 
 
-def nfet_subckt(w_um, l_um=0.15, fingers=1, source_to_vss=False):
-    """Ports D G S VOUT VSS, or D G VOUT VSS with the source on VSS."""
-    plan = cells.plan_nfet(w_um, l_um, fingers, source_to_vss)
-    source = "VSS" if source_to_vss else "S"
+def nfet_subckt(w_um, l_um=0.15, fingers=1, source_to_vss=False, source_to_vout=False):
+    """Ports D G S VOUT VSS, or D G VOUT VSS with the source on VSS or VOUT."""
+    plan = cells.plan_nfet(w_um, l_um, fingers, source_to_vss, source_to_vout)
+    source = "VSS" if source_to_vss else "VOUT" if source_to_vout else "S"
     body = [_fet(f"XM{finger}", "D", "G", source, "VSS", NFET, w_um, l_um)
             for finger in range(1, fingers + 1)]
     return _subckt(plan, body)
@@ -82,15 +82,17 @@ def pfet_subckt(w_um, l_um=0.15, fingers=1, source_to_vout=False, own_well=False
 
 
 def delay_subckt(res_um, cap_l_um, wn_um=0.42, wp_um=0.84, l_um=0.15):
-    """Ports A Y VOUT VSS; Y is A inverted and delayed by the resistor chain into the MOS load."""
+    """Ports A Y VOUT VSS; Y is A delayed by the resistor chain into the MOS load, read by a second inverter."""
     plan = cells.plan_delay(res_um, cap_l_um, wn_um, wp_um, l_um)
     lanes = cells.RES_LANES
-    nodes = ["M"] + [f"R{index}" for index in range(1, lanes)] + ["Y"]
+    nodes = ["M"] + [f"R{index}" for index in range(1, lanes)] + ["D"]
     body = [_fet("XMN", "M", "A", "VSS", "VSS", NFET, wn_um, l_um),
             _fet("XMP", "M", "A", "VOUT", "VOUT", PFET, wp_um, l_um)]
     body += [f"XR{index} {nodes[index - 1]} {nodes[index]} VSS {RESISTOR} l={_number(res_um / lanes)}"
              for index in range(1, lanes + 1)]
-    body.append(_fet("XMC", "VSS", "Y", "VSS", "VSS", NFET, cells.CAP_W / 1000, cap_l_um))
+    body.append(_fet("XMC", "VSS", "D", "VSS", "VSS", NFET, cells.CAP_W / 1000, cap_l_um))
+    body += [_fet("XMON", "Y", "D", "VSS", "VSS", NFET, wn_um, l_um),
+             _fet("XMOP", "Y", "D", "VOUT", "VOUT", PFET, wp_um, l_um)]
     return _subckt(plan, body)
 
 

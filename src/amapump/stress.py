@@ -470,7 +470,7 @@ class Run:
     @property
     def resolution(self):
         """Relative resolution of the written time column."""
-        return NINE_DIGITS if self.long_step_s is None else TWELVE_DIGITS
+        return TWELVE_DIGITS
 
     def phase(self, at_s):
         """Phase at a time, with the time since that phase's CLK edge."""
@@ -689,13 +689,14 @@ def deck(run, corner, design, netlist, netlist_path, bench_path, vectors):
     if run.kind == "leak":
         tran = f"tran {LEAK_STEP_S:g} {run.stop_s:.15g} 0 {LEAK_STEP_S:g}"
     else:
-        tran = f"tran {MAX_STEP_S / 10:g} {run.stop_s:.9g} 0 {run.long_step_s or MAX_STEP_S:.9g} uic"
+        tran = f"tran {MAX_STEP_S / 10:g} {run.stop_s:.15g} 0 {run.long_step_s or MAX_STEP_S:.9g} uic"
     lines += [".control", "set num_threads=1", tran,
               "set wr_singlescale", "set wr_vecnames",
               # Nine digits resolve only 1e-12 s at the light-load runs' late times, and ngspice cut
-              # its step below that 35 ns after a CLK edge, which printed rows with one time. The
-              # leak runs are judged at 100 s.
-              *(["set numdgt=15"] if run.long_step_s is not None else []),
+              # its step below that 35 ns after a CLK edge, which printed rows with one time. At a
+              # clock of 119 kHz two breakpoints of a held run printed alike too, so every run asks
+              # for fifteen.
+              "set numdgt=15",
               "wrdata waves.txt " + " ".join(sorted(set(vectors.values()))),
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -68,7 +68,7 @@ STUB = 400
 PIN_EDGE = 400
 PIN_SPACE = 800
 GATE_PITCH = 820
-STACK_NODE = 1200                           # diffusion between the gates of a series stack
+STACK_NODE = 1600                           # diffusion between the gates of a series stack
 MIN_W = 420
 MIN_L = 150
 MAX_FINGERS = 16
@@ -85,7 +85,9 @@ MIM_BOTTOM = 500
 MIM_LEFT = 1190                             # keeps the bottom plate capm.2b_a from a neighbour's stub
 MIM_ARM = 400
 MIM_MARGIN = 50                             # T stub past capm.2b_a
-MIM_MAX_L = 4500
+# A stub from the other row can end on the channel's track next to this row, 0.6 um past the
+# row's edge, so the bottom plate stops 0.6 um short of the edge to keep capm.2b_a.
+MIM_MAX_L = 4000
 
 # Half of each layer's spacing, kept from the side edges. The capm value is the
 # bottom plate's reach to other met3 less a neighbour's stub margin.
@@ -338,8 +340,10 @@ def plan_nor(inputs, wn_um, wp_um, l_um=0.15):
 
 
 # DELAY STAGE
-# An inverter drives a chain of xhigh_po lanes into a MOS load, so the delayed
-# node is only ever driven through a resistor and never kicked past the rails.
+# An inverter drives a chain of xhigh_po lanes into a MOS load, and a second
+# inverter reads the delayed node inside the cell. The first inverter's output
+# is only ever loaded through the resistor, so the load's swing can't kick it
+# past the rails; the second one holds Y as every gate output is held.
 # The resistor needs psdm without hvtp and no n-well, so its stretch of the row
 # carries the rails and the p-tap alone.
 
@@ -390,7 +394,7 @@ def _well_span(x0, x1):
 
 
 def plan_delay(res_um, cap_l_um, wn_um=0.42, wp_um=0.84, l_um=0.15):
-    """Inverter, xhigh_po chain and MOS load; pins A and Y, Y the delayed inverse of A.
+    """Inverter, xhigh_po chain, MOS load and output inverter; pins A and Y, Y the delayed copy of A.
 
     res_um is the summed poly.res length of the lanes, as the kit's l counts it.
     """
@@ -466,24 +470,46 @@ def plan_delay(res_um, cap_l_um, wn_um=0.42, wp_um=0.84, l_um=0.15):
     y_x = _round_up(load_gate + cap_l // 2 - 5, 10)
     _gate_contact(add, y_x, CAP_CONTACT_Y, (load_gate, load_gate + cap_l))
 
-    # Y: the last lane's right head, the load's gate and the pin on one met1 riser
+    # D: the last lane's right head and the load's gate on one met1 riser
     head_x = x1 - RES_HEAD // 2
     head_y = ys[-1] + RES_WIDTH // 2
     add(("mcon", head_x - MCON // 2, head_y - MCON // 2, head_x + MCON // 2, head_y + MCON // 2))
     add(("met1", head_x - STRAP // 2, head_y - PAD_HALF, y_x + STRAP // 2, head_y + PAD_HALF))
     add(("met1", y_x - STRAP // 2, CAP_CONTACT_Y, y_x + STRAP // 2, head_y + PAD_HALF))
-    _pin(add, y_x, (track[0] + track[1]) // 2)
 
-    width = _round_up(max(d1 + SD // 2 + HALF["diff"], y_x + PIN_EDGE), 50)
+    # OUTPUT INVERTER: D drives it from inside the cell, so the slow node never
+    # runs along the channel beside the phase nets, and Y is held by a channel
+    # like every other output
+    c2 = d1 + SD + rule_nm("difftap.3")
+    c3 = c2 + pitch
+    gate2 = c2 + SD // 2
+    add(("diff", c2 - SD // 2, n_low, c3 + SD // 2, n_high))
+    add(("diff", c2 - SD // 2, p_low, c3 + SD // 2, p_high))
+    add(("poly", gate2, n_low - POLY_END, gate2 + l, p_high + POLY_END))
+    _, last = _column(add, c2, n_low, n_high, False)
+    add(("li", c2 - LICON // 2, LOW_STRIPE[0], c2 + LICON // 2, last + LI_END))
+    first, _ = _column(add, c2, p_low, p_high, False)
+    add(("li", c2 - LICON // 2, first - LI_END, c2 + LICON // 2, HIGH_STRIPE[1]))
+    first, _ = _column(add, c3, n_low, n_high, True)
+    add(("met1", c3 - STRAP // 2, first - M1_END, c3 + STRAP // 2, track[1]))
+    _, last = _column(add, c3, p_low, p_high, True)
+    add(("met1", c3 - STRAP // 2, track[0], c3 + STRAP // 2, last + M1_END))
+    centre = _gate_contact(add, c2, N_EDGE + BAR_LICON, (c2, gate2 + l))
+    add(("met1", y_x - STRAP // 2, centre - PAD_HALF, c2, centre + PAD_HALF))
+    out_x = c2 + PIN_SPACE
+    add(("met1", c3 - STRAP // 2, track[0], out_x + VIA1 // 2 + M1_VIA, track[1]))
+    _pin(add, out_x, (track[0] + track[1]) // 2)
+
+    width = _round_up(out_x + PIN_EDGE, 50)
     rows = _rails(width) + _well_span(0, block[0]) + _well_span(block[1], width)
     name = f"delay_r{_tag(res_um)}_c{_tag(cap_l_um)}"
-    return CellPlan(name, width, {"A": c0, "Y": y_x}, tuple(rows) + tuple(shapes))
+    return CellPlan(name, width, {"A": c0, "Y": out_x}, tuple(rows) + tuple(shapes))
 
 
 # SINGLE DEVICES
 
 def _device(add, w, l, fingers, low, high, edge, step, rail_y, gate_side, drain_slot=1,
-            contact_gap=CONTACT_TO_DIFF):
+            contact_gap=CONTACT_TO_DIFF, gate_column=0):
     """One fet with sources on even columns and drains on odd ones.
 
     The source bar and the drain track lie beyond edge in the direction step
@@ -491,7 +517,9 @@ def _device(add, w, l, fingers, low, high, edge, step, rail_y, gate_side, drain_
     when the source is a pin. The gate bar sits beyond the track ("far") or on
     the other side of the diffusion ("near"). Returns the pin positions and pad
     centres as {pin: (x, y)}, and the diffusion's left and right edges. The
-    drain pin takes pin slot drain_slot counted from the gate pin.
+    drain pin takes pin slot drain_slot counted from the gate pin. The gate
+    contact sits over column gate_column, a drain one where the sources climb
+    past the gate bar to the far rail.
     """
     def rows(a, b):
         return tuple(sorted((edge + step * a, edge + step * b)))
@@ -526,8 +554,8 @@ def _device(add, w, l, fingers, low, high, edge, step, rail_y, gate_side, drain_
     bar_high = licon_y + LICON + POLY_CONTACT_END
     for x in gates:
         add(("poly", x, min(low - POLY_END, bar_low), x + l, max(high + POLY_END, bar_high)))
-    gate_x = columns[0]
-    pads = {"G": (gate_x, _gate_contact(add, gate_x, licon_y, (gate_x, gates[-1] + l)))}
+    gate_x = columns[gate_column]
+    pads = {"G": (gate_x, _gate_contact(add, gate_x, licon_y, (min(gate_x, gates[0]), gates[-1] + l)))}
 
     # DRAIN TRACK
     drain_x = gate_x + drain_slot * PIN_SPACE
@@ -546,18 +574,21 @@ def _device(add, w, l, fingers, low, high, edge, step, rail_y, gate_side, drain_
     return pads, (columns[0] - SD // 2, columns[-1] + SD // 2)
 
 
-def plan_nfet(w_um, l_um=0.15, fingers=1, source_to_vss=False):
-    """One nfet_01v8 under the row's n-well; pins D, G and S unless the source is on VSS."""
+def plan_nfet(w_um, l_um=0.15, fingers=1, source_to_vss=False, source_to_vout=False):
+    """One nfet_01v8 under the row's n-well; pins D, G and S unless the source is on VSS or VOUT."""
     w = _length(w_um, "nfet width", MIN_W, WN_MAX)
     l = _length(l_um, "length", MIN_L)
     fingers = _fingers(fingers)
+    if source_to_vss and source_to_vout:
+        raise ValueError("an nfet's source is on VSS or on VOUT, not both")
     shapes = []
-    rail_y = LOW_STRIPE[0] if source_to_vss else None
-    pads, _ = _device(shapes.append, w, l, fingers, N_BASE, N_BASE + w, N_EDGE, 1, rail_y, "far")
+    rail_y = LOW_STRIPE[0] if source_to_vss else HIGH_STRIPE[1] if source_to_vout else None
+    pads, _ = _device(shapes.append, w, l, fingers, N_BASE, N_BASE + w, N_EDGE, 1, rail_y, "far",
+                      gate_column=1 if source_to_vout else 0)
     for x, centre in pads.values():
         _pin(shapes.append, x, centre)
-    order = ["D", "G"] + ([] if source_to_vss else ["S"])
-    tail = "_vss" if source_to_vss else ""
+    order = ["D", "G"] + ([] if source_to_vss or source_to_vout else ["S"])
+    tail = "_vss" if source_to_vss else "_vout" if source_to_vout else ""
     name = f"nfet_w{_tag(w_um)}_l{_tag(l_um)}_x{fingers}{tail}"
     return _finish(name, shapes, {pin: pads[pin][0] for pin in order})
 

@@ -14,7 +14,7 @@ from .switches import draw_strip
 
 TRACK = 500                    # met3 node tracks, as wide as the switch strip's buses, and via pads
 PITCH = 1000
-GATE_TRACK = rule_nm("m3.1")   # met3 gate tracks between their via pads
+GATE_TRACK = rule_nm("m2.1")   # met2 gate tracks between their via pads
 GATE_PITCH = 1500
 WIRE = 400                     # met4 wires, as wide as the logic strip's port straps
 CLEAR = 700                    # a strip's edge to the nearest track
@@ -92,9 +92,17 @@ class _Wiring:
                 self.rect("met3", x - TRACK // 2, y - TRACK // 2, x + TRACK // 2, y + TRACK // 2)
 
     def gate(self, y, x, gate_x, riser_y):
-        """A gate track from an exit at x to the gate's riser, and met4 on to the riser's via stack."""
-        self.track(y, x, gate_x, GATE_TRACK)
-        self.via3(gate_x, y)
+        """A met2 gate track from an exit at x to the gate's riser, and met4 on to the riser's via stack.
+
+        met2 is less than half as thick as met3, so a gate beside others that swing takes
+        less than half the kick, and its driver is a single unit inverter.
+        """
+        low, high = sorted((x, gate_x))
+        pad = VIA2 // 2 + M2_VIA2
+        self.rect("met2", low, y - GATE_TRACK // 2, high, y + GATE_TRACK // 2)
+        for end in (low, high):
+            self.rect("met2", end - pad, y - pad, end + pad, y + pad)
+            self.riser_stack(end, y)
         self.met4(gate_x, y, riser_y)
         self.riser_stack(gate_x, riser_y)
 
@@ -125,12 +133,26 @@ def plan_top(design):
                          "gates and the control pins")
 
     # CHANNELS: node tracks above the strips, and below them one track per gate and per far
-    # terminal that leaves downwards. A gate track is met3 at its least width, GATE_PITCH from
-    # the next one, because met3 is thick and at the least spacing the coupling to its
-    # neighbours took most of a gate's wiring, and that charge is drawn from VOUT every period.
-    # The gate that reaches furthest runs lowest, so no gate wire crosses a shorter one's risers.
+    # terminal that leaves downwards. A gate track is met2 at its least width, GATE_PITCH from the
+    # next one, because the coupling to its neighbours took most of a gate's wiring, and that
+    # charge is drawn from VOUT every period. The gates run in four groups a pitch apart: the
+    # boosted ones, which swing to VIN + VOUT; the nfets' that a ratio gates; the nfets' that
+    # every ratio clocks, which rise one gate ahead of the gated ones and so would be kicked
+    # past VOUT by a late riser on each side; and the pfets', which rest at VOUT in phase A,
+    # when the nfets' gates rise beside them, held there by one unit inverter.
+    drives = {s["name"]: s.get("drive") for s in design.topology["switches"]}
+    in_step = {s["name"] for s in design.topology["switches"] if len(set(s["conducts"].values())) == 1}
+
+    def group_of(switch):
+        if drives[switch.name] == "boost":
+            return 0
+        if switch.kind.startswith("nfet"):
+            return 2 if switch.name in in_step else 1
+        return 3
+
+    group = {s.gate: group_of(s) for s in design.switches}
     channel_tracks = nodes
-    lower_tracks = [e[0] for e in sorted(lower, key=lambda e: (e[0] not in gates, -e[1]))]
+    lower_tracks = [e[0] for e in sorted(lower, key=lambda e: (group.get(e[0], 4), -e[1]))]
 
     def offsets(nets):
         """Centre of each track above the first one's."""
@@ -138,6 +160,8 @@ def plan_top(design):
         for net in nets:
             if last is not None:
                 y += GATE_PITCH if net in gates or last in gates else PITCH
+                if group.get(net, 4) != group.get(last, 4):
+                    y += GATE_PITCH
             found[net] = y
             last = net
         return found
@@ -237,7 +261,10 @@ def plan_top(design):
     for y in centred_cuts(bus_y["VSS"] - VSS_PAD // 2 + M2_VIA2, bus_y["VSS"] + VSS_PAD // 2 - M2_VIA2,
                           VIA2, rule_nm("via2.2")):
         wiring.rect("via2", centre - VIA2 // 2, y, centre + VIA2 // 2, y + VIA2)
-    vout_x = gap_left + GAP // 2
+    # VOUT comes down the gap right of the far terminals' climbs
+    vout_x = max(gap_left + GAP // 2, node_climb)
+    if vout_x + WIRE // 2 + rule_nm("m4.2") > logic_x + logic.ring[0]:
+        raise ValueError("the gap between the strips holds too many far-terminal climbs for VOUT to pass")
     jog_y = logic_y + VOUT_JOG_Y
     wiring.track(bus_y["VOUT"], strip_right - TRACK, vout_x)
     wiring.via3(vout_x, bus_y["VOUT"])
