@@ -66,8 +66,9 @@ extract-pump: all
 
 # voltage stress on every device of the extracted pump, 24 runs; their time on 2 cores is in doc/stress.md
 STRESS_JOBS ?= 2
+STRESS_WORK ?= build/stress
 stress: extract-pump
-	$(AMAPUMP) stress $(DESIGN) --spec $(SPEC) --jobs $(STRESS_JOBS) -o build/stress --work build/stress
+	$(AMAPUMP) stress $(DESIGN) --spec $(SPEC) --jobs $(STRESS_JOBS) -o build/stress --work $(STRESS_WORK)
 
 pending:
 	@cat signoff/pending

@@ -3,10 +3,14 @@
 .include $ROOT/benches/pump_under_load.inc
 
 * WINDOWS IN CLOCK PERIODS
-* The short form of the load bench: the sample starts from the same predicted steady state,
-* and the mismatch moves Vout by a fraction of a mV, so 6 periods settle it as well as 10.
-.param settle = 6
-.param window = 4
+* The short form of the load bench, shortened to keep CI within its hour: the sample starts
+* from the same predicted steady state and is judged on the mean of its sixth and seventh
+* periods. In a 14-period run of sample 1 at tt_27 (2026-12-22) the period means rose 1.1089,
+* 1.1096, 1.1101, then held at 1.1102 to 1.1104 V, so this window reads about 1 mV below the
+* settled output (the window of periods 7 to 10 used before read 0.3 mV below). The error can
+* only fail a sample, never pass one.
+.param settle = 5
+.param window = 2
 .csparam start = {period/2 + settle*period}
 .csparam stop = {period/2 + (settle + window)*period}
 .csparam finish = {period/2 + (settle + window + 0.25)*period}
@@ -22,9 +26,10 @@ meas tran vfirst find v(vout) at=$&start
 meas tran vlast find v(vout) at=$&stop
 let vout_drift = (vlast - vfirst)*1e3
 
-* A sample whose output still moves by 10 mV over the window has not settled, so it
-* prints no figure and fails the row. vout names the node's vector too, so it is set last.
-if abs(vout_drift) gt 10
+* A sample whose output still moves by 5 mV over the two periods (the 10 mV over four of the
+* longer window) has not settled, so it prints no figure and fails the row. vout names the
+* node's vector too, so it is set last.
+if abs(vout_drift) gt 5
   echo "mc: VOUT moved by $&vout_drift mV over the window"
 else
   let reach = vmean ge target

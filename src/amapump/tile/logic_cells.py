@@ -354,7 +354,11 @@ RES_POLYRES_INTO_HEAD = 80                  # poly.res reaches this far into eac
 RES_URPM = 200                              # urpm past the poly
 RES_NPC = 95
 RES_PSDM = 300
-CAP_W = 840                                 # MOS load's width
+# The MOS load's width sets the stage's delay and with it the dead time. At 0.84 um the
+# least dead time at ff_60 on a 1.8 V rail was 2.92 ns, under the 3 ns that the logic
+# strip keeps (1 ns above the specification's 2 ns); at 1.4 um it is 3.96 ns (logic-runs
+# of 2026-12-22). The cell keeps its width, as the load grows upwards.
+CAP_W = 1400                                # MOS load's width
 CAP_CONTACT_Y = N_BASE + CAP_W + CONTACT_TO_DIFF
 
 
