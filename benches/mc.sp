@@ -7,8 +7,8 @@
 * from the same predicted steady state and is judged on the mean of its sixth and seventh
 * periods. In a 14-period run of sample 1 at tt_27 (2026-12-22) the period means rose 1.1089,
 * 1.1096, 1.1101, then held at 1.1102 to 1.1104 V, so this window reads about 1 mV below the
-* settled output (the window of periods 7 to 10 used before read 0.3 mV below). The error can
-* only fail a sample, never pass one.
+* settled output (the window of periods 7 to 10 used before read 0.3 mV below). The output
+* rises to its settled value from below, so the error can only fail a sample, never pass one.
 .param settle = 5
 .param window = 2
 .csparam start = {period/2 + settle*period}
@@ -17,7 +17,12 @@
 .csparam step = {period/100}
 .csparam target = {vreach}
 
-.option gmin=1e-15 method=gear reltol=1e-4
+* The load bench's reltol of 1e-4 (see there) is 1e-3 here, which more than halves a
+* sample's time: samples 2, 3 and 4 of the sign-off run's seed read within 0.04 mV of their
+* 1e-4 figures in 26 s against 59 s (2026-12-22, this deck on the extracted pump). The latch
+* upsets that set the load bench's reltol were seen at its 9 kHz clock at ff, not at tt and
+* 119 kHz, where the flops take EN and RATIO again at every phase A.
+.option gmin=1e-15 method=gear reltol=1e-3
 .control
 set num_threads=1
 tran $&step $&finish 0 $&step uic
