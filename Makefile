@@ -64,11 +64,13 @@ mc-full: layout netlist
 extract-pump: all
 	signoff extract $(CONFIG) indoor_pump
 
-# voltage stress on every device of the extracted pump, 24 runs; their time on 2 cores is in doc/stress.md
+# voltage stress on every device of the extracted pump, 24 runs (CI leaves out the two printed
+# ones with STRESS_ARGS=--gating-only); their time is in doc/stress.md
 STRESS_JOBS ?= 2
 STRESS_WORK ?= build/stress
+STRESS_ARGS ?=
 stress: extract-pump
-	$(AMAPUMP) stress $(DESIGN) --spec $(SPEC) --jobs $(STRESS_JOBS) -o build/stress --work $(STRESS_WORK)
+	$(AMAPUMP) stress $(DESIGN) --spec $(SPEC) --jobs $(STRESS_JOBS) -o build/stress --work $(STRESS_WORK) $(STRESS_ARGS)
 
 pending:
 	@cat signoff/pending

@@ -675,6 +675,13 @@ def outcome_with(run, volts, gating=True):
     return stress.Outcome(run, 10.0, found, stress.judge(found, 1.95, 3.3))
 
 
+def test_gating_only_leaves_out_the_printed_runs_and_no_gating_one(design, spec):
+    every = stress.run_set(design, spec)
+    gating = stress.run_set(design, spec, printed=False)
+    assert [run.name for run in gating] == [run.name for run in every if run.gating]
+    assert len(gating) == len(every) - 2
+
+
 def test_printed_run_over_a_limit_does_not_gate(design, spec):
     run = next(run for run in stress.run_set(design, spec, ["enable"]))
     assert not outcome_with(run, 2.4, gating=True).passed

@@ -205,13 +205,15 @@ def stress(args):
     light_corners = [word for word in args.light_corners.split(",") if word] if args.light_corners else None
     listed = check.listed_misses(args.pending)
     netlist, outcomes = check.check(design, spec, args.extracted, args.bench, args.work, args.jobs, kinds,
-                                    light_corners, progress=lambda line: print(line, flush=True))
+                                    light_corners, progress=lambda line: print(line, flush=True),
+                                    printed=not args.gating_only)
     generator = f"amapump stress {args.design} --spec {args.spec}" + (
         f" --only {args.only}" if set(kinds) != set(check.KINDS) else "") + (
-        f" --light-corners {args.light_corners}" if args.light_corners else "")
+        f" --light-corners {args.light_corners}" if args.light_corners else "") + (
+        " --gating-only" if args.gating_only else "")
     text, passed = check.report(design, netlist, outcomes, spec, generator, args.jobs)
 
-    # rows of runs left out by --only or --light-corners name runs that were not asked for
+    # rows of runs left out by --only, --light-corners or --gating-only name runs that were not asked for
     made = {outcome.run.name for outcome in outcomes}
     skipped = {run.name for run in check.run_set(design, spec)} - made
     limits = {"oxide": spec.oxide_v, "junction": spec.junction_v}
@@ -328,6 +330,7 @@ def parser():
     command.add_argument("--bench", default="build/spice/indoor_pump_bench.spice", help="the bench parameter file")
     command.add_argument("--only", default="load,light,enable,ratio,leak", help="run kinds, all five when not given")
     command.add_argument("--light-corners", help="locked corners of the light-load runs, all of them when not given")
+    command.add_argument("--gating-only", action="store_true", help="leave out the printed runs, which gate nothing")
     command.add_argument("--jobs", type=int, default=2)
     command.add_argument("--work", default="build/stress")
     command.add_argument("-o", "--output", default="build/stress")

@@ -504,7 +504,8 @@ def _load_runs(design, spec, prefix, stretch, periods, corners, windowed):
             for corner in corners]
 
 
-def run_set(design, spec, kinds=KINDS, light_corners=None):
+def run_set(design, spec, kinds=KINDS, light_corners=None, printed=True):
+    """The runs of the kinds asked for; printed=False leaves out the printed runs, which gate nothing."""
     corners = [corner.name for corner in spec.corners]
     missing = [name for name in HELD_CORNERS if name not in corners]
     if missing:
@@ -560,6 +561,8 @@ def run_set(design, spec, kinds=KINDS, light_corners=None):
             runs.append(Run(f"leak_{corner}", "leak", corner, highest, ((0.0, 2),), period,
                             LEAK_SETTLE_S + LEAK_PERIODS * period, math.inf, math.inf, vout=rail,
                             judged_from_s=LEAK_SETTLE_S, long_step_s=LEAK_STEP_S))
+    if not printed:
+        runs = [run for run in runs if run.gating]
     return runs
 
 
@@ -938,12 +941,12 @@ def check_run(run, corner, design, netlist, paths, ratings, work):
 
 
 def check(design, spec, netlist_path, bench_path, work, jobs=2, kinds=KINDS, light_corners=None,
-          progress=print):
+          progress=print, printed=True):
     netlist = read_netlist(netlist_path, design.name)
     if {"load", "light"} & set(kinds) and not Path(bench_path).is_file():
         raise StressError(f"{bench_path} is missing; run make netlist first")
     corners = {corner.name: corner for corner in locked_corners(spec.limits_path)}
-    runs = run_set(design, spec, kinds, light_corners)
+    runs = run_set(design, spec, kinds, light_corners, printed)
     if not runs:
         raise StressError("no run was chosen")
     ratings = (spec.oxide_v, spec.junction_v)
