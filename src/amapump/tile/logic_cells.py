@@ -397,6 +397,25 @@ def _well_span(x0, x1):
     return shapes
 
 
+def _delay_inverter(add, left, right, l, n_span, p_span, track):
+    """One of the delay cell's two inverters: VSS and VOUT on the left column, the output
+    on the right one, up to the output track; returns the gate contact's centre."""
+    (n_low, n_high), (p_low, p_high) = n_span, p_span
+    gate = left + SD // 2
+    add(("diff", left - SD // 2, n_low, right + SD // 2, n_high))
+    add(("diff", left - SD // 2, p_low, right + SD // 2, p_high))
+    add(("poly", gate, n_low - POLY_END, gate + l, p_high + POLY_END))
+    _, last = _column(add, left, n_low, n_high, False)
+    add(("li", left - LICON // 2, LOW_STRIPE[0], left + LICON // 2, last + LI_END))
+    first, _ = _column(add, left, p_low, p_high, False)
+    add(("li", left - LICON // 2, first - LI_END, left + LICON // 2, HIGH_STRIPE[1]))
+    first, _ = _column(add, right, n_low, n_high, True)
+    add(("met1", right - STRAP // 2, first - M1_END, right + STRAP // 2, track[1]))
+    _, last = _column(add, right, p_low, p_high, True)
+    add(("met1", right - STRAP // 2, track[0], right + STRAP // 2, last + M1_END))
+    return _gate_contact(add, left, N_EDGE + BAR_LICON, (left, gate + l))
+
+
 def plan_delay(res_um, cap_l_um, wn_um=0.42, wp_um=0.84, l_um=0.15):
     """Inverter, xhigh_po chain, MOS load and output inverter; pins A and Y, Y the delayed copy of A.
 
@@ -414,22 +433,10 @@ def plan_delay(res_um, cap_l_um, wn_um=0.42, wp_um=0.84, l_um=0.15):
     pitch = l + SD
     c0 = PIN_EDGE
     c1 = c0 + pitch
-    gate = c0 + SD // 2
     n_low, n_high = N_BASE, N_BASE + wn
     p_low, p_high = P_BASE - wp, P_BASE
     track = (N_EDGE + TRACK[0], N_EDGE + TRACK[1])
-    add(("diff", c0 - SD // 2, n_low, c1 + SD // 2, n_high))
-    add(("diff", c0 - SD // 2, p_low, c1 + SD // 2, p_high))
-    add(("poly", gate, n_low - POLY_END, gate + l, p_high + POLY_END))
-    _, last = _column(add, c0, n_low, n_high, False)
-    add(("li", c0 - LICON // 2, LOW_STRIPE[0], c0 + LICON // 2, last + LI_END))
-    first, _ = _column(add, c0, p_low, p_high, False)
-    add(("li", c0 - LICON // 2, first - LI_END, c0 + LICON // 2, HIGH_STRIPE[1]))
-    first, _ = _column(add, c1, n_low, n_high, True)
-    add(("met1", c1 - STRAP // 2, first - M1_END, c1 + STRAP // 2, track[1]))
-    _, last = _column(add, c1, p_low, p_high, True)
-    add(("met1", c1 - STRAP // 2, track[0], c1 + STRAP // 2, last + M1_END))
-    centre = _gate_contact(add, c0, N_EDGE + BAR_LICON, (c0, gate + l))
+    centre = _delay_inverter(add, c0, c1, l, (n_low, n_high), (p_low, p_high), track)
     _pin(add, c0, centre)
 
     # RESISTOR LANES, joined head to head in li
@@ -486,19 +493,7 @@ def plan_delay(res_um, cap_l_um, wn_um=0.42, wp_um=0.84, l_um=0.15):
     # like every other output
     c2 = d1 + SD + rule_nm("difftap.3")
     c3 = c2 + pitch
-    gate2 = c2 + SD // 2
-    add(("diff", c2 - SD // 2, n_low, c3 + SD // 2, n_high))
-    add(("diff", c2 - SD // 2, p_low, c3 + SD // 2, p_high))
-    add(("poly", gate2, n_low - POLY_END, gate2 + l, p_high + POLY_END))
-    _, last = _column(add, c2, n_low, n_high, False)
-    add(("li", c2 - LICON // 2, LOW_STRIPE[0], c2 + LICON // 2, last + LI_END))
-    first, _ = _column(add, c2, p_low, p_high, False)
-    add(("li", c2 - LICON // 2, first - LI_END, c2 + LICON // 2, HIGH_STRIPE[1]))
-    first, _ = _column(add, c3, n_low, n_high, True)
-    add(("met1", c3 - STRAP // 2, first - M1_END, c3 + STRAP // 2, track[1]))
-    _, last = _column(add, c3, p_low, p_high, True)
-    add(("met1", c3 - STRAP // 2, track[0], c3 + STRAP // 2, last + M1_END))
-    centre = _gate_contact(add, c2, N_EDGE + BAR_LICON, (c2, gate2 + l))
+    centre = _delay_inverter(add, c2, c3, l, (n_low, n_high), (p_low, p_high), track)
     add(("met1", y_x - STRAP // 2, centre - PAD_HALF, c2, centre + PAD_HALF))
     out_x = c2 + PIN_SPACE
     add(("met1", c3 - STRAP // 2, track[0], out_x + VIA1 // 2 + M1_VIA, track[1]))
