@@ -7,7 +7,7 @@ CONFIG ?= signoff/indoor_pump.toml
 SPEC ?= specs/indoor_pump.yaml
 
 .PHONY: all setup layout netlist test signoff pending clean characterise size check-size extract logic-runs logic-check \
-	bench-compare mc-full extract-pump stress
+	bench-compare mc-full extract-pump stress drc-own
 
 all: layout netlist
 
@@ -71,6 +71,11 @@ STRESS_WORK ?= build/stress
 STRESS_ARGS ?=
 stress: extract-pump
 	$(AMAPUMP) stress $(DESIGN) --spec $(SPEC) --jobs $(STRESS_JOBS) -o build/stress --work $(STRESS_WORK) $(STRESS_ARGS)
+
+# Magic's full DRC rules on the flat pump, run again after a crash: it stands in for signoff's
+# drc while Magic crashes at random there (indoor_pump:drc:run in signoff/pending)
+drc-own:
+	$(AMAPUMP) drc build/gds/indoor_pump.gds indoor_pump --work build/drc-own
 
 pending:
 	@cat signoff/pending

@@ -5,10 +5,11 @@
 * WINDOWS IN CLOCK PERIODS
 * Each run starts from the predicted steady state, and the output settles within about six
 * periods. In 20-period runs of 2026-12-22 (tt_27 at 100 nA, ff_60 at 10 nA) the mean output
-* over periods 7 to 16 lay 0.1 mV under that over periods 11 to 20, and the input charge a
-* period 0.05 to 0.2 % over it. Settling for 6 periods rather than 10 keeps CI within its hour.
+* over periods 7 to 14 lay 0.1 to 0.15 mV under that over periods 11 to 20, and the input
+* charge a period 0.07 to 0.19 % over it. Settling for 6 periods and measuring 8, rather than
+* 10 and 10, keeps CI within its hour.
 .param settle = 6
-.param window = 10
+.param window = 8
 .csparam start = {period/2 + settle*period}
 .csparam stop = {period/2 + (settle + window)*period}
 .csparam finish = {period/2 + (settle + window + 0.25)*period}

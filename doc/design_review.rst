@@ -42,12 +42,12 @@ Findings of the first review
        ``tests/test_chargeflow.py`` agrees within 1.6 %. The sizing holds
        20 mV over each Vout limit at every corner. The ratios come from the
        lone unit (1.45 % bottom, 0.61 % top), which is pessimistic: in the
-       extracted pump (``signoff run``, 2026-12-22) C1's bottom plate has
-       0.78 % and its top plate 0.07 %. The load bench runs on the extracted
-       pump, plates included, and vout_ratio3 reads 1.239 V at worst (ss_0),
-       26 to 30 mV under the prediction, mostly from the control current
-       (``doc/pump.md``). The run at VIN 0.40 V (mismatch_yield) and the model
-       proof are not built.
+       extracted first array (``signoff run``, 2026-12-22) C1's bottom plate
+       had 0.78 % and its top plate 0.07 %. The load bench runs on the
+       extracted pump, plates included, and vout_ratio3 reads 1.243 V at
+       worst (ff_60), 22 to 26 mV under the prediction, mostly from the
+       control current (``doc/pump.md``). The mc bench runs at VIN 0.40 V
+       (mismatch_yield). The model proof is not built.
    * - R3
      - nfet_01v8_lvt leakage per um depends on the width bin, so 7 um fingers
        leak 11.8 nA against the 5 nA row.
@@ -60,7 +60,7 @@ Findings of the first review
        0.42 um and 55.7 pA/um at 1.0 um, ff_60, 1.2 V, the 2026-12-21 run).
        The widths of the grid differ little, so the finding's 3 and 7 um
        bins stay off the grid. The leak bench on the extracted pump gives
-       0.458 nA at ff_60 and VIN 0, against 0.50 nA predicted and the 5 nA
+       0.428 nA at ff_60 and VIN 0, against 0.46 nA predicted and the 5 nA
        row (``doc/pump.md``).
    * - R4
      - A pfet_01v8_lvt of 0.55 by 0.9 um or longer aborts ngspice at ff.
@@ -92,9 +92,9 @@ Findings of the first review
      - ``c1_strap_cut`` fails lvs of the array, ``guard_ring_removed``
        fails lvs of the switch strip and ``phase_bus_spacing`` fails drc of
        the logic strip, each on its own cell, while the whole pump is a
-       cell of its own too. The fault check took 211 s on 2 cores in the
-       sign-off run of 2026-12-22, most of it the five load runs of
-       ``tenth_s_out``, and the whole run 7 min 20 s. CI's wall time is
+       cell of its own too. The two faults that rebuild the whole pump
+       (``tenth_s_out`` with five load runs, ``half_c1`` with 40 mc
+       samples) take most of the fault check. CI's wall time on 2 cores is
        recorded in the closing note of each landing.
    * - R8
      - A tenth-width S_out can't fail efficiency_ratio3.
@@ -104,35 +104,38 @@ Findings of the first review
      - The ``tenth_s_out`` entry runs on every design. The committed S_out2
        is one finger of the grid's smallest width (0.42 x 0.5 um), so the
        patch takes it to the grid's weakest size, 0.42 x 1.5 um, a third of
-       its W/L. It escapes as predicted (39.29 to 39.76 % against 39.26 to
-       39.97 % clean, sign-off run of 2026-12-22) and stands in
+       its W/L. It escapes as predicted (41.11 to 42.08 % against 41.05 to
+       42.29 % clean, sign-off run of 2026-12-23) and stands in
        ``signoff/pending`` as a listed miss.
    * - R9
      - Long dead-time chains double the control current.
      - Cuts Vout and efficiency margins
      - Dead time from the extracted driver skew plus a few ns.
      - The dead time comes from one delay cell in each feedback path of
-       the NOR latch, whose pull-down is a 0.42 x 5 um nfet, and no chain.
+       the NOR latch, an inverter into 55 um of xhigh_po and an nfet load,
+       read by a second inverter, and no chain.
        The dead-time runs of ``amapump logic-runs`` (``doc/logic_strip.md``)
        measure every pair at tt, ss_0 and ff_60, and CI's ``make
        logic-check`` holds ff_60 at a 1.8 V rail to 2 ns. The sizing tool's
        control estimate is still the pre-layout one. ``amapump logic-runs``
        reports the extracted strip's wiring in the tool's terms and compares
        the strip's measured control current with the tool's prediction at
-       one point, and the shortfall stands in ``signoff/pending``. The load
-       bench's ictrl, taken from the charge balance and so counting the
-       plate and boost charge drawn from VIN as well, reads 129.6 to
-       133.8 nA against the tool's 37.9 nA (``doc/pump.md``).
+       one point, and the shortfall stands in ``signoff/pending``: 82.1 nA
+       at tt with the top cell's gate wiring, against the tool's 36.2 nA and
+       the issue's 50 nA, after three recorded attempts
+       (``doc/logic_strip.md``). The load bench's ictrl, taken from the
+       charge balance and so counting the plate charge drawn from VIN as
+       well, reads 117.9 to 124.0 nA (``doc/pump.md``).
    * - R10
      - Half of C1 moves vout_ratio3 too little to be caught there.
      - The fault's item would not fail
      - The half-C1 entry fails spec:mismatch_yield.
-     - The ``half_c1`` entry leaves C1 7 of its 13 columns (147 units), the
+     - The ``half_c1`` entry leaves C1 6 of its 11 columns (156 units), the
        nearest whole-column count at or above half. ``amapump size``
-       predicts 1.108 V at tt with C1 at 147 units, an escape by 8 mV,
-       but on the extracted pump the mc bench reads 1.0819 to 1.0826 V over
+       predicts 1.109 V at tt with C1 at 156 units, an escape by 9 mV,
+       but on the extracted pump the mc bench reads 1.0858 to 1.0872 V over
        the 40 samples and no sample reaches 1.10 V, so it is caught (sign-off
-       run of 2026-12-22). The clean pump reads 1.10500 to 1.10568 V and
+       run in ``.ci/run`` of 2026-12-23). The clean pump reads 1.10843 to 1.10912 V and
        every sample reaches. ``test_predicted_faults`` checks only that the
        prediction lowers Vout by over 10 mV.
    * - R11
@@ -147,9 +150,8 @@ Findings of the first review
        period after a long disable at VOUT 1.8 V with every flying
        capacitor at 0 V. ``amapump stress`` runs EN rising at VOUT 1.8 V
        with every flying capacitor at 0 V (ratio 3 at VIN 0.6 V, ratio 4 at
-       0.45 V, tt_27, ss_0 and ff_60): the power stage stays within 1.95 V,
-       and the logic strip's delay stages and boost cells exceed it at every
-       phase edge, a listed miss (``doc/stress.md``).
+       0.45 V, tt_27, ss_0 and ff_60): since the logic strip's redraw every
+       device stays within 1.95 V, 1.921 V at most (``doc/stress.md``).
    * - R12
      - A native start-up device blocked by a level detector drains the rail.
      - Rail drains in the dark
@@ -208,10 +210,10 @@ Findings of the later reviews
        The dead-time runs change RATIO in phase A and in phase B through
        every ratio and check every pair under the latched ratio
        (``doc/logic_strip.md``). ``amapump stress`` changes RATIO in phase
-       A and in phase B at a 1.8 V rail (``ratio_*``, tt_27, ss_0 and ff_60)
-       and no power-stage switch passes 1.95 V from the change; the runs
-       exceed the rating only in the logic strip's delay stages and boost
-       cells, and where ratio 3 pumps back from the rail (``doc/stress.md``).
+       A and in phase B at a 1.8 V rail (``ratio_*``, tt_27, ss_0 and ff_60),
+       and since the logic strip's redraw and the pump-back constraint of the
+       sizing every device stays within 1.95 V, 1.942 V at most, on a
+       decoder NOR's stack node (``doc/stress.md``).
    * - R17
      - The power-good override runs the pump backwards in the dark.
      - Rail collapses at night
@@ -238,11 +240,11 @@ Findings of the later reviews
        pfet never sees more than VOUT. The stress runs of
        ``amapump logic-runs`` give the boosted switches' peak gate-source and
        gate-drain voltages at VOUT 1.8 V and VIN 0.6 V. ``amapump stress``
-       judges every device of the extracted pump: the boost wells reach
-       2.17 V against 3.3 V, and the cascoded pull-down holds, but at a 1.8 V
-       rail each boost drags BB to -0.37 V and MXP and MXN see 2.10 to
-       2.17 V for about 0.9 ns, a listed miss (``stress:*`` in
-       ``signoff/pending``, ``doc/stress.md``).
+       judges every device of the extracted pump: no junction sees more than
+       2.22 V of reverse bias against 3.3 V, and the cascoded pull-down holds. On the first
+       strip each boost dragged BB to -0.37 V at a 1.8 V rail; a lift nfet
+       from the far terminal to BB now holds it, and every device of the
+       boost circuits stays within 1.95 V (``doc/stress.md``).
    * - R21
      - A parked S_top's boost decays and the parked capacitor drifts.
      - Overstress at a ratio change
@@ -251,11 +253,10 @@ Findings of the later reviews
        and draws no boost charge for it. In the logic strip a parked switch
        keeps its capacitor's bottom at VSS (``test_parked_switches_are_held_without_boost``),
        and the boost runs give its gate-source voltage. In the stress check's
-       RATIO runs with both of the parked C3's plates at VOUT, S_bot3 stays at
-       1.891 V and S_ser2 at 1.927 V. A printed run from the drifted state
-       (C3 charged to the rail) pulls C3's bottom to -0.40 V and puts
-       2.13 V on S_bot3 and S_ser2, which is the case that holding the
-       parked gate prevents.
+       RATIO runs with both of the parked C3's plates at VOUT, S_bot3 stays
+       within 1.913 V and S_ser2 within 1.900 V. The printed run from the
+       drifted state (C3 charged to the rail) reaches 1.936 V at most on the
+       redrawn strip.
    * - R22
      - A boost at once after a long disable puts 2.37 V on S_top's oxide.
      - Oxide rating
@@ -267,10 +268,10 @@ Findings of the later reviews
        first phase A after a long disable with the capacitors at 0 V, at a
        time step of 1 ns or less. In ``amapump stress``'s enable runs
        (VOUT 1.8 V, every capacitor at 0 V, ratio 3 at VIN 0.6 V and ratio 4
-       at 0.45 V) every S_top and S_in stays within 1.95 V (1.924 V at
-       most), while the logic strip's delay stages and boost cells exceed it
-       (a listed miss, ``doc/stress.md``). The sizing tool does not model the
-       boost's delay.
+       at 0.45 V) every S_top and S_in stays within 1.95 V (1.849 V at
+       most), and so does every device of the redrawn logic strip
+       (``doc/stress.md``). The sizing tool does not model the boost's
+       delay.
    * - R23
      - Below VIN 0.32 V the override never releases.
      - Block stuck in override
@@ -300,8 +301,8 @@ source (``benches/probes/stage_body.sp``). Each case held for the plan.
    and the stress check needs ratio changes at a 1.8 V rail. The logic strip
    latches both bits on the rising edge of phase A, and the dead-time runs
    change RATIO in each phase at every corner and rail with every pair at
-   2.39 ns or more (``doc/logic_strip.md``). The stress check's RATIO runs find no
-   power-stage switch over 1.95 V from the change (``doc/stress.md``).
+   3.96 ns or more (``doc/logic_strip.md``). The stress check's RATIO runs find no
+   device over 1.95 V from the change (``doc/stress.md``).
 3. *S_top and S_in get too little gate drive at ratio 2.* At the ratio-2
    design point their nfets see VOUT - VIN = 0.40 V. At ss and 0 C one
    1 x 0.15 um finger measured about 870 MOhm there, against 42 kOhm at the

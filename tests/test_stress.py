@@ -406,6 +406,14 @@ def test_light_corners_must_be_locked_corners(design, spec):
             stress.run_set(design, spec, ["light"], light_corners=corners)
 
 
+def test_load_corners_must_be_locked_corners(design, spec):
+    runs = stress.run_set(design, spec, ["load"], load_corners=["ss_0", "tt_27"])
+    assert [run.name for run in runs] == ["load_ss_0", "load_tt_27"]
+    for corners in (["nokit_27"], []):
+        with pytest.raises(stress.StressError, match="load corners"):
+            stress.run_set(design, spec, ["load"], load_corners=corners)
+
+
 def test_light_runs_need_a_stretch_load_row_and_its_clock(design, spec):
     from dataclasses import replace
     from amapump.design import load

@@ -203,17 +203,19 @@ def stress(args):
     if unknown:
         raise DesignError(f"--only names no run kind {', '.join(unknown)}")
     light_corners = [word for word in args.light_corners.split(",") if word] if args.light_corners else None
+    load_corners = [word for word in args.load_corners.split(",") if word] if args.load_corners else None
     listed = check.listed_misses(args.pending)
     netlist, outcomes = check.check(design, spec, args.extracted, args.bench, args.work, args.jobs, kinds,
                                     light_corners, progress=lambda line: print(line, flush=True),
-                                    printed=not args.gating_only)
+                                    printed=not args.gating_only, load_corners=load_corners)
     generator = f"amapump stress {args.design} --spec {args.spec}" + (
         f" --only {args.only}" if set(kinds) != set(check.KINDS) else "") + (
         f" --light-corners {args.light_corners}" if args.light_corners else "") + (
-        " --gating-only" if args.gating_only else "")
+        " --gating-only" if args.gating_only else "") + (
+        f" --load-corners {args.load_corners}" if args.load_corners else "")
     text, passed = check.report(design, netlist, outcomes, spec, generator, args.jobs)
 
-    # rows of runs left out by --only, --light-corners or --gating-only name runs that were not asked for
+    # rows of runs left out by --only, --light-corners, --load-corners or --gating-only name runs not asked for
     made = {outcome.run.name for outcome in outcomes}
     skipped = {run.name for run in check.run_set(design, spec)} - made
     limits = {"oxide": spec.oxide_v, "junction": spec.junction_v}
@@ -241,6 +243,13 @@ def stress(args):
     failed = any(verdict.fails for verdict in judged)
     print("stress: FAIL" if failed else "stress: PASS" if passed else "stress: PASS with listed misses")
     return 1 if failed else 0
+
+
+def drc(args):
+    from . import magic_drc
+    if args.attempts < 1:
+        raise DesignError(f"--attempts {args.attempts}: at least one run is needed")
+    return magic_drc.main(args.gds, args.cell, args.work, args.attempts)
 
 
 def parser():
@@ -330,12 +339,20 @@ def parser():
     command.add_argument("--bench", default="build/spice/indoor_pump_bench.spice", help="the bench parameter file")
     command.add_argument("--only", default="load,light,enable,ratio,leak", help="run kinds, all five when not given")
     command.add_argument("--light-corners", help="locked corners of the light-load runs, all of them when not given")
+    command.add_argument("--load-corners", help="locked corners of the load runs, all of them when not given")
     command.add_argument("--gating-only", action="store_true", help="leave out the printed runs, which gate nothing")
     command.add_argument("--jobs", type=int, default=2)
     command.add_argument("--work", default="build/stress")
     command.add_argument("-o", "--output", default="build/stress")
     command.add_argument("--pending", default="signoff/pending", help="the list whose stress: rows are listed misses")
     command.set_defaults(run=stress)
+
+    command = commands.add_parser("drc", help="Magic's full DRC rules on one cell, flattened, run again after a crash")
+    command.add_argument("gds")
+    command.add_argument("cell")
+    command.add_argument("--attempts", type=int, default=4, help="runs at most, where Magic crashes")
+    command.add_argument("--work", help="folder for the flattened cell, the script and each run's log")
+    command.set_defaults(run=drc)
     return top
 
 

@@ -504,7 +504,17 @@ def _load_runs(design, spec, prefix, stretch, periods, corners, windowed):
             for corner in corners]
 
 
-def run_set(design, spec, kinds=KINDS, light_corners=None, printed=True):
+def _chosen(asked, corners, what):
+    """The corners asked for a kind of run, all locked ones when none were asked."""
+    chosen = corners if asked is None else asked
+    unknown = [name for name in chosen if name not in corners]
+    if unknown or not chosen:
+        raise StressError(f"the {what} corners {', '.join(chosen) or 'none'} are not "
+                          f"a choice of the locked corners {', '.join(corners)}")
+    return chosen
+
+
+def run_set(design, spec, kinds=KINDS, light_corners=None, printed=True, load_corners=None):
     """The runs of the kinds asked for; printed=False leaves out the printed runs, which gate nothing."""
     corners = [corner.name for corner in spec.corners]
     missing = [name for name in HELD_CORNERS if name not in corners]
@@ -519,14 +529,11 @@ def run_set(design, spec, kinds=KINDS, light_corners=None, printed=True):
     runs = []
 
     if "load" in kinds:
-        runs += _load_runs(design, spec, "load", False, LOAD_PERIODS, corners, windowed=False)
+        runs += _load_runs(design, spec, "load", False, LOAD_PERIODS, _chosen(load_corners, corners, "load"),
+                           windowed=False)
     if "light" in kinds:
-        chosen = corners if light_corners is None else light_corners
-        unknown = [name for name in chosen if name not in corners]
-        if unknown or not chosen:
-            raise StressError(f"the light-load corners {', '.join(chosen) or 'none'} are not "
-                              f"a choice of the locked corners {', '.join(corners)}")
-        runs += _load_runs(design, spec, "light", True, LIGHT_PERIODS, chosen, windowed=True)
+        runs += _load_runs(design, spec, "light", True, LIGHT_PERIODS, _chosen(light_corners, corners, "light-load"),
+                           windowed=True)
 
     period = 1.0 / design.clock_hz
     first = FIRST_EDGE_S
@@ -941,12 +948,12 @@ def check_run(run, corner, design, netlist, paths, ratings, work):
 
 
 def check(design, spec, netlist_path, bench_path, work, jobs=2, kinds=KINDS, light_corners=None,
-          progress=print, printed=True):
+          progress=print, printed=True, load_corners=None):
     netlist = read_netlist(netlist_path, design.name)
     if {"load", "light"} & set(kinds) and not Path(bench_path).is_file():
         raise StressError(f"{bench_path} is missing; run make netlist first")
     corners = {corner.name: corner for corner in locked_corners(spec.limits_path)}
-    runs = run_set(design, spec, kinds, light_corners, printed)
+    runs = run_set(design, spec, kinds, light_corners, printed, load_corners)
     if not runs:
         raise StressError("no run was chosen")
     ratings = (spec.oxide_v, spec.junction_v)

@@ -6,11 +6,12 @@ The logic strip makes every switch's gate signal from CLK, EN and RATIO[1:0], an
 
 All logic is nfet_01v8 and pfet_01v8_hvt, at the sizing file's unit inverter (0.42/0.15 and 0.84/0.15 um).
 
-- **Clock.** CLK is buffered by two inverters and split by a cross-coupled NOR latch. CLK high is phase A. Each NOR waits for the other phase's enabled form (`pa`, `pb`) to fall and then for one delay cell, so the dead time adds to the latency of the enable gating rather than racing it. The delay cell is a unit inverter followed by a stage whose pull-down is one nfet_01v8 of 0.42 x `delay_l_um` (5 um in the specification), so only the falling edge that opens the other phase is slow. The pull-up stays short, because the hvt pfet is nearly off at 0.9 V in the slow cold corner.
-- **EN synchroniser and RATIO latch.** Three edge-triggered D flops with an asynchronous clear (`dffr`, a master-slave flop with transmission gates), clocked by the rising edge of phase A and cleared while EN is low. The EN flop's output `en_s` enables the pump only at the start of phase A. A second delay makes `en_t`, which enables the switches that close late (the `closes: late` switches of the topology, S_top[1..3]), so on that edge each S_bot[k] closes one delay before its S_top[k] (R11). RATIO is taken on the same edge, so a new code meets phase A, which is the same connection at every ratio (R16).
+- **Clock.** CLK is buffered by two inverters (`clk_b`, `clk_p`) and split by a cross-coupled NOR latch. CLK high is phase A. Each NOR waits for the other phase's enabled form (`pa`, `pb`) to fall and then for one delay cell, so the dead time adds to the latency of the enable gating rather than racing it. In each NOR the clock input gates the pfet on VOUT and the delayed phase the pfet at the output, so the node inside the stack is never left floating at the rail.
+- **Delay cell.** A unit inverter drives five xhigh_po lanes in series (`delay_res_um`, 55 um of resistor body in the specification) into the gate of an nfet load of 1.4 x `delay_cap_l_um` (1.15 um), whose width sets the dead time (below), and a second unit inverter reads that node inside the cell. Both edges are delayed alike. No long channel switches, so no channel charge lands on the slow node, and the node never runs along the channel beside the phase nets.
+- **EN synchroniser and RATIO latch.** Three edge-triggered D flops with an asynchronous clear (`dffr`, a master-slave flop with transmission gates), clocked by the rising edge of phase A and cleared while EN is low. The EN flop's output `en_s` enables the pump only at the start of phase A. `en_t`, which enables the switches that close late (the `closes: late` switches of the topology, S_top[1..3]), is a NOR latch that the first delayed phase A sets and EN's fall clears, so on that edge each S_bot[k] closes one delay before its S_top[k] (R11). RATIO is taken on the same edge, so a new code meets phase A, which is the same connection at every ratio (R16).
 - **Decoder.** It is generated from the conduction table, so a new topology needs no new code. For each switch the tool forms one term for the ratios where it conducts in phase A, one for phase B and one for the ratios where it is parked closed (AB). A phase term takes in the parked ratios where that leaves no ratio select at all. The terms are ORed as NAND of NANDs or NOR of NORs, whichever gives the polarity that the driver needs. The ratio selects are merged product terms of the RATIO codes of the port table (00 and 01 select ratio 2, 10 ratio 3, 11 ratio 4).
 - **Drivers.** Each plain switch has its own inverter chain of the sizing file's stage sizes. An nfet's gate is high when on, a pfet's low, and with EN low every nfet gate sits at VSS and every pfet gate at VOUT.
-- **Bootstrapped gates.** S_top[1..3] and S_in each have a boost cell and a MIM boost capacitor (`bt`, `bb`), described below.
+- **Bootstrapped gates.** S_top[1..3] and S_in each have a boost cell, a MIM boost capacitor (`bt`, `bb`) drawn as one plate at most 4 um tall, a lift nfet and a pre-charge nfet, described below.
 
 ### Boost circuit
 
@@ -20,13 +21,16 @@ All logic is nfet_01v8 and pfet_01v8_hvt, at the sizing file's unit inverter (0.
 | MC | VOUT and BT | G | BT | recharges the capacitor to VOUT while the gate is low |
 | MXP | VOUT and X | ON | VOUT | holds MX off while off |
 | MXN | X and BB | ON | VSS | pulls X to the capacitor's bottom while on |
-| MBB | FAR and BB | G | VSS | lets the bottom follow the switch's far terminal |
-| MBE | FAR and MBB | LIFT | VSS | parkable switches only: no lift while parked |
-| MBD | BB and VSS | OFF or LIFTB | VSS | holds the bottom at VSS while off or parked |
+| MBB | FAR and BB | G | VSS | plain cell only: lets the bottom follow the switch's far terminal |
+| MBD | BB and VSS | OFF, or LIFTB when parkable | VSS | holds the bottom at VSS while off or parked |
 | MGC | G and PD | VOUT | VSS | cascode of the gate's pull-down |
 | MGD | PD and VSS | OFF | VSS | the gate's pull-down |
+| lift nfet (own cell) | FAR and BB | ON, or LIFT when parkable | VSS | ties the bottom to the far terminal as the gate closes |
+| pre-charge nfet (own cell) | VOUT and G | ON | VSS | lifts the gate to VOUT less a threshold with ON |
 
-While the switch is off, G and BB are at VSS and MC charges the capacitor to VOUT. When ON rises, X falls to BB and MX puts the charged capacitor on the gate, so the switch closes with its gate at about VOUT. MBB, whose gate is the switch's own gate, then lets the capacitor's bottom follow the switch's far terminal (the flying capacitor's plate), so the gate rises to about VOUT above that terminal. The boost therefore waits by itself until the far terminal has moved, and the gate-drain voltage stays near VOUT even in the first phase A after a long disable with the flying capacitors at 0 V, or when S_in closes onto C1's bottom at VSS in every phase B (R22). X follows BB through MXN, so MX never sees more than VOUT, and the cascode keeps the pull-down's drain-source voltages within VOUT (R20). MX and MC sit in an n-well of their own on BT, which is at most VIN + VOUT (2.4 V) above the substrate, against the 3.3 V junction rating.
+While the switch is off, G and BB are at VSS and MC charges the capacitor to VOUT. When ON rises, the pre-charge nfet lifts G towards VOUT less a threshold as a source follower, X falls to BB and MX puts the charged capacitor on the gate, so the switch closes with its gate near VOUT. The lift nfet, and in the plain cell MBB as well, lets the capacitor's bottom follow the switch's far terminal (the flying capacitor's plate), so the gate rises to about VOUT above that terminal. The boost therefore waits by itself until the far terminal has moved, and the gate-drain voltage stays near VOUT even in the first phase A after a long disable with the flying capacitors at 0 V, or when S_in closes onto C1's bottom at VSS in every phase B (R22). X follows BB through MXN, so MX never sees more than VOUT, and the cascode keeps the pull-down's drain-source voltages within VOUT (R20). MX and MC sit in an n-well of their own on BT, which is at most VIN + VOUT (2.4 V) above the substrate, against the 3.3 V junction rating.
+
+Without the lift nfet, sharing the capacitor's charge with the gate pulled BT down and BB with it, to -0.37 V, before MBB could lift BB (`benches/probes/boost_dip.sp`). The pre-charge nfet came with the lift: the gate rises with ON however fast the lift is, and the share takes less of the capacitor's charge.
 
 A switch that the ratio parks closed keeps ON high and LIFT low, so its bottom plate stays at VSS and its gate is held near VOUT by MX and MC without boost (R21). With EN low, ON, LIFT and G are low.
 
@@ -34,43 +38,59 @@ A switch that the ratio parks closed keeps ON high and LIFT low, so its bottom p
 
 The strip is two rows of row cells facing one routing channel, inside a p+ guard ring on VSS with contacts and met1 along its whole length. A met2 ring lies over the ring's met1 on a row of via1 at a 0.6 um pitch all round, and carries the VSS port on the left side. No met2 of the strip crosses the ring, because the channel and the cells keep their met2 inside it and the ports leave in met4.
 
-- Row cells (`src/amapump/tile/logic_cells.py`, `flop_cell.py`) are 5.5 um tall with met1 rails, a p+ tap under VSS and an n+ tap in n-well under VOUT in every cell, so the taps are continuous along each row. The upper row is mirrored so its pins face the channel. The boost cell and the single pfets of the boost circuits keep their own n-well 1.27 um from the row's well.
-- Every pin leaves its cell as a met3 stub to a met2 track in the channel. Tracks are assigned by a left-edge algorithm that honours the vertical constraints between the rows' stubs. The clock-phase wires (`phase_a`, `phase_b`, `pa`, `pa_b`, `pal`, `pal_b`, `pb`, `pb_b`) run on neighbouring tracks as the phase bus, at the specification's `phase_bus_pitch_um` (0.65 um), which is also the pitch of the rest of the channel.
-- The cell order is searched to shorten the nets once folded into the two rows, with the nets that switch every period weighted ten times.
+- Row cells (`src/amapump/tile/logic_cells.py`, `flop_cell.py`) are 5.5 um tall with met1 rails, a p+ tap under VSS and an n+ tap in n-well under VOUT in every cell, so the taps are continuous along each row. The upper row is mirrored so its pins face the channel. The boost cell and the single pfets of the boost circuits keep their own n-well 1.27 um from the row's well. The delay cell's resistor stretch has psdm, no hvtp and no n-well, and keeps 0.525 um from N+ diffusion as Magic asks.
+- The node inside a series stack of a NAND or NOR is drawn as 1.6 um of diffusion, so its junction holds down the kick of the last channel to close (`benches/probes/stack_node.sp`).
+- Every pin leaves its cell as a met3 stub to a met2 track in the channel. Tracks are assigned by a left-edge algorithm that honours the vertical constraints between the rows' stubs. The clock-phase wires (`phase_a`, `phase_b`, `pa`, `pa_b`, `pal`, `pal_b`, `pb`, `pb_b`) run on neighbouring tracks as the phase bus, at the specification's `phase_bus_pitch_um` (0.65 um), which is also the pitch of the rest of the channel. No net of the bus lies beside its own inverse, which would switch the other way at the same moment.
+- The cell order is found by simulated annealing (100,000 moves from a fixed seed) that shortens the nets once folded into the two rows, with the nets that switch every period, the boost capacitors' plates and the ports weighted ten times. The gate ports are drawn towards the strip's left end, nearest the switch strip, and the cells that drive a gate or read a control port sit in the lower row, so every gate leaves downwards.
 - The VSS rails join the guard ring's met1 at both ends, and the VOUT rails of both rows join one met3 strap at the left end. Every other port leaves through a met4 strap from one of its pins across its row to the top or bottom edge.
-- A boost capacitor longer than the row holds (4.5 um) is drawn as equal MIM pieces side by side.
 
 The planted fault `phase_bus_spacing` widens the first phase-bus wire to 0.1 um from the next one, under met2.2's 0.14 um, and must fail drc of the strip.
 
 ## Transistor-level runs
 
-`make logic-runs` extracts the logic strip, the switch strip and the capacitor array with `signoff extract` and runs `amapump logic-runs` on them at tt, ss_0 and ff_60, one ngspice thread a run, with a time step of 1 ns or less. The run of 2026-12-22 on the committed sizing wrote `doc/logic_runs.md` (a copy of its `build/logic/report.md`). CI runs the dead-time runs at ff_60 with a 1.8 V rail and the leakage run (`make logic-check`) and fails on a miss.
+`make logic-runs` extracts the logic strip, the switch strip and the capacitor array with `signoff extract` and runs `amapump logic-runs` on them at tt, ss_0 and ff_60, one ngspice thread a run, with a time step of 1 ns or less. Its report is copied to `doc/logic_runs.md`. CI runs the dead-time runs at ff_60 with a 1.8 V rail and the leakage run (`make logic-check`) and fails on a miss.
 
-The dead-time check (`src/amapump/deadtime.py`) counts a switch as conducting once its gate is 0.3 V past its lower terminal (nfet) or under its higher one (pfet), and checks every pair of switches that one ratio puts in phase A only and in phase B only. A RATIO change is judged by the old ratio's pairs up to the middle of the first phase A of the new one, and by the new ratio's after. Each ratio runs from a VIN at which it charges the rail (for example ratio 3 from 0.6 V into 1.8 V), and ratio 2 is left out at a 1.8 V rail, which it can never reach. In a first run at one VIN for all ratios, ratio 2 at VIN 0.45 V pumped a 1.8 V rail back and pulled C1's bottom to -0.52 V, which the check took for S_in conducting.
+The dead-time check (`src/amapump/deadtime.py`) counts a switch as conducting once its gate is 0.3 V past its lower terminal (nfet) or under its higher one (pfet), and checks every pair of switches that one ratio puts in phase A only and in phase B only. A RATIO change is judged by the old ratio's pairs up to the middle of the first phase A of the new one, and by the new ratio's after. Each ratio runs from a VIN at which it charges the rail (for example ratio 3 from 0.6 V into 1.8 V), and ratio 2 is left out at a 1.8 V rail, which it can never reach.
 
-| Corner | Least dead time (ns), rail 0.9 / 1.2 / 1.8 V | Boosted gate-source when switching, rail 1.2 V (V) | Peak gate-source, gate-drain at 1.8 V (V) | Logic leakage, EN low (nA) |
-|---|---|---|---|---|
-| tt_27 | 39.86 / 8.96 / 2.60 | 1.019 to 1.134 | 1.74, 1.74 | 0.002 |
-| ss_0 | 187.17 / 13.96 / 3.72 | 0.995 to 1.123 | 1.75, 1.73 | 0.001 |
-| ff_60 | 18.33 / 6.62 / 2.39 | 1.000 to 1.129 | 1.79, 1.74 | 0.144 |
+The figures below are from `make logic-runs` of 2026-12-22 on the committed strip (`doc/logic_runs.md`, 33 runs, three at a time while other runs shared the machine).
 
-The least dead time falls to 2.39 ns at ff_60 with a 1.8 V rail, against the 2 ns limit. A switch parked closed (S_top3 at ratio 3) is held at 0.46 to 0.63 V of gate-source voltage, about VOUT times its capacitor's share rather than VOUT.
+| Corner | Least dead time at a 0.9 / 1.2 / 1.8 V rail (ns) | Least boosted gate-source voltage, VOUT 1.2 V (V) | Leakage with EN low (nA) |
+|---|---|---:|---:|
+| tt_27 | 26.02 / 9.68 / 4.79 | 1.044 (S_top3, VIN 0.45 V, ratio 4) | 0.002 |
+| ss_0 | 137.50 / 11.45 / 4.70 | 1.030 (S_top2, VIN 0.6 V, ratio 3) | 0.001 |
+| ff_60 | 12.35 / 6.43 / 3.96 | 1.014 (S_top3, VIN 0.45 V, ratio 4) | 0.149 |
 
-The control current at tt, VIN 0.45 V, ratio 3 and a 1.2 V rail is 70.6 nA against the sizing tool's 35.6 nA, 1.98 times as much. The tool's logic estimate is the pre-layout one. The extracted strip has 364 fF of signal wiring, of which the phase bus takes 131 fF and each boosted gate with its capacitor top 23 fF. The same run on the strip's schematic netlist, which has no wiring, drew 21.2 nA, so the wiring takes about 49 of the 71 nA.
+Every pair is exercised at every corner and rail. The least dead time, 3.96 ns, is at ff_60 with a 1.8 V rail (S_bot3 / S_out3), against the specification's 2 ns and the 3 ns that the redraw was asked to keep. The boosted gates' own stress run, every flying capacitor at 0 V when EN rises at a 1.8 V rail, puts at most 1.80 V across S_top1 (ff_60). The design points at ss_0 give 0.99 of the ideal stage's charging current at ratio2_low_rail and ratio3_bright, and 0.53 at ratio4_dim (VIN 0.35 V, ratio 4). The extracted strip holds 393 fF of signal wiring, 151 fF of it on the phase bus.
 
-| Design point at ss_0 | With these drivers (nA) | With ideal switches (nA) | Share |
-|---|---:|---:|---:|
-| Ratio 2, 0.60 V into 1.0 V | 867.4 | 1291.1 | 0.67 |
-| Ratio 3, 0.60 V into 1.2 V | 1334.9 | 1350.2 | 0.99 |
-| Ratio 4, 0.35 V into 1.2 V | 116.7 | 202.6 | 0.58 |
+### Dead time at a 1.8 V rail
 
-The first drawn strip, with the boost capacitors that a sizing made with 2 fF of gate wiring (2 to 4 um), reached 0.03, 0.42 and 0.30 of ideal at these points: its boosted gates sat only 0.6 to 0.9 V above VIN, because the capacitor closes the gate by sharing its charge with the gate's wiring. The committed sizing takes 25 fF of wiring and the share into account.
+The dead time is the delay cell's RC delay, so it falls as the rail rises and the devices speed up. The first strip gave 2.39 ns at ff_60 with a 1.8 V rail. The redrawn delay cell, with its RC node inside the cell and an nfet load 0.84 um wide, gave 2.92 ns there (`make logic-runs` of 2026-12-22 before the fix), short of 3 ns, because the first strip's slow node had also carried its channel wire. Widening the load to 1.4 um adds gate capacitance in proportion and keeps the cell's width, so the annealed placement and the channel are unchanged: a run of the three 1.8 V dead-time cases on the wider load gave 3.96 ns at ff_60, 4.79 ns at tt_27 and 4.70 ns at ss_0, and `make logic-runs` above repeats them. The wider load costs about 1.1 nA of control current (68.2 to 69.3 nA in the strip), and `make stress` on it passes with the same worst devices within 3 mV (`doc/stress.md`).
+
+## Control current
+
+The control current is the logic strip's supply current in the control-current run of `make logic-runs` (tt, VIN 0.45 V, ratio 3, 100 nA, a 1.2 V rail and the committed clock) plus the top cell's switched gate wiring at C x V x f. The issue that redrew the strip asked for at most 50 nA. Three attempts were made and measured with the same run on a fresh extraction; none reached it.
+
+| Build | Strip supply (nA) | Top-cell gate wiring (nA) | Sum (nA) | Clock |
+|---|---:|---:|---:|---|
+| First strip, before this redraw (first sizing) | 70.6 | about 20 (131.3 fF) | about 91 | 125 kHz |
+| Attempt 1: cells placed by annealing with the switching nets weighted ten times, every gate leaving downwards from the strip's left end | 66.9 | 12.5 | 79.4 | 125 kHz |
+| Attempt 1, with the channel at a 1.0 um pitch instead of 0.65 um (dropped) | 71.2 | not measured | | 125 kHz |
+| Attempt 2: the resized pump (pump-back constraint) and the boost's pre-charge nfet, met3 gate tracks, 1.2 um stack nodes | 63.7 | 12.7 | 76.3 | 119 kHz |
+| The stress fixes on top: delay cells read inside the cell, 1.6 um stack nodes, met2 gate tracks in four groups | 69.0 | 12.8 | 81.8 | 119 kHz |
+| Attempt 3: the phase bus ordered so that no net lies beside its own inverse | 68.2 | 12.8 | 81.0 | 119 kHz |
+| The dead-time fix on top, committed: the delay cell's load 1.4 um wide instead of 0.84 um | 69.3 | 12.8 | 82.1 | 119 kHz |
+
+Each figure is the control-current run at tt, VIN 0.45 V, ratio 3 and a 1.2 V rail on a fresh `signoff extract` of that build, read over the third period; the top wiring is each switching gate's wiring in the extracted top cell less what the two strips hold, at 1.2 V, or 1.65 V for a boosted gate, times the clock. The builds were made and measured on 2026-12-22. The lowest figure, 76.3 nA, belongs to a build that the stress fixes then changed: it passed every gating run of `make stress` with 5 mV to spare, and the stress fixes cost 5.3 nA of the strip's supply; how that splits among them was not measured. Attempt 3 drew 81.0 nA, 0.8 nA less than the build before it, and the dead-time fix then added 1.1 nA, so the committed pump draws 82.1 nA (the strip's figure from `make logic-runs` above).
+
+What bounds it: the strip's schematic netlist, with the devices and none of the wiring, drew 18.6 nA in the same run before the dead-time fix, which adds about 1 nA of load gate to it. The 24 nets that switch at ratio 3 carry 242 fF of extracted wiring, each coupling counted on both its nets, about 35 nA at 1.2 V and 119 kHz, and about 1.2 fF of each is the pin itself (met1 pad, via1, met2 pad, via2 and the met3 stub to the channel) on about 100 switching pins. With no channel wire at all the strip would still draw about 18.6 + 17 nA, and the top cell's gate wires 12.8 nA more, near 48 nA (49 nA with the wider load). Reaching 50 nA therefore needs fewer switching nets and pins, not shorter wires: a decoder that lets fewer gates switch every period, or drivers placed by their switches, which takes the gate wires out of the top cell but carries the phase nets there instead. Neither fits this issue, and `logic:control_current` stays listed with the best figure.
+
+The load bench's charge balance at the same point gives 119.7 nA, and `doc/pump.md` says why the two differ.
 
 ## Weaknesses
 
-- The control current is twice the sizing tool's estimate, and most of it charges wiring of the routing channel. With the strip's extracted figures as the estimate, the sizing tool found no sizing within the area row (`doc/sizing.md`).
+- The control current misses 50 nA (`logic:control_current` in `signoff/pending`), and the sizing tool still takes the pre-layout estimate.
 - A parked switch is held well under VOUT, because MC recharges the capacitor only to about VOUT less a threshold and the share divides it again.
-- The least dead time at ff_60 and a 1.8 V rail has 0.39 ns of margin.
 - The boost cell and the flop are hand-placed for 0.42/0.15 um devices and are not parametric.
+- The worst stress figures come from coupling between wires and depend on the annealed cell order (`doc/stress.md`).
 - The leakage run takes the strip alone, its far-terminal pins on VSS, because the operating point of the whole stage with its floating flying capacitors did not converge reliably. Even for the strip alone ngspice's reading of the supply current broke the sum of currents by up to 11 nA, so the leakage is read at the VSS return, less what the input pins deliver, with gmin at 1e-14 S so that ss_0 converges. The stage's own leakage belongs to the leak bench.
 - Antenna rules are not run by `signoff`.

@@ -51,7 +51,7 @@ The pump-back constraint is the model of an operating condition that the stress 
 
 The clock for the 10 nA stretch row is then chosen as the one with the best worst-corner efficiency that keeps Vout at 1.22 V.
 
-The search runs in one process and numpy's vectorised fitness keeps it on one core, so more cores do not shorten it. `make size` on the committed specification on 2026-12-22 took 245.5 s with `taskset -c 0,1` (2 cores) and 231.6 s with all 8 cores of this machine free, with user time equal to wall time in both, and both runs wrote a `pump.json` equal to `designs/indoor_pump.json`. This is a benchmark, not a timed test, and CI's `make check-size` runs the same command.
+The search runs in one process and numpy's vectorised fitness keeps it on one core, so more cores do not shorten it. Before the pump-back constraint, `make size` on 2026-12-22 took 245.5 s with `taskset -c 0,1` (2 cores) and 231.6 s with all 8 cores of this machine free, with user time equal to wall time in both. With it, on the committed specification, `make size` took 358 s with `taskset -c 2` (one core) while CI and `make logic-runs` kept the other seven busy, user time again equal to wall time, and wrote a `pump.json` equal to `designs/indoor_pump.json`. This is a benchmark, not a timed test, and CI's `make check-size` runs the same command.
 
 ## The committed sizing
 
