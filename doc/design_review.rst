@@ -104,8 +104,8 @@ Findings of the first review
      - The ``tenth_s_out`` entry runs on every design. The committed S_out2
        is one finger of the grid's smallest width (0.42 x 0.5 um), so the
        patch takes it to the grid's weakest size, 0.42 x 1.5 um, a third of
-       its W/L. It escapes as predicted (41.11 to 42.08 % against 41.05 to
-       42.29 % clean, sign-off run of 2026-12-23) and stands in
+       its W/L. It escapes as predicted (41.09 to 42.06 % against 41.03 to
+       42.27 % clean, sign-off run of 2026-12-23) and stands in
        ``signoff/pending`` as a listed miss.
    * - R9
      - Long dead-time chains double the control current.
@@ -125,7 +125,7 @@ Findings of the first review
        the issue's 50 nA, after three recorded attempts
        (``doc/logic_strip.md``). The load bench's ictrl, taken from the
        charge balance and so counting the plate charge drawn from VIN as
-       well, reads 117.9 to 124.0 nA (``doc/pump.md``).
+       well, reads 118.0 to 124.1 nA (``doc/pump.md``).
    * - R10
      - Half of C1 moves vout_ratio3 too little to be caught there.
      - The fault's item would not fail

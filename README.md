@@ -11,7 +11,7 @@ make setup signoff     # builds every layout and netlist, then runs signoff
 make setup test        # the unit tests
 ```
 
-`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`) and runs the voltage-stress check of the extracted pump (`make stress`), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it runs the dead-time and leakage check of the extracted logic strip (`make logic-check`), compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), prints the pending list and the time each step ended. On a clean clone with 2 cores (`taskset -c 0,1`, an empty HOME) it took 3,322 s on 2026-12-23 at commit 07c0f6b, before the stress check's CI corners and the load bench's 8-period window were cut to keep it further from its hour.
+`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`) and runs the voltage-stress check of the extracted pump (`make stress`), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it runs the dead-time and leakage check of the extracted logic strip (`make logic-check`), compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), prints the pending list and the time each step ended. On a clean clone with 2 cores (`taskset -c 0,1`, an empty HOME) it took 3,090 s on 2026-12-23 at commit 55f7a72, of which the sign-off run took from 161 s to 3,079 s; the other six cores of this machine were mostly idle.
 
 The project needs these tools on PATH: `signoff` (the machine's sign-off command), Magic, Netgen, ngspice and KLayout, with the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 or newer; `make setup` installs the Python packages into `.venv`.
 
@@ -57,6 +57,6 @@ The run of `signoff run signoff/indoor_pump.toml` on 2026-12-22, on the committe
 
 ## Status
 
-The indoor pump is not signed off. In the run of `.ci/run` of 2026-12-23 on a clean clone (2 cores), signoff's lvs and pex passed on all five cells, and every binding row was met at every corner after extraction: vout_ratio3 1.243 V at worst (ff_60, limit 1.20 V), efficiency_ratio3 41.05 % (ff_60, limit 35 %), reverse_leakage 0.428 nA (ff_60 at VIN 0, limit 5 nA), mismatch_yield 1.00 with the least of the 40 samples at 1.1084 V (8.4 mV over 1.10 V), and 96,832 um2 of area. Its drc failed only because Magic crashed (`indoor_pump:drc:run`, a 'tool:' row; `make drc-own` stands in and passed), and of the five planted faults three were caught, `tenth_s_out` escapes as the plan's finding R8 expects and `phase_bus_spacing` could not be judged after the same crash. `make stress` passes every gating run at a 1.8 V rail, the least margin 8 mV (`doc/stress.md`); the least dead time is 3.96 ns at ff_60 with a 1.8 V rail; and the control current, 82.1 nA at tt, misses the 50 nA that the logic strip's redraw asked for (`logic:control_current`, `doc/logic_strip.md`). `signoff/pending` lists every open item, and no release is made while it holds a row.
+The indoor pump is not signed off: `signoff run` ends SIGNOFF OPEN. In the run of `.ci/run` of 2026-12-23 on a clean clone (2 cores, commit 55f7a72), signoff's drc, lvs and pex passed on all five cells, and every binding row was met at every corner after extraction: vout_ratio3 1.243 V at worst (ff_60, limit 1.20 V), efficiency_ratio3 41.03 % (ff_60, limit 35 %), reverse_leakage 0.428 nA (ff_60 at VIN 0, limit 5 nA), mismatch_yield 1.00 with the least of the 40 samples at 1.1084 V (8.4 mV over 1.10 V), and 96,832 um2 of area. Four of the five planted faults were caught, and `tenth_s_out` escapes as the plan's finding R8 expects. Magic crashes at random in signoff's drc, in about one run in four (`indoor_pump:drc:run` and `indoor_pump:faults:phase_bus_spacing`, 'tool:' rows); `make drc-own` and `tests/test_magic_drc.py` stand in. `make stress` passes every gating run at a 1.8 V rail, the least margin 8 mV (`doc/stress.md`); the least dead time is 3.96 ns at ff_60 with a 1.8 V rail; and the control current, 82.1 nA at tt, misses the 50 nA that the logic strip's redraw asked for (`logic:control_current`, `doc/logic_strip.md`). `signoff/pending` lists every open item, and no release is made while it holds a row.
 
 `benches/probes/` holds short ngspice probes, run by hand with `ngspice -b` after `make netlist`. The first ones probe the power stage under ideal phase sources and were written for the hand sizing that came before `amapump size` (for example `benches/probes/ratio2_drive.sp`). Four probe one part of the logic strip or the stage alone at its worst corner, as drawn before and after the redraw at a 1.8 V rail: `delay_kick.sp`, `boost_dip.sp`, `stack_node.sp` and `pumpback_dip.sp` (`doc/stress.md`).
