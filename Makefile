@@ -64,8 +64,8 @@ mc-full: layout netlist
 extract-pump: all
 	signoff extract $(CONFIG) indoor_pump
 
-# voltage stress on every device of the extracted pump, 24 runs (CI leaves out the two printed
-# ones with STRESS_ARGS=--gating-only); their time is in doc/stress.md
+# voltage stress on every device of the extracted pump, 24 runs; CI narrows them with STRESS_ARGS
+# (.ci/run), and their time is in doc/stress.md
 STRESS_JOBS ?= 2
 STRESS_WORK ?= build/stress
 STRESS_ARGS ?=

@@ -398,20 +398,14 @@ def test_load_deck_keeps_the_pulse_clock_and_1_ns_steps(design, spec):
     assert run.windows() == [(0.0, run.stop_s, NS)]
 
 
-def test_light_corners_must_be_locked_corners(design, spec):
-    runs = stress.run_set(design, spec, ["light"], light_corners=["tt_27", "ff_60"])
-    assert [run.name for run in runs] == ["light_tt_27", "light_ff_60"]
+@pytest.mark.parametrize("kind, option, what", [("light", "light_corners", "the light-load corners"),
+                                                ("load", "load_corners", "the load corners")])
+def test_corners_of_a_kind_must_be_locked_corners(design, spec, kind, option, what):
+    runs = stress.run_set(design, spec, [kind], **{option: ["ff_60", "tt_27"]})
+    assert [run.name for run in runs] == [f"{kind}_ff_60", f"{kind}_tt_27"]
     for corners in (["nokit_27"], []):
-        with pytest.raises(stress.StressError, match="light-load corners"):
-            stress.run_set(design, spec, ["light"], light_corners=corners)
-
-
-def test_load_corners_must_be_locked_corners(design, spec):
-    runs = stress.run_set(design, spec, ["load"], load_corners=["ss_0", "tt_27"])
-    assert [run.name for run in runs] == ["load_ss_0", "load_tt_27"]
-    for corners in (["nokit_27"], []):
-        with pytest.raises(stress.StressError, match="load corners"):
-            stress.run_set(design, spec, ["load"], load_corners=corners)
+        with pytest.raises(stress.StressError, match=what):
+            stress.run_set(design, spec, [kind], **{option: corners})
 
 
 def test_light_runs_need_a_stretch_load_row_and_its_clock(design, spec):

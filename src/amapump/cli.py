@@ -202,8 +202,8 @@ def stress(args):
     unknown = sorted(set(kinds) - set(check.KINDS))
     if unknown:
         raise DesignError(f"--only names no run kind {', '.join(unknown)}")
-    light_corners = [word for word in args.light_corners.split(",") if word] if args.light_corners else None
-    load_corners = [word for word in args.load_corners.split(",") if word] if args.load_corners else None
+    names = lambda text: [word for word in text.split(",") if word] if text else None
+    light_corners, load_corners = names(args.light_corners), names(args.load_corners)
     listed = check.listed_misses(args.pending)
     netlist, outcomes = check.check(design, spec, args.extracted, args.bench, args.work, args.jobs, kinds,
                                     light_corners, progress=lambda line: print(line, flush=True),

@@ -1,6 +1,6 @@
 """Magic's full DRC rules on one cell, flattened: the project's own check that stands in
 for signoff's drc while Magic crashes at random there (`indoor_pump:drc:run` in
-signoff/pending, doc/pump.md).
+signoff/pending, README.md).
 
 The cell is flattened with KLayout, as signoff does before Magic reads it, and Magic
 counts the errors of drc(full). A run that Magic ends by a signal is run again, up to
