@@ -11,7 +11,7 @@ make setup signoff     # builds every layout and netlist, then runs signoff
 make setup test        # the unit tests
 ```
 
-`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`) and runs the voltage-stress check of the extracted pump (`make stress`), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it runs the dead-time and leakage check of the extracted logic strip (`make logic-check`), compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), prints the pending list and the time each step ended. On a clean clone with 2 cores (`taskset -c 0,1`, an empty HOME) it took 3,090 s on 2026-12-23 at commit 55f7a72, of which the sign-off run took from 161 s to 3,079 s; the other six cores of this machine were mostly idle.
+`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`), runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and the voltage-stress check of the extracted pump (`make stress`, narrowed as `doc/stress.md` says), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), prints the pending list and the time each step ended. On a clean clone with 2 cores (`taskset -c 0,1`, an empty HOME) it took 1,919 s on 2026-12-23 at commit f949b67, of which the sign-off run took from 87 s to 1,910 s; beside it, the dead-time and leakage check ended at about 730 s, the sizing check at about 795 s and the stress check at about 1,565 s (its log files' times). A run of the same checks at commit 55f7a72 earlier that day, before this machine was restarted, took 3,090 s (the sign-off run from 161 s to 3,079 s) with the same figures; what made it slower was not found, so the hour is judged on the slower figure.
 
 The project needs these tools on PATH: `signoff` (the machine's sign-off command), Magic, Netgen, ngspice and KLayout, with the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 or newer; `make setup` installs the Python packages into `.venv`.
 

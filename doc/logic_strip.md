@@ -84,7 +84,7 @@ Each figure is the control-current run at tt, VIN 0.45 V, ratio 3 and a 1.2 V ra
 
 What bounds it: the strip's schematic netlist, with the devices and none of the wiring, drew 18.6 nA in the same run before the dead-time fix, which adds about 1 nA of load gate to it. The 24 nets that switch at ratio 3 carry 242 fF of extracted wiring, each coupling counted on both its nets, about 35 nA at 1.2 V and 119 kHz, and about 1.2 fF of each is the pin itself (met1 pad, via1, met2 pad, via2 and the met3 stub to the channel) on about 100 switching pins. With no channel wire at all the strip would still draw about 18.6 + 17 nA, and the top cell's gate wires 12.8 nA more, near 48 nA (49 nA with the wider load). Reaching 50 nA therefore needs fewer switching nets and pins, not shorter wires: a decoder that lets fewer gates switch every period, or drivers placed by their switches, which takes the gate wires out of the top cell but carries the phase nets there instead. Neither fits this issue, and `logic:control_current` stays listed with the best figure.
 
-The load bench's charge balance at the same point gives 119.7 nA, and `doc/pump.md` says why the two differ.
+The load bench's charge balance at the same point gives 119.7 nA, and `doc/pump.md` says why the two differ. On the first strip and the first sizing (commit 1c78827, rebuilt, extracted and run with `amapump bench --corner tt_27` on 2026-12-23, its load bench then settling for 10 periods and measuring 10) it read 118.65 nA, with Vout 1.2579 V and an efficiency of 42.58 % at tt, against 1.256 V and 42.3 % now. The control current measured directly fell by about 9 nA, but the pump's own figures at tt did not rise with it: the resize for the pump-back constraint, made in the same issue, enlarged C1 to C3 (504 to 546 units) and widened S_bot2, S_bot3, S_in and S_out1, and each boost cell gained a lift and a pre-charge nfet, and all of these add charge drawn from VIN every period. How the 10 nA that the charge balance rose beyond the direct figure split among them was not measured. At VIN 0.40 V, where the mismatch row binds, the least sample rose from 1.1050 to 1.1084 V (`doc/pump.md`).
 
 ## Weaknesses
 

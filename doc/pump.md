@@ -34,7 +34,7 @@ The leak bench (`benches/leak.sp`) holds VOUT at 1.2 V with EN, CLK and RATIO lo
 
 ## Predicted and extracted figures
 
-The predicted figures are those of `amapump size` for the committed sizing (its report, `build/size/report.md`, and the same model at each corner). The extracted figures are from the `signoff run signoff/indoor_pump.toml` inside `.ci/run` on a clean clone of 2026-12-23 (commit 55f7a72, 2 cores), on the committed sizing and the benches as they are now. The mismatch and planted-fault figures below are from the same run.
+The predicted figures are those of `amapump size` for the committed sizing (its report, `build/size/report.md`, and the same model at each corner). The extracted figures are from the `signoff run signoff/indoor_pump.toml` inside `.ci/run` on a clean clone of 2026-12-23 (commit 55f7a72, 2 cores), on the committed sizing and the benches as they are now; the run in `.ci/run` at commit f949b67 later that day gave the same figures, the 40 mismatch samples included. The mismatch and planted-fault figures below are from the same run.
 
 | Corner | Vout at 100 nA, predicted / extracted | Efficiency at 100 nA | Pin at 100 nA (nW) | Efficiency at 10 nA (stretch row) |
 |---|---|---|---|---|
