@@ -7,8 +7,10 @@
 * from the same predicted steady state and is judged on the mean of its sixth and seventh
 * periods. In a 14-period run of sample 1 at tt_27 (2026-12-22) the period means rose 1.1089,
 * 1.1096, 1.1101, then held at 1.1102 to 1.1104 V, so this window reads about 1 mV below the
-* settled output (the window of periods 7 to 10 used before read 0.3 mV below). The output
-* rises to its settled value from below, so the error can only fail a sample, never pass one.
+* settled output (the window of periods 7 to 10 used before read 0.3 mV below). In that run,
+* and over the window in each of the 40 samples of the sign-off run in .ci/run at commit
+* f949b67 (vout_drift 1.2 to 1.4 mV), the output rises towards its settled value from below,
+* so there the window's error could only fail a sample, not pass one.
 .param settle = 5
 .param window = 2
 .csparam start = {period/2 + settle*period}
