@@ -255,8 +255,8 @@ Findings of the later reviews
        and the boost runs give its gate-source voltage. In the stress check's
        RATIO runs with both of the parked C3's plates at VOUT, S_bot3 stays
        within 1.913 V and S_ser2 within 1.900 V. The printed run from the
-       drifted state (C3 charged to the rail) reaches 1.936 V at most on the
-       redrawn strip.
+       drifted state (C3 charged to the rail) reaches 1.938 V at most on the
+       redrawn strip (``make stress`` of 2026-12-22, ``doc/stress.md``).
    * - R22
      - A boost at once after a long disable puts 2.37 V on S_top's oxide.
      - Oxide rating

@@ -53,7 +53,7 @@ The topology (nodes, capacitors, switches, the phases in which each conducts and
 
 Every rule value the tiler uses is in `src/amapump/tile/rules.py`, under the rule's name in the kit's KLayout deck, or Magic's name where the deck does not check it.
 
-The run of `signoff run signoff/indoor_pump.toml` on 2026-12-22, on the committed sizing, measured these areas: 96,832 um2 for the whole pump, 105.68 um2 for the unit, 76,953 um2 for the array, 948.42 um2 for the switch strip and 5,188.7 um2 for the logic strip.
+The sign-off run in `.ci/run` of 2026-12-23 (commits 55f7a72 and f949b67, the same figures), on the committed sizing, measured these areas: 96,832 um2 for the whole pump, 105.68 um2 for the unit, 76,953 um2 for the array, 948.42 um2 for the switch strip and 5,188.7 um2 for the logic strip.
 
 ## Status
 
