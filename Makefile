@@ -6,8 +6,8 @@ DESIGN ?= designs/indoor_pump.json
 CONFIG ?= signoff/indoor_pump.toml
 SPEC ?= specs/indoor_pump.yaml
 
-.PHONY: all setup layout netlist test signoff pending clean characterise size check-size extract logic-runs logic-check \
-	bench-compare mc-full extract-pump stress drc-own
+.PHONY: all setup layout netlist test test-extracted signoff pending clean characterise size check-size extract logic-runs logic-check \
+	bench-compare mc-full settle extract-pump stress drc-own control-table
 
 all: layout netlist
 
@@ -24,7 +24,11 @@ netlist:
 	$(AMAPUMP) netlist $(DESIGN) --spec $(SPEC) -o build/spice
 
 test:
-	PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider
+	PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider -m "not extracted"
+
+# the tests that read the extracted pump, once make extract extract-pump has run
+test-extracted:
+	PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider -m extracted
 
 signoff: all
 	signoff run $(CONFIG)
@@ -61,8 +65,18 @@ bench-compare:
 mc-full: layout netlist
 	$(AMAPUMP) mc --runs 500 -o build/mc-full
 
+# the load bench at ss_0 started 100 mV above and below the predicted steady state, against the
+# predicted start; run by hand on the final design, a few minutes of ngspice on three cores
+settle: layout netlist
+	$(AMAPUMP) settle --corner ss_0 -o build/settle --work build/settle
+
 extract-pump: all
 	signoff extract $(CONFIG) indoor_pump
+
+# the control logic's switched loads and the array's plate wiring, read from the extracted pump
+# into the committed data/control/indoor_pump.json
+control-table: extract extract-pump
+	$(AMAPUMP) control-table $(DESIGN) --spec $(SPEC) --extracted build/extracted -o data/control/indoor_pump.json
 
 # voltage stress on every device of the extracted pump, 24 runs; CI narrows them with STRESS_ARGS
 # (.ci/run), and their time is in doc/stress.md

@@ -38,7 +38,9 @@ let iin = (qlast - qfirst)*1e-9/span
 let pin = input_volts*iin*1e9
 let pclk = (elast - efirst)*1e-12/span*1e9
 let pout = load_amps*vmean*1e9
-let efficiency = 100*pout/(pin + pclk)
+* A clock source that takes charge back delivers no power to the pump, so a negative Pclk
+* counts as zero.
+let efficiency = 100*pout/(pin + (pclk + abs(pclk))/2)
 let vout_drift = (vlast - vfirst)*1e3
 
 * The logic strip is supplied from VOUT inside the pump, so its current can't be read from

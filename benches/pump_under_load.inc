@@ -34,7 +34,10 @@ RECLK eclk 0 1e15
 * The run starts from these with uic and every other node at 0 V. Without uic, an operating
 * point that converged only by ngspice's transient fallback dropped the .ic values, and the
 * run began with an empty rail, on which the logic can't start the pump.
-.ic v(qin)=0 v(eclk)=0 v(vout)={pump_vout}
-+ v(xdut.c1t)={pump_c1_start} v(xdut.c1b)=0
-+ v(xdut.c2t)={pump_c2_start} v(xdut.c2b)=0
-+ v(xdut.c3t)={pump_c3_start} v(xdut.c3b)=0
+* start_offset moves VOUT, and each capacitor's top by its share of the model's Rout, as a load step would
+* It leads each expression, because signoff sim looks for a parameter's use only in the first word after '='.
+.param start_offset = 0
+.ic v(qin)=0 v(eclk)=0 v(vout)={start_offset + pump_vout}
++ v(xdut.c1t)={start_offset*(vin - pump_c1_start)/((iload + pump_ictrl)*pump_rout) + pump_c1_start} v(xdut.c1b)=0
++ v(xdut.c2t)={start_offset*(vin - pump_c2_start)/((iload + pump_ictrl)*pump_rout) + pump_c2_start} v(xdut.c2b)=0
++ v(xdut.c3t)={start_offset*(vin - pump_c3_start)/((iload + pump_ictrl)*pump_rout) + pump_c3_start} v(xdut.c3b)=0

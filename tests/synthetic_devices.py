@@ -53,3 +53,28 @@ def table(ron=10e3, leak=0.0, gate_f=0.0, junction_f=0.0, bottom=0.0, top=0.0, p
         "plates": {"cell": "indoor_pump_unit_cap", "w_um": 10.0, "l_um": 10.0, "capacitance_f": 2e-13,
                    "bottom_ratio": bottom, "top_ratio": top, "parallel_ratio": parallel},
     }
+
+
+def control_table(path, topology, bottom=0.0, top=0.0, parallel=0.0, clock_gates=0.0):
+    """A control table with no logic, wiring or couplings, and the given plate ratios on every capacitor."""
+    import json
+
+    quiet = {"wire_f": 0.0, "n_gate": 0.0, "p_gate": 0.0, "n_junction": 0.0, "p_junction": 0.0}
+    switches = topology["switches"]
+    content = {
+        "generator": "amapump control-table (tests/synthetic_devices.py)",
+        "cells": 0,
+        "ratios": {str(ratio): {"logic": dict(quiet, nets=0), "boost_inner": dict(quiet, nets=0),
+                                "boost_bottom_wire_f": 0.0} for ratio in topology["ratios"]},
+        "stage_wire_f": 0.0,
+        "gates": {s["name"]: {"wire_f": 0.0, "top_f": 0.0, "fingers": 1, "reach_um": 0.0} for s in switches},
+        "gate_wire_per_finger_f": 0.0,
+        "gate_wire_per_um_f": 0.0,
+        "boost": {s["name"]: dict(quiet, top_wire_f=0.0) for s in switches if s.get("drive") == "boost"},
+        "clock_input": dict(quiet, n_gate=clock_gates, p_gate=clock_gates),
+        "plates": {cap["name"]: {"bottom_ratio": bottom, "top_ratio": top, "parallel_ratio": parallel}
+                   for cap in topology["capacitors"]},
+        "node_couplings": [],
+    }
+    path.write_text(json.dumps(content))
+    return path

@@ -130,3 +130,139 @@ def test_no_runs_fail(tmp_path):
 
 def test_errors_are_design_errors():
     assert issubclass(BenchRunError, DesignError)
+
+
+# SIGNOFF SIM WITH MISSED ROWS
+
+MISSED = ("echo 'mc tt_27 vin=0.4 mismatch: vout=1.09..1.11'\n"
+          "echo 'row mismatch_yield, missed: 0.5 (at least 0.95) at tt_27 vin=0.4, mean of 2 samples'\n"
+          "echo 'Not a sign-off. Extracted netlists; runs in out/spec'\nexit 1\n")
+
+
+def test_a_missed_row_is_read_when_asked_for(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, MISSED)
+    text = benchrun.simulate("config.toml", ["mc"], tmp_path / "out", progress=lambda line: None, misses_ok=True)
+    assert benchrun.missed_rows(text) == [text.splitlines()[1]]
+
+
+def test_a_missed_row_fails_unless_asked_for(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, MISSED)
+    with pytest.raises(BenchRunError, match="exit 1"):
+        benchrun.simulate("config.toml", ["mc"], tmp_path / "out", progress=lambda line: None)
+
+
+def test_a_row_not_measured_fails_even_with_misses_allowed(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, MISSED.replace(
+        "exit 1", "echo 'row vout_ratio3, not measured: the run printed no vout'\nexit 1"))
+    with pytest.raises(BenchRunError, match="row vout_ratio3, not measured"):
+        benchrun.simulate("config.toml", ["mc"], tmp_path / "out", progress=lambda line: None, misses_ok=True)
+
+
+def test_an_unfinished_run_fails_even_with_misses_allowed(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, MISSED.replace("echo 'Not a sign-off", "echo 'Traceback"))
+    with pytest.raises(BenchRunError, match="exit 1"):
+        benchrun.simulate("config.toml", ["mc"], tmp_path / "out", progress=lambda line: None, misses_ok=True)
+
+
+def test_one_core_is_asked_for(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "echo done\n")
+    said = []
+    benchrun.simulate("config.toml", ["load"], tmp_path / "out", corner="ss_0", at={"start_offset": -0.1},
+                      cores=1, progress=said.append)
+    assert said[0].endswith("-j 1 --corner ss_0 --at start_offset=-0.1")
+
+
+# MISMATCH SUMMARY
+
+MC_RUNS = CASES / "mc_runs"
+
+
+def samples_folder(tmp_path, logs):
+    for index, log in enumerate(logs, start=1):
+        folder = tmp_path / "spec" / "mc" / f"tt_27_vin_0.4_sample_{index}"
+        folder.mkdir(parents=True)
+        shutil.copy(MC_RUNS / log, folder / "run.log")
+    return tmp_path
+
+
+def test_the_reach_voltage_is_read_from_the_limits_file():
+    assert benchrun.reach_row(LIMITS) == ("mismatch_yield", 1.10)
+
+
+def test_a_limits_file_without_a_reach_voltage_fails():
+    with pytest.raises(BenchRunError, match="vreach"):
+        benchrun.reach_row(MC_RUNS / "limits_no_vreach.toml")
+
+
+def test_the_samples_are_drawn_at_the_typical_corner_by_default():
+    assert benchrun.sample_corner(LIMITS, "mismatch_yield") == "tt_27"
+
+
+@pytest.mark.parametrize("logs, least", [
+    (["sample_short_log.txt", "sample_reaching_log.txt", "sample_high_log.txt"], "sample_1"),
+    (["sample_high_log.txt", "sample_reaching_log.txt", "sample_short_log.txt"], "sample_3"),
+])
+def test_the_least_sample_is_found_in_either_order(tmp_path, logs, least):
+    summary = benchrun.mc_summary(benchrun.sample_figures(samples_folder(tmp_path, logs), 3), 1.10)
+    assert summary["least_run"].endswith(least)
+    assert summary["least"] == pytest.approx(1.09268)
+    assert summary["margin"] == pytest.approx(-7.32e-3)
+    assert summary["reaching"] == 2 and summary["count"] == 3
+    assert summary["mean"] == pytest.approx((1.09268 + 1.1084 + 1.1221) / 3)
+    assert summary["sigma"] == pytest.approx(0.014722, rel=1e-3)
+
+
+@pytest.mark.parametrize("logs, least, margin", [
+    (["sample_reaching_log.txt", "sample_high_log.txt"], "sample_1", 8.4e-3),
+    (["sample_high_log.txt", "sample_reaching_log.txt"], "sample_2", 8.4e-3),
+])
+def test_a_margin_over_the_reach_voltage_is_positive(tmp_path, logs, least, margin):
+    summary = benchrun.mc_summary(benchrun.sample_figures(samples_folder(tmp_path, logs), 2), 1.10)
+    assert summary["least_run"].endswith(least)
+    assert summary["margin"] == pytest.approx(margin)
+    assert summary["reaching"] == 2
+
+
+def test_the_report_gives_every_figure(tmp_path):
+    logs = ["sample_reaching_log.txt", "sample_short_log.txt"]
+    summary = benchrun.mc_summary(benchrun.sample_figures(samples_folder(tmp_path, logs), 2), 1.10)
+    text = benchrun.mc_report(summary, "mismatch_yield", "ss_0", 0.40, None)
+    assert "| Least sample | 1.09268 V |" in text
+    assert "| Least sample's run | tt_27_vin_0.4_sample_2 |" in text
+    assert "| Samples reaching 1.1 V | 1 of 2 |" in text
+    assert "| Least sample's margin over 1.1 V | -7.32 mV |" in text
+    assert "at ss_0, VIN 0.4 V" in text
+
+
+@pytest.mark.parametrize("log, message", [("sample_unsettled_log.txt", "printed no vout"),
+                                          ("sample_garbled_log.txt", "printed as '1.10.84e")])
+def test_a_sample_with_a_missing_or_garbled_figure_fails(tmp_path, log, message):
+    out = samples_folder(tmp_path, ["sample_reaching_log.txt", log])
+    with pytest.raises(BenchRunError, match=message):
+        benchrun.sample_figures(out, 2)
+
+
+def test_a_missing_sample_fails(tmp_path):
+    out = samples_folder(tmp_path, ["sample_reaching_log.txt", "sample_high_log.txt"])
+    with pytest.raises(BenchRunError, match="2 runs, not the 3 samples"):
+        benchrun.sample_figures(out, 3)
+
+
+def test_a_reach_that_disagrees_with_the_limits_file_fails(tmp_path):
+    out = samples_folder(tmp_path, ["sample_reaching_log.txt", "sample_wrong_reach_log.txt"])
+    with pytest.raises(BenchRunError, match="disagrees with vreach 1.1 V"):
+        benchrun.mc_summary(benchrun.sample_figures(out, 2), 1.10)
+
+
+@pytest.mark.parametrize("log, message", [("load_nan_log.txt", "pin is printed as 'nan'"),
+                                          ("load_twice_log.txt", "pin is printed 2 times")])
+def test_a_figure_printed_as_nan_or_twice_fails(log, message):
+    with pytest.raises(BenchRunError, match=message):
+        benchrun.printed(RUNS / log, "pin")
+
+
+def test_mc_takes_a_locked_corner_only(capsys):
+    assert main(["mc", "--runs", "2", "--corner", "ss", "--temp", "27"]) == 1
+    assert "no locked corner has process 'ss' at 27 C" in capsys.readouterr().err
+    assert main(["mc", "--runs", "2", "--temp", "0"]) == 1
+    assert "--temp needs --corner" in capsys.readouterr().err

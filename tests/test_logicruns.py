@@ -196,3 +196,20 @@ def test_leakage_is_the_return_to_vss_less_the_inputs():
     assert logicruns.leakage(currents) == pytest.approx(145e-12)
     with pytest.raises(KeyError):
         logicruns.leakage({"i(vlog)": -1e-10})
+
+
+# CONTROL CURRENT AGAINST THE MODEL
+
+@pytest.mark.parametrize("extracted, holds", [(109.9, True), (110.1, False), (90.1, True), (89.9, False)])
+def test_control_band_is_sharp_both_ways(extracted, holds):
+    from amapump.logicruns import control_verdict
+    ratio, verdict = control_verdict(extracted * 1e-9, 100e-9)
+    assert ratio == pytest.approx(extracted / 100)
+    assert verdict is holds
+
+
+@pytest.mark.parametrize("extracted, predicted", [(float("nan"), 1e-7), (1e-7, 0.0), (-1e-7, 1e-7), (1e-7, float("inf"))])
+def test_control_band_refuses_a_figure_it_cannot_read(extracted, predicted):
+    from amapump.logicruns import control_verdict
+    assert control_verdict(extracted, predicted)[1] is False
+

@@ -9,19 +9,24 @@ from amapump.design import load_topology
 from amapump.losses import Candidates, Devices, Model, ModelError, ideal_stress
 from amapump.spec import load
 
-from synthetic_devices import CORNER, table
+from synthetic_devices import CORNER, control_table, table
 
 SWITCHES = 12
 
 
 @pytest.fixture(scope="module")
-def spec(root):
-    quiet = {"logic_gates": 0, "wiring_ff_per_gate": 0.0, "phase_bus_ff": 0.0, "clock_input_gates": 0}
-    return replace(load(root / "specs" / "indoor_pump.yaml"), control=quiet, dead_time_s=0.0, boost_wiring_f=0.0)
+def spec(root, tmp_path_factory):
+    # a storage capacitor this large leaves no ripple on the bench's output
+    quiet = control_table(tmp_path_factory.mktemp("control") / "quiet.json", load_topology("series_parallel"))
+    return replace(load(root / "specs" / "indoor_pump.yaml"), control_table_path=quiet, dead_time_s=0.0,
+                   storage_f=1.0)
 
 
-def model_of(spec, **physics):
-    return Model(spec, load_topology("series_parallel"), Devices(table(**physics), [CORNER]))
+def model_of(spec, bottom=0.0, top=0.0, parallel=0.0, clock_gates=0.0, **physics):
+    path = spec.control_table_path.with_name(f"plates_{bottom}_{top}_{parallel}_{clock_gates}.json")
+    plates = control_table(path, load_topology("series_parallel"), bottom, top, parallel, clock_gates)
+    return Model(replace(spec, control_table_path=plates), load_topology("series_parallel"),
+                 Devices(table(**physics), [CORNER]))
 
 
 def one_sizing(units=180, clock=100e3, fingers=1):
@@ -75,9 +80,7 @@ def test_gate_charge_is_drawn_once_a_period_for_each_toggling_switch(spec):
 
 def test_clock_input_power_against_a_hand_calculation(spec):
     # one unit inverter on CLK: nfet and pfet gates of 1 fF/V each, swung to the rail every period
-    control = dict(spec.control, clock_input_gates=1)
-    model = Model(replace(spec, control=control), load_topology("series_parallel"),
-                  Devices(table(gate_f=1e-15), [CORNER]))
+    model = model_of(spec, clock_gates=1.0, gate_f=1e-15)
     point = model.operate(one_sizing(), 3, 0.45, 1.2, np.array([100e3]))
     assert point["clock_power"][0, 0] == pytest.approx(2e-15 * 1.2 ** 2 * 100e3, rel=1e-6)
 

@@ -6,6 +6,8 @@ sources, so plates, wiring and control charge are set to zero in the model.
 
 import re
 import subprocess
+import tempfile
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -16,6 +18,8 @@ from amapump.devices import load_table
 from amapump.losses import Candidates, Devices, Model
 from amapump.netlist import netlists
 from amapump.spec import load as load_spec
+
+from synthetic_devices import control_table
 
 
 DEAD = 20e-9
@@ -73,11 +77,12 @@ def bare_model(spec, design, table, corner):
     """The loss model without plates, wiring or control, and with every boost at its full share."""
     from dataclasses import replace
 
-    quiet = {"logic_gates": 0, "wiring_ff_per_gate": 0.0, "phase_bus_ff": 0.0, "clock_input_gates": 0}
-    spec = replace(spec, control=quiet, boost_wiring_f=0.0, dead_time_s=DEAD + EDGE)
+    topology = load_topology(design.topology["name"])
+    quiet = control_table(Path(tempfile.mkdtemp()) / "quiet.json", topology)
+    spec = replace(spec, control_table_path=quiet, dead_time_s=DEAD + EDGE, storage_f=1.0)
     devices = Devices(table, [corner])
     devices.bottom_ratio = devices.top_ratio = devices.parallel_ratio = 0.0
-    model = Model(spec, load_topology(design.topology["name"]), devices)
+    model = Model(spec, topology, devices, plates=False)
     sizes = [model.tables[i].index[(s.w_um, s.l_um)] for i, s in enumerate(design.switches)]
     count = len(design.switches)
     candidates = Candidates(np.array([[units for _, units in design.capacitors]]), np.array([design.clock_hz]),

@@ -47,21 +47,38 @@ def test_clear_sizing_has_no_shortfall(space):
     assert objective[0] == pytest.approx(0.45)
 
 
-@pytest.mark.parametrize("key, field, just_in, just_out", [
-    (("load", 3, 0.45, 1e-7), "vout", 1.2201, 1.2199),          # vout_ratio3: 1.20 V + 20 mV
-    (("load", 3, 0.45, 1e-7), "efficiency", 0.3501, 0.3499),    # efficiency_ratio3: 35 %
-    (("load", 3, 0.40, 1e-7), "vout", 1.1201, 1.1199),          # mismatch_yield: 1.10 V + 20 mV
-    (("disabled", 0.3), None, 2.499e-9, 2.501e-9),               # reverse_leakage: half of 5 nA
+@pytest.mark.parametrize("key, field, corner, just_in, just_out", [
+    (("load", 3, 0.45, 1e-7), "vout", 1, 1.2201, 1.2199),          # vout_ratio3: 1.20 V + 20 mV
+    (("load", 3, 0.45, 1e-7), "efficiency", 1, 0.3501, 0.3499),    # efficiency_ratio3: 35 %
+    (("load", 3, 0.40, 1e-7), "vout", 0, 1.1181, 1.1179),          # mismatch_yield at tt_27: 1.10 V + 18 mV
+    (("disabled", 0.3), None, 1, 2.499e-9, 2.501e-9),               # reverse_leakage: half of 5 nA
 ])
-def test_each_limit_is_sharp_at_one_corner(space, key, field, just_in, just_out):
+def test_each_limit_is_sharp_at_one_corner(space, key, field, corner, just_in, just_out):
     for value, short in ((just_in, False), (just_out, True)):
         found = passing(space.spec)
         target = found[key] if field is None else found[key][field]
-        target[0, 1] = value
+        target[0, corner] = value
         assert (total(space, found) > 0) is short, (key, field, value)
 
 
-# sized against 95 % of the limit while the logic strip and the wiring are estimates
+def test_a_row_binds_only_at_its_own_corners(space):
+    # the mismatch row names tt_27, so a low reach at ss_0 costs nothing
+    assert space.spec.row("mismatch_yield").corners == ("tt_27",)
+    found = passing(space.spec)
+    found[("load", 3, 0.40, 1e-7)]["vout"][0, 1] = 1.0
+    assert total(space, found) == 0.0
+
+
+def test_a_row_naming_a_corner_the_sizing_does_not_run_fails(space):
+    from dataclasses import replace
+    rows = tuple(replace(row, corners=("nokit_27",)) if row.name == "mismatch_yield" else row
+                 for row in space.spec.rows)
+    odd = SimpleNamespace(spec=replace(space.spec, rows=rows), model=space.model)
+    with pytest.raises(ValueError, match="nokit_27"):
+        shortfalls(odd, passing(odd.spec))
+
+
+# sized against 95 % of the limit, because the search takes the logic strip's outline as an estimate
 @pytest.mark.parametrize("area, short", [(94999.0, False), (95001.0, True)])
 def test_area_limit_is_sharp(space, area, short):
     found = passing(space.spec)

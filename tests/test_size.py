@@ -88,8 +88,9 @@ def test_design_points_bind_the_ratio4_parts(committed):
     shrunk[space.position["C3.columns"]] = space.variables[space.position["C3.columns"]].low
     found = optimise.figures(space, np.stack([x, shrunk]))
     held = found[("held", "ratio4_dim")]
-    assert np.all(held["net"][0] >= 100e-9)
-    assert np.any(held["net"][1] < 100e-9)
+    least = next(point.min_net_a for point in space.spec.design_points if point.name == "ratio4_dim")
+    assert np.all(held["net"][0] >= least)
+    assert np.any(held["net"][1] < least)
     binding = found[("load", 3, 0.45, 1e-7)]
     assert binding["vout"][1] == pytest.approx(binding["vout"][0], abs=1e-3)
     assert optimise.shortfalls(space, found)[0][1] > 0
@@ -113,7 +114,10 @@ def test_predicted_faults_cut_as_their_patches_do(committed, root):
     space, design, x = committed
     faults = fault_predictions(space, x, [(load, clock) for load, clock in design.load_clocks])
     halved = re.search(r'^\+\s*"C1": (\d+),', (root / "tests" / "faults" / "half_c1.patch").read_text(), re.M)
-    assert faults["half_c1_units"] == (286, int(halved.group(1)))
-    tenth = re.search(r'^\+\s*"l_um": ([0-9.]+),', (root / "tests" / "faults" / "tenth_s_out.patch").read_text(), re.M)
+    assert faults["half_c1_units"] == (dict(design.capacitors)["C1"], int(halved.group(1)))
+    text = (root / "tests" / "faults" / "tenth_s_out.patch").read_text()
     name, w, l, fingers, new_w, new_l, new_fingers, *_ = faults["tenth_s_out_size"]
-    assert (name, new_w, new_l, new_fingers) == ("S_out2", w, float(tenth.group(1)), 1)
+    patched = {key: float(value) for key, value in re.findall(r'^\+\s*"(w_um|l_um|fingers)": ([0-9.]+),?$', text, re.M)}
+    assert patched, "the patch changes no size of S_out2"
+    assert name == "S_out2"
+    assert (patched.get("w_um", w), patched.get("l_um", l), patched.get("fingers", fingers)) == (new_w, new_l, new_fingers)

@@ -84,3 +84,12 @@ def test_sizing_corners_hold_every_locked_corner(root):
         sizing_corners(spec, ["ss", "ff"], [0, 27, 60])
     with pytest.raises(SpecError, match="sf is not among the locked corners"):
         sizing_corners(spec, ["tt", "ss", "ff", "sf"], [0, 27, 60])
+
+
+def test_spec_refuses_garbled_row_corners_and_bench(root, tmp_path):
+    with pytest.raises(SpecError, match="list of corner names"):
+        load(variant(root, tmp_path, lambda d: d["rows"]["mismatch_yield"].update(corners="tt_27")))
+    with pytest.raises(SpecError, match="lacks storage_f"):
+        load(variant(root, tmp_path, lambda d: d.update(bench={})))
+    with pytest.raises(SpecError, match="storage_f must be a number"):
+        load(variant(root, tmp_path, lambda d: d.update(bench={"storage_f": "20p"})))

@@ -15,16 +15,18 @@ from .chargeflow import conduction
 from .corners import model_lines
 from .design import DesignError
 
-# Pin may differ from both references by the control current, which the drawn strip takes at up
-# to twice the model's and which carries about a quarter of the input power at the binding point.
-# Pout moves only with Vout, which the plate drop and that control current shift by a few percent.
+# The ideal-phase run carries the model's control current as a plain load and drives the gates from
+# ideal sources, so its Pin leaves out the boost charge drawn from VIN; 35 % still catches a factor of 2.
+# Pout moves only with Vout, which the plate drop and the control current shift by a few percent.
 # Ileak is the disabled stage's leakage plus the logic strip's, each run alone, and they share no
 # path but the boost cells' far terminals.
 TOLERANCE = {"pin": 0.35, "pout": 0.10, "ileak": 0.25}
-UNITS = {"pin": "nW", "pout": "nW", "ileak": "nA"}
+BAND = {"vout": 0.010, "efficiency": 2.0}      # V, and percentage points
+UNITS = {"pin": "nW", "pout": "nW", "ileak": "nA", "vout": "V", "efficiency": "%"}
+SHOWN = {"vout": (1e3, "mV"), "efficiency": (1.0, "points")}     # scale and unit of a difference
+PLACES = {"vout": 4, "efficiency": 2}          # decimals of a load point in the report
 LEAK_CORNER = "ff_60"
 LEAK_VIN = 0.0
-STORAGE_F = 20e-12             # as in the load bench
 SETTLE_PERIODS = 10
 WINDOW_PERIODS = 10
 STEPS_PER_PERIOD = 200
@@ -56,6 +58,26 @@ class Comparison:
         # a reference or bench value of the wrong sign fails however close it lies
         return (self.bench > 0 and self.reference > 0
                 and abs(self.bench - self.reference) <= self.tolerance * self.reference)
+
+
+@dataclass(frozen=True)
+class Band:
+    """A bench figure against its prediction, within an absolute band in the figure's own unit."""
+    figure: str
+    where: str
+    bench: float
+    reference: float
+    against: str
+    band: float
+    point: str                 # corner and load, the end of its key
+
+    @property
+    def difference(self):
+        return self.bench - self.reference
+
+    @property
+    def holds(self):
+        return abs(self.bench - self.reference) <= self.band
 
 
 # THE BENCH'S OWN FIGURES
@@ -164,7 +186,7 @@ def _stage_lines(design, folder):
     return lines
 
 
-def ideal_load_run(design, corner, netlists, work, ratio, vin, iload, control, start, dead):
+def ideal_load_run(design, corner, netlists, work, ratio, vin, iload, control, start, dead, storage_f):
     """Pin and Pout of the stage driven by ideal phases, loaded by iload plus the model's control current."""
     clock = load_clock(design, iload)
     period = 1.0 / clock
@@ -177,7 +199,7 @@ def ideal_load_run(design, corner, netlists, work, ratio, vin, iload, control, s
     lines += _stage_lines(design, Path(netlists))
     # input charge integrated inside the simulation, 1 V for 1 nC, as in the load bench
     lines += [f"VIN vin 0 {vin:g}", "FQIN 0 qin VIN -1", "CQIN qin 0 1n", "RQIN qin 0 1e15",
-              f"CSTORE vout 0 {STORAGE_F:g}", f"ILOAD vout 0 {iload + control:.6g}",
+              f"CSTORE vout 0 {storage_f:g}", f"ILOAD vout 0 {iload + control:.6g}",
               f"VPA pa 0 PULSE(0 1 {period / 2 + dead:.9g} {EDGE_S:g} {EDGE_S:g} {high:.9g} {period:.9g})",
               f"VPB pb 0 PULSE(0 1 {period + dead:.9g} {EDGE_S:g} {EDGE_S:g} {high:.9g} {period:.9g})"]
     for switch in design.switches:
@@ -277,6 +299,63 @@ def disabled_leakage(design, corner, netlists, work, vin):
     return -stage["vout"], -strip["vout"]
 
 
+# PREDICTED LOAD POINTS
+
+def efficiency_rows(spec):
+    """The rows predicted as efficiency, the binding one first, each with its ratio, VIN and load."""
+    rows = [row for row in spec.rows if row.predict == "efficiency"]
+    binding = [row for row in rows if not row.stretch]
+    light = [row for row in rows if row.stretch]
+    if not binding or not light:
+        raise CompareError(f"specification {spec.name} lacks a binding or a stretch efficiency row")
+    points = []
+    for row in binding + light:
+        try:
+            points.append((row, int(row.at["ratio"]), float(row.at["vin"]), float(row.at["iload"])))
+        except (KeyError, TypeError, ValueError):
+            raise CompareError(f"row {row.name} is not at one ratio, VIN and iload ({row.at})") from None
+    return points
+
+
+def predicted_points(design, spec, load_runs, kind):
+    """Vout and efficiency of the load bench at every locked corner and efficiency row, against the model."""
+    points = efficiency_rows(spec)
+
+    # BENCH RUNS
+    benches = {}
+    for corner in spec.corners:
+        for row, *_ in points:
+            folder = run_folder(load_runs, corner.name, row.at)
+            benches[corner.name, row.name] = bench_figures(folder, ["vout", "efficiency"])
+            found = netlist_kind(folder, design)
+            if found != kind:
+                raise CompareError(f"{folder} was run on the {found} netlist, the other runs on the {kind} one")
+
+    # PREDICTIONS
+    results = []
+    for corner in spec.corners:
+        try:
+            model, candidates = sized_model(design, spec, corner, plates=kind == "extracted")
+        except BenchParameterError as error:
+            raise CompareError(str(error)) from None
+        for row, ratio, vin, iload in points:
+            try:
+                figures = load_point(model, candidates, design, ratio, vin, iload)
+            except BenchParameterError as error:
+                raise CompareError(f"{corner.name}: {error}") from None
+            bench = benches[corner.name, row.name]
+            where = f"{corner.name}, VIN {vin:g} V, {iload * 1e9:g} nA, ratio {ratio}"
+            point = f"{corner.name}:{iload * 1e9:g}n"
+            results += [Band("vout", where, bench["vout"], figures["vout"], "sizing model", BAND["vout"], point),
+                        Band("efficiency", where, bench["efficiency"], 100 * figures["efficiency"], "sizing model",
+                             BAND["efficiency"], point)]
+    keys = [key(item) for item in results]
+    repeated = sorted({name for name in keys if keys.count(name) > 1})
+    if repeated:
+        raise CompareError(f"two efficiency rows share the load point of {', '.join(repeated)}")
+    return results
+
+
 # THE COMPARISON
 
 def compare(design, spec, load_runs, leak_runs, netlists, work):
@@ -306,18 +385,20 @@ def compare(design, spec, load_runs, leak_runs, netlists, work):
         raise CompareError("the load and leak runs were made on different netlists")
     kind = kinds.pop()
     folder = Path(netlists[kind])
+    bands = predicted_points(design, spec, load_runs, kind)
 
     try:
         model, candidates = sized_model(design, spec, typical, plates=kind == "extracted")
         figures = load_point(model, candidates, design, ratio, vin, iload)
-        capacitance = {name: units * float(model.unit_c[0]) for name, units in design.capacitors}
+        unit_c = dict(zip(model.capacitors, model.unit_c[0]))
+        capacitance = {name: units * float(unit_c[name]) for name, units in design.capacitors}
         start = start_voltages(design, figures, capacitance, ratio, vin, iload)
     except BenchParameterError as error:
         raise CompareError(str(error)) from None
 
     where = f"{typical.name}, VIN {vin:g} V, {iload * 1e9:g} nA, ratio {ratio}"
     pin, pout = ideal_load_run(design, typical, folder, Path(work), ratio, vin, iload, figures["control"], start,
-                               spec.dead_time_s)
+                               spec.dead_time_s, spec.storage_f)
     stage, strip = disabled_leakage(design, hot, folder, Path(work), float(leak_vin[0]))
     results = [
         Comparison("pin", where, load["pin"], figures["pin"] * 1e9, "sizing model", TOLERANCE["pin"]),
@@ -326,6 +407,7 @@ def compare(design, spec, load_runs, leak_runs, netlists, work):
         Comparison("pout", where, load["pout"], pout * 1e9, "ideal phases", TOLERANCE["pout"]),
         Comparison("ileak", f"{hot.name}, VIN {float(leak_vin[0]):g} V", leak["ileak"], (stage + strip) * 1e9,
                    "disabled stage and logic strip", TOLERANCE["ileak"]),
+        *bands,
     ]
     notes = [f"netlist: {kind}", f"model control current: {figures['control'] * 1e9:.1f} nA",
              f"disabled stage: {stage * 1e9:.4g} nA, logic strip alone: {strip * 1e9:.4g} nA"]
@@ -335,9 +417,14 @@ def compare(design, spec, load_runs, leak_runs, netlists, work):
 # LISTED MISSES
 # A comparison that fails for a reason the project lists stands in signoff/pending as
 # compare:FIGURE:AGAINST, and is printed but fails nothing; once it holds, the row must go.
+# A predicted load point adds its corner and load (compare:vout:sizing_model:ss_0:10n), so
+# each can be listed alone.
 
 def key(item):
-    return f"compare:{item.figure}:{item.against.replace(' ', '_')}"
+    words = ["compare", item.figure, item.against.replace(" ", "_")]
+    if isinstance(item, Band):
+        words.append(item.point)
+    return ":".join(words)
 
 
 def listed_misses(path):
@@ -366,12 +453,42 @@ def verdicts(results, listed):
     return judged
 
 
+def _shown(item, value, form="g"):
+    scale, unit = SHOWN[item.figure]
+    return f"{scale * value:{form}} {unit}"
+
+
+def summary(item, verdict):
+    """One line of the command's output."""
+    if isinstance(item, Band):
+        unit = UNITS[item.figure]
+        return (f"{item.figure} at {item.where}: bench {item.bench:.4g} {unit}, {item.against} "
+                f"{item.reference:.4g} {unit}, off by {_shown(item, item.difference, '+.3g')} "
+                f"within {_shown(item, item.band)}: {verdict}")
+    return (f"{item.figure} at {item.where}: bench {item.bench:.4g}, {item.against} {item.reference:.4g}, "
+            f"ratio {item.ratio:.3f} within {100 * item.tolerance:g} %: {verdict}")
+
+
 def report(results, notes, generator, listed=frozenset()):
+    judged = verdicts(results, listed)
     lines = ["# Bench figures against second references", "", f"Generated by `{generator}`.", "",
              "| Figure | Where | Unit | Bench | Reference | Against | Bench / reference | Tolerance | Verdict |",
              "|---|---|---|---:|---:|---|---:|---:|---|"]
-    for item, verdict, _ in verdicts(results, listed):
-        lines.append(f"| {item.figure} | {item.where} | {UNITS[item.figure]} | {item.bench:.4g} | {item.reference:.4g} | "
-                     f"{item.against} | {item.ratio:.3f} | {100 * item.tolerance:g} % | {verdict} |")
+    for item, verdict, _ in judged:
+        if not isinstance(item, Band):
+            lines.append(f"| {item.figure} | {item.where} | {UNITS[item.figure]} | {item.bench:.4g} | "
+                         f"{item.reference:.4g} | {item.against} | {item.ratio:.3f} | {100 * item.tolerance:g} % | "
+                         f"{verdict} |")
+    bands = [(item, verdict) for item, verdict, _ in judged if isinstance(item, Band)]
+    if bands:
+        lines += ["", "## Predicted load points", "",
+                  "The bands are absolute, and those of the efficiency are in percentage points.", "",
+                  "| Figure | Where | Unit | Bench | Prediction | Against | Bench - prediction | Band | Verdict |",
+                  "|---|---|---|---:|---:|---|---:|---:|---|"]
+        for item, verdict in bands:
+            places = PLACES[item.figure]
+            lines.append(f"| {item.figure} | {item.where} | {UNITS[item.figure]} | {item.bench:.{places}f} | "
+                         f"{item.reference:.{places}f} | {item.against} | {_shown(item, item.difference, '+.2f')} | "
+                         f"{_shown(item, item.band)} | {verdict} |")
     lines += ["", *[f"- {note}" for note in notes], ""]
     return "\n".join(lines)

@@ -35,7 +35,7 @@ def sized_model(design, spec, corner, plates=True):
     devices = Devices(load_table(spec.devices_path), [corner])
     if not plates:
         devices.bottom_ratio = devices.top_ratio = devices.parallel_ratio = 0.0
-    model = Model(spec, topology, devices)
+    model = Model(spec, topology, devices, plates=plates)
     x = Space(spec, topology, model).encode(design)
     if x is None:
         raise BenchParameterError(f"{design.name} lies off the search space of specification {spec.name}")
@@ -99,7 +99,8 @@ def predictions(design, spec):
             figures["vin"] = vin
             figures["drop_per_volt"] = (figures["plate_drop"] + figures["leak_drop"]) / vin
             result[(ratio, load)] = figures
-    capacitance = {name: units * float(model.unit_c[0]) for name, units in design.capacitors}
+    unit_c = dict(zip(model.capacitors, model.unit_c[0]))
+    capacitance = {name: units * float(unit_c[name]) for name, units in design.capacitors}
     return corner, result, capacitance
 
 

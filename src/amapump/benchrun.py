@@ -3,6 +3,7 @@
 import math
 import re
 import shutil
+import statistics
 import subprocess
 import time
 from pathlib import Path
@@ -13,6 +14,8 @@ from .design import DesignError, check_kit
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 POLL_S = 2.0
 FINISHED = re.compile(r"^No\. of Data Rows|^\s*\w+\s*=\s*\S+\s*$", re.M)
+ROW_LINE = re.compile(r"^row \S+, ")
+ROW_MEASURED = re.compile(r"^row \S+, (met|missed)( on the schematic)?: ")
 
 
 class BenchRunError(DesignError):
@@ -62,11 +65,18 @@ def finished_runs(folder):
     return done
 
 
-def simulate(config, benches, out, corner=None, samples=None, seed=None, at=None, progress=print, total=None):
-    """Run signoff sim and report each finished run as it appears; returns signoff's output."""
+def simulate(config, benches, out, corner=None, samples=None, seed=None, at=None, progress=print, total=None,
+             cores=None, misses_ok=False):
+    """Run signoff sim and report each finished run as it appears; returns signoff's output.
+
+    With misses_ok, a run that ended with every row measured and some missed
+    is returned as well, so that its figures can still be read.
+    """
     if shutil.which("signoff") is None:
         raise BenchRunError("signoff is not on PATH")
     command = ["signoff", "sim", str(config), *benches, "--out", str(out)]
+    if cores:
+        command += ["-j", str(cores)]
     if corner:
         command += ["--corner", corner]
     if samples is not None:
@@ -91,10 +101,25 @@ def simulate(config, benches, out, corner=None, samples=None, seed=None, at=None
                 seen = done
                 progress(f"{seen} of {total} runs done" if total else f"{seen} runs done")
     text = log.read_text(errors="replace")
-    if process.returncode:
+    if process.returncode and not (misses_ok and process.returncode == 1 and only_misses(text)):
         last = text.strip().splitlines()[-1] if text.strip() else "no output"
-        raise BenchRunError(f"signoff sim failed (exit {process.returncode}): {last}")
+        unmeasured = [line for line in text.splitlines() if ROW_LINE.match(line) and not ROW_MEASURED.match(line)]
+        raise BenchRunError(f"signoff sim failed (exit {process.returncode}): {(unmeasured or [last])[0]}")
     return text
+
+
+def only_misses(text):
+    """Whether signoff sim ended after measuring every row, so that its exit status is only a missed row."""
+    lines = text.splitlines()
+    rows = [line for line in lines if ROW_LINE.match(line)]
+    ended = any(line.startswith("Not a sign-off.") for line in lines)
+    return ended and bool(rows) and all(ROW_MEASURED.match(line) for line in rows)
+
+
+def missed_rows(text):
+    """The lines of signoff sim's output that report a missed row."""
+    matches = (ROW_MEASURED.match(line) for line in text.splitlines())
+    return [match.string for match in matches if match and match.group(1) == "missed"]
 
 
 def figures(out):
@@ -123,3 +148,105 @@ def table(runs, names):
         cells = [f"{found[name]:.5g}" if name in found else "-" for name in names]
         lines.append(f"| {run} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
+
+
+# ONE FIGURE OF A RUN
+
+def run_logs(out, bench):
+    """[(run folder's name, its ngspice log)] of one bench under out, in name order."""
+    return [(log.parent.name, log) for log in sorted(Path(out).glob(f"spec/{bench}/*/run.log"))]
+
+
+def printed(log, name):
+    """The value that a run's log prints once under name; a missing, repeated or unreadable one is an error."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise BenchRunError(f"{log} can't be read: {error.strerror}") from None
+    words = [match.group(2) for match in map(FIGURE_LINE.match, text.splitlines()) if match and match.group(1) == name]
+    if not words:
+        raise BenchRunError(f"{log}: the run printed no {name}")
+    if len(words) > 1:
+        raise BenchRunError(f"{log}: {name} is printed {len(words)} times")
+    try:
+        value = float(words[0])
+    except ValueError:
+        raise BenchRunError(f"{log}: {name} is printed as {words[0]!r}") from None
+    if not math.isfinite(value):
+        raise BenchRunError(f"{log}: {name} is printed as {words[0]!r}")
+    return value
+
+
+# MISMATCH SUMMARY
+
+def reach_row(limits_path, bench="mc"):
+    """(row name, reach voltage) of the one row of the limits file that judges BENCH.reach."""
+    rows = [row for row in read_limits(limits_path).get("spec", []) if row.get("figure") == f"{bench}.reach"]
+    if len(rows) != 1:
+        raise BenchRunError(f"{limits_path} has {len(rows)} rows with figure {bench}.reach, not one")
+    vreach = rows[0].get("at", {}).get("vreach")
+    if isinstance(vreach, bool) or not isinstance(vreach, (int, float)):
+        raise BenchRunError(f"{limits_path}: row {rows[0].get('name')} gives vreach as {vreach!r}, not one number")
+    return rows[0].get("name", f"{bench}.reach"), float(vreach)
+
+
+def sample_corner(limits_path, row_name):
+    """The corner that signoff draws a row's samples at: the row's own corners, or else the typical one."""
+    rows = [row for row in read_limits(limits_path).get("spec", []) if row.get("name") == row_name]
+    if rows and rows[0].get("corners"):
+        return ",".join(rows[0]["corners"])
+    typical = [corner.name for corner in locked_corners(limits_path) if corner.process == "tt"]
+    if not typical:
+        raise BenchRunError(f"{limits_path} has no typical corner")
+    return typical[0]
+
+
+def sample_figures(out, expected):
+    """[(run, vout, reach)] of the mc bench's runs under out; every one of the expected samples must print both."""
+    logs = run_logs(out, "mc")
+    if len(logs) != expected:
+        raise BenchRunError(f"{out}/spec/mc holds {len(logs)} runs, not the {expected} samples asked for")
+    samples = [(run, printed(log, "vout"), printed(log, "reach")) for run, log in logs]
+    for run, _, reach in samples:
+        if reach not in (0.0, 1.0):
+            raise BenchRunError(f"{run}: reach is printed as {reach:g}, not 0 or 1")
+    return samples
+
+
+def mc_summary(samples, vreach):
+    """Least sample, mean, sigma, the count reaching vreach and the least sample's margin over it."""
+    if len(samples) < 2:
+        raise BenchRunError(f"{len(samples)} samples: a summary needs 2 or more")
+
+    # the bench and the limits file must agree on the reach voltage
+    for run, vout, reach in samples:
+        if (vout >= vreach) != (reach == 1.0):
+            raise BenchRunError(f"{run}: reach {reach:g} at vout {vout:.6g} V disagrees with vreach {vreach:g} V "
+                                f"of the limits file")
+
+    least_run, least, _ = min(samples, key=lambda sample: sample[1])
+    outputs = [vout for _, vout, _ in samples]
+    return {"count": len(samples), "least_run": least_run, "least": least, "mean": statistics.fmean(outputs),
+            "sigma": statistics.stdev(outputs), "reaching": sum(reach == 1.0 for *_, reach in samples),
+            "vreach": vreach, "margin": least - vreach}
+
+
+def mc_report(summary, row, corner, vin, seed):
+    """The summary as markdown."""
+    draw = f"seed {seed}" if seed is not None else "signoff's own seeds"
+    lines = [
+        "# Mismatch samples",
+        "",
+        f"{summary['count']} samples of the mc bench at {corner}, VIN {vin:g} V, {draw}, judged against "
+        f"vreach {summary['vreach']:g} V of row {row}.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Least sample | {summary['least']:.5f} V |",
+        f"| Least sample's run | {summary['least_run']} |",
+        f"| Mean | {summary['mean']:.5f} V |",
+        f"| Sigma | {1e3 * summary['sigma']:.3f} mV |",
+        f"| Samples reaching {summary['vreach']:g} V | {summary['reaching']} of {summary['count']} |",
+        f"| Least sample's margin over {summary['vreach']:g} V | {1e3 * summary['margin']:+.2f} mV |",
+    ]
+    return "\n".join(lines) + "\n"

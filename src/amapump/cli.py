@@ -154,9 +154,26 @@ def bench_compare(args):
     for path in _write_all(args.output, {"report.md": compare.report(results, notes, generator, listed).encode()}):
         print(f"wrote {path}")
     for item, verdict, _ in judged:
-        print(f"{item.figure} at {item.where}: bench {item.bench:.4g}, {item.against} {item.reference:.4g}, "
-              f"ratio {item.ratio:.3f} within {100 * item.tolerance:g} %: {verdict}")
+        print(compare.summary(item, verdict))
     return 1 if any(fails for *_, fails in judged) else 0
+
+
+def control_table(args):
+    import json
+
+    from . import control
+    from .spec import load as load_spec
+
+    design = load(args.design)
+    spec = load_spec(args.spec)
+    try:
+        devices = json.loads(spec.devices_path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{spec.devices_path} is missing; run make characterise") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise DesignError(f"{spec.devices_path} can't be read: {error}") from None
+    table = control.build_table(design, args.extracted, devices, f"amapump control-table {args.design}")
+    print(f"wrote {control.write_table(table, args.output)}")
 
 
 BENCH_FIGURES = {"load": ["vout", "efficiency", "pin", "pout", "pclk", "ictrl"], "leak": ["ileak"],
@@ -186,10 +203,79 @@ def bench(args):
 
 
 def mc(args):
+    from . import benchrun
+
     if args.runs < 2:
         raise DesignError(f"--runs {args.runs}: a mismatch run needs 2 samples or more")
-    return _bench_runs(args, ["mc"], Path(args.output), samples=args.runs, seed=args.seed, at={"vin": args.vin},
-                       total=args.runs)
+    if args.temp is not None and not args.corner:
+        raise DesignError("--temp needs --corner, the process to take it at")
+    corner = benchrun.corner_name(args.limits, args.corner, args.temp) if args.corner else None
+    row, vreach = benchrun.reach_row(args.limits)
+    design = load(args.design)
+    benchrun.check_build(".", design)
+
+    # a missed yield row still leaves every sample's figures, and the summary is made from them
+    out = Path(args.output)
+    text = benchrun.simulate(args.config, ["mc"], out, corner=corner, samples=args.runs, seed=args.seed,
+                             at={"vin": args.vin}, progress=print, total=args.runs, misses_ok=True)
+    for line in text.splitlines():
+        if line.startswith(("row ", "SIGNOFF", "Not a sign-off")):
+            print(line)
+    print(benchrun.table(benchrun.figures(out), BENCH_FIGURES["mc"]))
+
+    summary = benchrun.mc_summary(benchrun.sample_figures(out, args.runs), vreach)
+    report = benchrun.mc_report(summary, row, corner or benchrun.sample_corner(args.limits, row), args.vin, args.seed)
+    print(report, end="")
+    for path in _write_all(out, {"summary.md": report.encode()}):
+        print(f"wrote {path}")
+    return 1 if benchrun.missed_rows(text) else 0
+
+
+def _predicted_shift(design, spec_path, limits, corner_name, conditions):
+    """Volts from the bench parameter file's steady state (the typical corner's) to the model's at this corner."""
+    from .bench_parameters import load_point as model_point, sized_model
+    from .spec import load as load_spec
+
+    spec = load_spec(spec_path)
+    corners = {corner.name: corner for corner in spec.corners}
+    if corner_name not in corners:
+        raise DesignError(f"the specification has no corner {corner_name}")
+    ratio, vin, iload = int(conditions["ratio"]), float(conditions["vin"]), float(conditions["iload"])
+    here = model_point(*sized_model(design, spec, corners[corner_name]), design, ratio, vin, iload)
+    typical = model_point(*sized_model(design, spec, spec.corners[0]), design, ratio, vin, iload)
+    return here["vout"] - typical["vout"]
+
+
+def settle(args):
+    import time
+
+    from . import benchrun
+    from . import settle as check
+
+    if args.offset <= 0 or args.tolerance <= 0:
+        raise DesignError("--offset and --tolerance take volts above 0")
+    corner = benchrun.corner_name(args.limits, args.corner, args.temp)
+    conditions = check.row_conditions(args.limits, args.row)
+    design = load(args.design)
+    benchrun.check_build(".", design)
+
+    # an earlier report must not stand for this run if it ends early
+    report_path = Path(args.output) / "report.md"
+    report_path.unlink(missing_ok=True)
+    began = time.monotonic()
+    base = _predicted_shift(design, args.spec, args.limits, corner, conditions)
+    print(f"the model's steady state at {corner} lies {1e3 * base:+.1f} mV from the bench parameter file's")
+    starts = check.run_starts(args.config, corner, conditions, args.offset, args.work, args.jobs,
+                              progress=lambda line: print(line, flush=True), base=base)
+    verdicts, passed = check.judge(starts, args.tolerance)
+    generator = (f"amapump settle --corner {corner} --row {args.row} --offset {args.offset:g} "
+                 f"--tolerance {args.tolerance:g}")
+    text = check.report(verdicts, passed, corner, args.row, conditions, args.offset, args.tolerance, generator)
+    print(text, end="")
+    for path in _write_all(args.output, {"report.md": text.encode()}):
+        print(f"wrote {path}")
+    print(f"the three starts took {time.monotonic() - began:.0f} s")
+    return 0 if passed else 1
 
 
 def stress(args):
@@ -287,6 +373,13 @@ def parser():
     command.add_argument("-o", "--output", default="build/size")
     command.set_defaults(run=size)
 
+    command = commands.add_parser("control-table", help="the control logic's switched loads, from the extracted pump")
+    command.add_argument("design")
+    command.add_argument("--spec", default="specs/indoor_pump.yaml", help="the specification that names the device table")
+    command.add_argument("--extracted", default="build/extracted")
+    command.add_argument("-o", "--output", default="data/control/indoor_pump.json")
+    command.set_defaults(run=control_table)
+
     command = commands.add_parser("bench-compare", help="load and leak bench figures against the model and a second run")
     command.add_argument("design")
     command.add_argument("--spec", default="specs/indoor_pump.yaml")
@@ -313,10 +406,28 @@ def parser():
     command.add_argument("--runs", type=int, default=40)
     command.add_argument("--seed", type=int, help="another draw of samples than signoff's own")
     command.add_argument("--vin", type=float, default=0.40)
+    command.add_argument("--corner", help="a process (tt, ss, ff) or a locked corner's name; the row's own when not given")
+    command.add_argument("--temp", type=float, help="with a process, the corner's temperature in C")
     command.add_argument("--design", default="designs/indoor_pump.json")
     command.add_argument("--config", default="signoff/indoor_pump.toml")
+    command.add_argument("--limits", default="signoff/indoor_pump.limits.toml")
     command.add_argument("-o", "--output", default="build/mc")
     command.set_defaults(run=mc)
+
+    command = commands.add_parser("settle", help="the load bench started above and below the predicted steady state")
+    command.add_argument("--corner", default="ss_0", help="a process (tt, ss, ff) or a locked corner's name")
+    command.add_argument("--temp", type=float, help="with a process, the corner's temperature in C")
+    command.add_argument("--row", default="vout_ratio3", help="the load.vout row whose conditions the runs take")
+    command.add_argument("--offset", type=float, default=0.1, help="V above and below the predicted VOUT")
+    command.add_argument("--tolerance", type=float, default=3e-3, help="V that either start may end from the predicted one")
+    command.add_argument("--spec", default="specs/indoor_pump.yaml", help="whose model gives the corner's steady state")
+    command.add_argument("--jobs", type=int, default=3, help="starts run at once, one ngspice thread each")
+    command.add_argument("--design", default="designs/indoor_pump.json")
+    command.add_argument("--config", default="signoff/indoor_pump.toml")
+    command.add_argument("--limits", default="signoff/indoor_pump.limits.toml")
+    command.add_argument("--work", default="build/settle", help="a signoff sim folder for each start")
+    command.add_argument("-o", "--output", default="build/settle")
+    command.set_defaults(run=settle)
 
     command = commands.add_parser("logic-runs", help="transistor-level runs of the extracted logic strip")
     command.add_argument("design")

@@ -1,5 +1,6 @@
 """Transistor-level runs of the extracted logic strip driving the extracted switch strip and array."""
 
+import math
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +20,7 @@ RAILS = (0.9, 1.2, 1.8)
 EDGE_S = 1e-9                  # CLK edges
 MAX_STEP_S = 1e-9              # time step ceiling, so every switching edge is resolved to 1 ns or better
 CONDUCTS_V = 0.3               # gate overdrive past which a switch counts as conducting
+CONTROL_BAND = 0.10            # the sizing model against the extracted strip and top wiring
 # VIN of each ratio in the dead-time runs at each rail: N x VIN at or above the rail
 # sources whose currents the leakage run reads: the strip's supply, its return and its inputs
 LEAK_SOURCES = ("vlog", "vss", "ven", "vclk", "vr1", "vr0")
@@ -406,6 +408,39 @@ def predicted_control(spec_path, design, corner, ratio, vin, vout):
     return float(np.atleast_2d(point["control"])[0, index])
 
 
+def control_verdict(extracted, predicted):
+    """Extracted over predicted control current, and whether it lies within the band."""
+    if not (math.isfinite(extracted) and math.isfinite(predicted)) or extracted <= 0 or predicted <= 0:
+        return float("nan"), False
+    ratio = extracted / predicted
+    return ratio, abs(ratio - 1) <= CONTROL_BAND
+
+
+def top_wiring_current(design, extracted_dir, ratio, vin, vout):
+    """A of the top cell's own wiring on the gates that switch at a ratio, at C x V x f.
+
+    A gate's wiring in the extracted pump less what the two strips' own extractions
+    hold on it; a boosted gate swings to VIN + VOUT.
+    """
+    from .control import read_extracted
+    folder = Path(extracted_dir)
+    flat = read_extracted(folder / f"{design.name}.spice").wiring
+    strip = read_extracted(folder / f"{design.cell('logic_strip')}.spice").wiring
+    switches = read_extracted(folder / f"{design.cell('switch_strip')}.spice").wiring
+    phases = conduction(design.topology)
+    drives = {s["name"]: s.get("drive") for s in design.topology["switches"]}
+    total = 0.0
+    for switch in design.switches:
+        if phases[switch.name].get(ratio, set()) not in ({"A"}, {"B"}):
+            continue
+        if switch.gate.lower() not in flat:
+            raise RunError(f"the extracted pump has no wiring on {switch.gate}")
+        top = flat[switch.gate.lower()] - strip.get(switch.gate, 0.0) - switches.get(switch.gate, 0.0)
+        swing = vout + vin if drives[switch.name] == "boost" else vout
+        total += top * swing * design.clock_hz
+    return total
+
+
 # REPORT
 
 def _ns(value):
@@ -489,15 +524,21 @@ def report(design, runs, outputs, spec, spec_path, generator, extracted_dir=None
         measured = average_current(outputs[run.name], "i(vlog)", end - period, end)
         corners = corner_table(limits)
         predicted = predicted_control(spec_path, design, corners["tt_27"], 3, 0.45, run.vout)
-        ratio = measured / predicted if predicted else float("inf")
+        if extracted_dir is None:
+            raise RunError("the control current needs the extracted pump for the top cell's gate wiring")
+        top = top_wiring_current(design, extracted_dir, 3, 0.45, run.vout)
+        ratio, holds = control_verdict(measured + top, predicted)
         lines += ["## Control current", "",
                   f"Mean current from VOUT into the logic strip over the last period at tt, 27 C, VIN 0.45 V, "
-                  f"ratio 3, VOUT held at {run.vout:g} V, against the sizing tool's control current at the "
-                  "same point.", "",
-                  "| Measured (nA) | Predicted (nA) | Measured / predicted |", "|---:|---:|---:|",
-                  f"| {measured * 1e9:.1f} | {predicted * 1e9:.1f} | {ratio:.2f} |", ""]
-        if not 0.5 <= ratio <= 2.0:
-            misses.append(f"control current {measured * 1e9:.1f} nA against {predicted * 1e9:.1f} nA predicted")
+                  f"ratio 3, VOUT held at {run.vout:g} V, and the top cell's gate wiring at C x V x f (a boosted "
+                  "gate swung to VIN + VOUT), against the sizing tool's control current at the same point.", "",
+                  "| Strip supply (nA) | Top-cell gate wiring (nA) | Sum (nA) | Predicted (nA) | Sum / predicted |",
+                  "|---:|---:|---:|---:|---:|",
+                  f"| {measured * 1e9:.1f} | {top * 1e9:.1f} | {(measured + top) * 1e9:.1f} | {predicted * 1e9:.1f} | "
+                  f"{ratio:.3f} |", ""]
+        if not holds:
+            misses.append(f"control current {(measured + top) * 1e9:.1f} nA against {predicted * 1e9:.1f} nA "
+                          f"predicted, outside {100 * CONTROL_BAND:g} %")
 
     leak = [r for r in runs if r.name.startswith("leak")]
     if leak:

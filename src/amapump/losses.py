@@ -2,7 +2,8 @@
 
 Every figure is an array over (candidate, corner). The conduction loss comes
 from the charge multipliers, the plate and leakage charges from the injection
-responses of the same analysis, and the control charge from the device tables.
+responses of the same analysis, and the control charge from the device tables
+and the extracted control logic's wiring (the control table).
 """
 
 import math
@@ -11,6 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import chargeflow
+from .control import load_table
 from .design import DesignError
 
 PHASES = ("A", "B")
@@ -208,20 +210,24 @@ class Candidates:
     fingers: np.ndarray        # (S, W)
     boost_side_um: np.ndarray  # (S, W) side of the boost capacitor; 0 where the switch has none
     driver_stages: np.ndarray  # (S, W) sum of the driver's stage sizes in unit inverters
+    stage_count: np.ndarray = None   # (S, W) stages of each driver; one each where not given
+    reach_um: np.ndarray = None      # (S, W) gate riser to the switch strip's right edge; as drawn where not given
+
+    FIELDS = ("units", "clock_hz", "size", "fingers", "boost_side_um", "driver_stages", "stage_count", "reach_um")
 
     @property
     def count(self):
         return len(self.clock_hz)
 
     def take(self, index):
-        return Candidates(*(getattr(self, name)[index] for name in
-                            ("units", "clock_hz", "size", "fingers", "boost_side_um", "driver_stages")))
+        return Candidates(*(None if getattr(self, name) is None else getattr(self, name)[index]
+                            for name in self.FIELDS))
 
 
 # THE MODEL
 
 class Model:
-    def __init__(self, spec, topology, devices):
+    def __init__(self, spec, topology, devices, plates=True):
         self.spec = spec
         self.devices = devices
         self.corner_index = np.arange(len(devices.corners))
@@ -233,11 +239,29 @@ class Model:
         self.floating = [node for node in topology["nodes"] if node not in SOURCES]
         self.tables = [devices.kind(switch["kind"]) for switch in self.switches]
         self.unit_mim = devices.unit_mim(spec.unit_w_um, spec.unit_l_um)
-        self.unit_c = self.unit_mim * (1 + devices.parallel_ratio)     # with the met4-over-met3 wiring in parallel
+        self.control = load_table(spec.control_table_path, topology)
+        # the array's plate wiring as drawn, per capacitor; a schematic has none
+        drawn = self.control["plates"]
+        self.plate_bottom, self.plate_top, self.plate_parallel = (
+            np.array([drawn[cap][key] if plates else 0.0 for cap in self.capacitors])
+            for key in ("bottom_ratio", "top_ratio", "parallel_ratio"))
+        self.unit_c = self.unit_mim[:, None] * (1 + self.plate_parallel[None, :])     # (C, K), the plates' coupling in parallel
+        nodes = {node.upper(): node.upper() for cap in topology["capacitors"] for node in (cap["top"], cap["bottom"])}
+        self.node_couplings = [(nodes[a.upper()], nodes[b.upper()], value if plates else 0.0)
+                               for a, b, value in self.control.get("node_couplings", [])]
         self.driver_n = devices.kind(spec.driver["nfet"]["kind"])
         self.driver_p = devices.kind(spec.driver["pfet"]["kind"])
         self.driver_size = (self._unit_size(self.driver_n, spec.driver["nfet"]),
                             self._unit_size(self.driver_p, spec.driver["pfet"]))
+        gates = self.control["gates"]
+        self.drawn_fingers = np.array([gates[s["name"]]["fingers"] for s in self.switches], float)
+        self.drawn_reach = np.array([gates[s["name"]]["reach_um"] for s in self.switches], float)
+        self.drawn_gate_wire = np.array([gates[s["name"]]["wire_f"] for s in self.switches], float)
+        self.plain = np.array([s["drive"] != "boost" for s in self.switches])
+        # output charge that each phase delivers, per ratio
+        self.output_share = {ratio: {phase: sum(abs(flow.switch_phase[s["name"]][phase]) for s in self.switches
+                                                if "VOUT" in (s["a"], s["b"])) for phase in PHASES}
+                             for ratio, flow in self.flows.items()}
 
         # injection responses, per ratio: (phase, node) -> (cap charges (K,), input charge)
         self.responses = {}
@@ -263,7 +287,7 @@ class Model:
 
     def flying(self, cand):
         """(S, C, K) farads of each flying capacitor."""
-        return cand.units[:, None, :] * self.unit_c[None, :, None]
+        return cand.units[:, None, :] * self.unit_c[None, :, :]
 
     def _unit_inverter(self, volts):
         """(C,) input and output capacitance of the driver's unit inverter at a swing."""
@@ -276,6 +300,32 @@ class Model:
         leak_n = self.driver_n.off(one_n, corner, 0.0, volts)[0]
         leak_p = self.driver_p.off(one_p, corner, 0.0, volts)[0]
         return cin, cout, 0.5 * (leak_n + leak_p)
+
+    def _unit_charges(self, volts):
+        """(n gate, p gate, n junction, p junction) charge of the driver's unit devices at a swing, each (C,) or (S, C)."""
+        corner = self.corner_index
+        n, p = np.array([self.driver_size[0]]), np.array([self.driver_size[1]])
+        return (self.driver_n.gate_charge(n, corner, volts), self.driver_p.gate_charge(p, corner, volts),
+                self.driver_n.junction_charge(n, corner, volts), self.driver_p.junction_charge(p, corner, volts))
+
+    def _loads(self, entry, volts, unit=None):
+        """Charge that the wiring and unit-device loads of a control table entry take at a swing."""
+        n_gate, p_gate, n_junction, p_junction = unit if unit is not None else self._unit_charges(volts)
+        return (entry["wire_f"] * volts + entry["n_gate"] * n_gate + entry["p_gate"] * p_gate
+                + entry["n_junction"] * n_junction + entry["p_junction"] * p_junction)
+
+    def gate_wiring(self, cand):
+        """(S, W) farads of each gate's wire, as drawn and moved with the switch's fingers and riser."""
+        fingers = cand.fingers - self.drawn_fingers[None, :]
+        reach = 0.0 if cand.reach_um is None else cand.reach_um - self.drawn_reach[None, :]
+        return (self.drawn_gate_wire[None, :] + self.control["gate_wire_per_finger_f"] * fingers
+                + self.control["gate_wire_per_um_f"] * reach)
+
+    def boost_load(self, cand, index, volts):
+        """(S, C) farads that a boost capacitor shares its charge with, beyond the switch's gate."""
+        entry = self.control["boost"][self.switches[index]["name"]]
+        devices = self._loads(dict(entry, wire_f=entry["top_wire_f"]), volts) / volts
+        return self.gate_wiring(cand)[:, index][:, None] + devices
 
     def gate_capacitance(self, cand, index, volts):
         """(S, C) gate charge over swing of a switch's whole array."""
@@ -291,11 +341,10 @@ class Model:
         """
         fanout = self.spec.driver["fanout"]
         cin = self._unit_inverter(volts)[0][0, 0]
+        wiring = self.gate_wiring(cand)
         stages = []
         for index in range(len(self.switches)):
-            load = self.gate_capacitance(cand, index, volts)[:, 0]
-            if self.switches[index].get("drive") == "boost":
-                load = load + self.spec.boost_wiring_f
+            load = self.gate_capacitance(cand, index, volts)[:, 0] + wiring[:, index]
             count = np.maximum(1, np.ceil(np.log(np.maximum(load / cin, 1.0)) / math.log(fanout) - 1e-9)).astype(int)
             step = (load / cin) ** (1.0 / count)
             sizes = [[max(1, int(round(step[s] ** k))) for k in range(count[s])] for s in range(len(load))]
@@ -313,7 +362,8 @@ class Model:
     def _boost_share(self, cand, index, rail):
         """(S, C) share k of the boost: Cb / (Cb + Cgate)."""
         boost = self.devices.mim_capacitance(cand.boost_side_um[:, index])
-        gate = self.gate_capacitance(cand, index, np.maximum(rail, 0.3)) + self.spec.boost_wiring_f
+        volts = np.maximum(rail, 0.3)
+        gate = self.gate_capacitance(cand, index, volts) + self.boost_load(cand, index, volts)
         return boost / (boost + gate)
 
     # one operating point
@@ -339,6 +389,7 @@ class Model:
         rssl = np.sum(multipliers[None, None, :] ** 2 / caps, axis=2) / clock
 
         rfsl = np.zeros(shape)
+        rfsl_phase = {phase: np.zeros(shape) for phase in PHASES}
         min_drive = np.full(shape, np.inf)       # least nfet gate-source voltage of a switch that carries charge
         injected = {}                            # (phase, node) -> (S, C) charge drawn out per period, by source
         plate_charge = {}
@@ -349,7 +400,11 @@ class Model:
             key = (phase, node)
             store[key] = store.get(key, 0.0) + charge
 
-        cin_unit, cout_unit, leak_unit = self._unit_inverter(np.maximum(rail, 0.3))
+        swing = np.maximum(rail, 0.3)
+        _, _, leak_unit = self._unit_inverter(swing)
+        unit = self._unit_charges(swing)
+        wiring = self.gate_wiring(cand)
+        stage_count = np.ones_like(cand.driver_stages) if cand.stage_count is None else cand.stage_count
         for index, switch in enumerate(self.switches):
             table = self.tables[index]
             size = cand.size[:, index]
@@ -380,6 +435,7 @@ class Model:
                 if charge > 1e-12:
                     resistance = table.ron(size, corner, vgs, np.maximum(vsb, 0.0)) / fingers
                     rfsl = rfsl + resistance * charge ** 2 / duty
+                    rfsl_phase[phase] = rfsl_phase[phase] + resistance * charge ** 2 / duty
                     if table.polarity == "n":
                         min_drive = np.minimum(min_drive, vgs)
 
@@ -404,27 +460,39 @@ class Model:
                     # the well at VOUT feeds the junctions
                     inject(injected, phase, "VOUT", out_of_low - into_high)
 
-            # gate drive and junctions of a switch that toggles
+            # gate drive, gate wiring and driver chain of a switch that toggles; the first stage's
+            # input belongs to the decoder's net and is in the control table's logic entry
             if on in ({"A"}, {"B"}):
                 gate = table.gate_charge(size, corner, rail) * fingers
-                extra_stages = cand.driver_stages[:, index][:, None]
-                q_gate = q_gate + gate + extra_stages * (cin_unit + cout_unit) * rail
+                q_gate = q_gate + gate
                 if drive == "boost":
                     boost_c = self.devices.mim_capacitance(cand.boost_side_um[:, index])
-                    gate_c = gate / np.maximum(rail, 0.3) + self.spec.boost_wiring_f
-                    lift = share * gate_c * vin
+                    load = self.boost_load(cand, index, swing)
+                    q_gate = q_gate + load * rail
+                    lift = share * (gate / swing + load) * vin
                     q_gate = q_gate + lift + self.devices.top_ratio * boost_c * share * vin
                     q_boost_vin = q_boost_vin + lift + self.devices.bottom_ratio * boost_c * vin
+                else:
+                    sizes = cand.driver_stages[:, index][:, None]
+                    inner = stage_count[:, index][:, None] - 1
+                    q_gate = (q_gate + wiring[:, index][:, None] * rail + np.maximum(sizes - 1, 0) * (unit[0] + unit[1])
+                              + sizes * (unit[2] + unit[3]) + inner * self.control["stage_wire_f"] * rail)
 
         # plates and switch junctions on every floating node
         for k, (top, bottom) in enumerate(self.cap_nodes):
-            for node, ratio_of_c in ((top, self.devices.top_ratio), (bottom, self.devices.bottom_ratio)):
+            for node, ratio_of_c in ((top, self.plate_top[k]), (bottom, self.plate_bottom[k])):
                 if node in SOURCES:
                     continue
                 swing = nodes["B"][node] - nodes["A"][node]
                 charge = ratio_of_c * cand.units[:, None, k] * self.unit_mim[None, :] * swing
                 inject(plate_charge, "B", node, charge)
                 inject(plate_charge, "A", node, -charge)
+        for first, second, farads in self.node_couplings:
+            swing = (nodes["B"][first] - nodes["A"][first]) - (nodes["B"][second] - nodes["A"][second])
+            for node, sign in ((first, 1.0), (second, -1.0)):
+                if node not in SOURCES:
+                    inject(plate_charge, "B", node, sign * farads * swing)
+                    inject(plate_charge, "A", node, -sign * farads * swing)
         for index, switch in enumerate(self.switches):
             table = self.tables[index]
             regions = (cand.fingers[:, index][:, None] + 1) / 2
@@ -452,18 +520,18 @@ class Model:
         plate_drop, plate_in = respond(plate_charge)
         leak_drop, leak_in = respond(injected)
 
-        # control logic, phase bus and clock input, from VOUT
-        control = self.spec.control
-        logic_c = control["logic_gates"] * (cin_unit + cout_unit + control["wiring_ff_per_gate"] * 1e-15) \
-            + control["phase_bus_ff"] * 1e-15
-        q_logic = logic_c * rail
-        stages_total = np.sum(cand.driver_stages, axis=1)[:, None]
-        logic_leak = (control["logic_gates"] + stages_total) * leak_unit
-        clock_power = control["clock_input_gates"] * cin_unit * rail ** 2 * clock
+        # control logic and the boost cells' own nets, from VOUT; the capacitors' bottoms from the far terminals
+        entry = self.control["ratios"][str(ratio)]
+        q_logic = self._loads(entry["logic"], rail, unit) + self._loads(entry["boost_inner"], rail, unit)
+        q_boost_vin = q_boost_vin + entry["boost_bottom_wire_f"] * vin
+        stages_total = np.sum(np.where(self.plain[None, :], cand.driver_stages, 0.0), axis=1)[:, None]
+        logic_leak = (self.control["cells"] + stages_total) * leak_unit
+        clock_power = self._loads(self.control["clock_input"], rail, unit) * rail * clock
 
         control_current = (q_gate + q_logic) * clock + logic_leak
         return {
-            "rssl": rssl, "rfsl": rfsl, "rout": np.sqrt(rssl ** 2 + rfsl ** 2),
+            "rssl": rssl, "rfsl": rfsl, "rout": np.sqrt(rssl ** 2 + rfsl ** 2), "rfsl_phase": rfsl_phase,
+            "duty": duty,
             "plate_drop": plate_drop, "plate_in": plate_in * clock,
             "leak_drop": leak_drop, "leak_in": leak_in * clock,
             "boost_in": q_boost_vin * clock,
@@ -491,9 +559,10 @@ class Model:
         point = self.operate(cand, ratio, vin, rail, clock)
         total = iload + point["control"]
         pin = vin * (self.flows[ratio].input_charge * total + point["plate_in"] + point["leak_in"] + point["boost_in"])
-        pout = rail * iload
+        ripple = self.storage_ripple(ratio, point, total, np.asarray(clock, float)[:, None])
+        pout = (rail - ripple) * iload
         point.update({
-            "vout": rail, "converged": np.abs(conversion * vin - point["rout"] * total - point["plate_drop"]
+            "vout": rail - ripple, "rail": rail, "ripple": ripple, "converged": np.abs(conversion * vin - point["rout"] * total - point["plate_drop"]
                                               - point["leak_drop"] - rail) < 1e-3,
             "pin": pin, "pout": pout, "efficiency": pout / (pin + point["clock_power"]),
             "conduction_w": point["rout"] * total ** 2,
@@ -502,6 +571,41 @@ class Model:
             "control_w": rail * point["control"] + vin * point["boost_in"],
         })
         return point
+
+    def storage_ripple(self, ratio, point, total, clock):
+        """(S, C) volts by which the output's mean lies under its level at the end of the delivering phase.
+
+        The load bench holds VOUT on its storage capacitor alone while the stack
+        is away, so the output falls through that phase and is lifted again
+        through the output path's resistance when the stack returns. The mean
+        comes from the periodic solution of the two capacitors (the stack's
+        equivalent Cs and the storage Co) joined through that resistance.
+        Where both phases deliver output charge no phase leaves Co alone, and
+        no ripple is counted.
+        """
+        delivering = [phase for phase in PHASES if self.output_share[ratio][phase] > 1e-9]
+        if len(delivering) != 1:
+            return np.zeros_like(total)
+        phase = delivering[0]
+        storage = self.spec.storage_f
+        period = 1.0 / clock
+        stack = 1.0 / (point["rssl"] * clock)
+        resistance = np.maximum(point["rfsl_phase"][phase] * point["duty"], 1.0)
+        on = point["duty"] * period
+        off = period - on
+        tau = resistance * stack * storage / (stack + storage)
+        decay = np.exp(-on / tau)
+        settled = total * resistance * stack / (stack + storage)        # stack above output, late in the phase
+
+        # start of the delivering phase, relative to the stack's own level
+        start = -settled - (total * on + (stack + storage) * total * off / storage) / (stack * (1 - decay))
+        step = -start                                                   # stack less output at that start
+        end = (storage * start - total * on - stack * (settled + (step - settled) * decay)) / (stack + storage)
+        mean_on = (storage * start - total * on / 2
+                   - stack * (settled + (step - settled) * tau * (1 - decay) / on)) / (stack + storage)
+        mean_off = end - total * off / (2 * storage)
+        mean = (mean_on * on + mean_off * off) / period
+        return end - mean
 
     # design point: rail held
 
@@ -650,8 +754,8 @@ class Model:
             net, flowing = net_out(node)
             settled &= np.abs(net) <= DISABLED_RESIDUAL * flowing + DISABLED_FLOOR_A
         _, _, leak_unit = self._unit_inverter(rail)
-        stages_total = np.sum(cand.driver_stages, axis=1)[:, None]
-        logic = (self.spec.control["logic_gates"] + stages_total) * np.tile(leak_unit, (1, len(vins)))
+        stages_total = np.sum(np.where(self.plain[None, :], cand.driver_stages, 0.0), axis=1)[:, None]
+        logic = (self.control["cells"] + stages_total) * np.tile(leak_unit, (1, len(vins)))
 
         def split(values):
             return values.reshape(count, len(vins), corners).transpose(0, 2, 1)

@@ -7,6 +7,7 @@ from scipy.optimize import differential_evolution
 
 from .design import Design, Switch
 from .grid import DEVICE_GRID
+from .control import gate_reach_um
 from .losses import Candidates, Model
 from .tile import plan_pump
 
@@ -52,6 +53,7 @@ class Space:
                       for index in self.boosted]
         self.variables = variables
         self.position = {variable.name: number for number, variable in enumerate(variables)}
+        self._reaches = {}
 
     @property
     def bounds(self):
@@ -87,7 +89,28 @@ class Space:
         stages = self.model.driver_stages(candidates)
         candidates.driver_stages = np.array([[sum(stages[w][s]) for w in range(len(self.switches))]
                                              for s in range(count)], float)
+        candidates.stage_count = np.array([[len(stages[w][s]) for w in range(len(self.switches))]
+                                           for s in range(count)], float)
+        candidates.reach_um = np.array([self._reach((tuple(candidates.size[s]), tuple(candidates.fingers[s])))
+                                        for s in range(count)])
         return candidates, rows, valid, stages
+
+    def _switch_design(self, size, fingers, rows=1, units=None):
+        switches = []
+        for index, switch in enumerate(self.switches):
+            w, l = self.model.tables[index].sizes[size[index]]
+            switches.append(Switch(switch["name"], switch["kind"], w, l, int(fingers[index]),
+                                   switch["a"], switch["b"], switch["body"]))
+        units = units if units is not None else [1] * len(self.capacitors)
+        return Design(self.spec.name, self.spec.kit, self.topology, 1.0, self.spec.unit_w_um, self.spec.unit_l_um,
+                      rows, tuple((cap, int(n)) for cap, n in zip(self.capacitors, units)), tuple(switches))
+
+    def _reach(self, key):
+        """(W,) um from each gate's riser to the switch strip's right edge, which sets its wire's length."""
+        if key not in self._reaches:
+            reach = gate_reach_um(self._switch_design(*key))
+            self._reaches[key] = [reach[switch["name"]] for switch in self.switches]
+        return self._reaches[key]
 
     def encode(self, design):
         """The variable vector of a sizing file's design, or None where it lies off the search space."""
@@ -159,13 +182,7 @@ class Space:
     def _area(self, key):
         rows, units, size, fingers, sides = key
         layout = self.spec.layout
-        switches = []
-        for index, switch in enumerate(self.switches):
-            w, l = self.model.tables[index].sizes[size[index]]
-            switches.append(Switch(switch["name"], switch["kind"], w, l, int(fingers[index]),
-                                   switch["a"], switch["b"], switch["body"]))
-        design = Design(self.spec.name, self.spec.kit, self.topology, 1.0, self.spec.unit_w_um, self.spec.unit_l_um,
-                        rows, tuple((cap, int(n)) for cap, n in zip(self.capacitors, units)), tuple(switches))
+        design = self._switch_design(size, fingers, rows, units)
         boosts = [side for side in sides if side > 0]
         logic_w = layout["logic_fixed_um"][0] + sum(side + layout["boost_spacing_um"] for side in boosts)
         logic_h = max([layout["logic_fixed_um"][1]] + [side + 2 * layout["boost_spacing_um"] for side in boosts])
@@ -253,10 +270,11 @@ def shortfalls(space, found, include_stretch=False):
         for row in rows_here:
             if row.stretch and not include_stretch:
                 continue
+            binding = _binding(row, corners)
             if row.predict == "vout":
-                total += _short(point["vout"], row.minimum + row.margin_v, 0.1)
+                total += _short(np.where(binding, point["vout"], np.inf), row.minimum + row.margin_v, 0.1)
             elif row.predict == "reach":
-                total += _short(point["vout"], float(row.at["vreach"]) + row.margin_v, 0.1)
+                total += _short(np.where(binding, point["vout"], np.inf), float(row.at["vreach"]) + row.margin_v, 0.1)
             elif row.predict == "efficiency":
                 percent = 100 * point["efficiency"]
                 total += _short(percent, row.minimum, 10.0)
@@ -286,6 +304,15 @@ def shortfalls(space, found, include_stretch=False):
         total += _excess(found["area"][:, None], row.maximum * row.share_of_limit, row.maximum)
 
     return total, objective
+
+
+def _binding(row, corners):
+    """(C,) mask of the sizing corners that a row binds at."""
+    names = [f"{corner.process}_{corner.temp:g}" for corner in corners]
+    unknown = sorted(set(row.corners) - set(names))
+    if unknown:
+        raise ValueError(f"row {row.name} names corners {', '.join(unknown)} that the sizing does not run")
+    return np.array([not row.corners or name in row.corners for name in names])[None, :]
 
 
 def _short(value, floor, scale):

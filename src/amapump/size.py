@@ -135,10 +135,10 @@ def write_report(spec, spec_name, space, result, found, content, stress, faults)
 
     # sizing
     lines += ["## Sizing", "", "| Part | Size |", "|---|---|"]
-    unit_c = model.unit_c
+    unit_c = dict(zip(model.capacitors, model.unit_c[0]))
     for cap, units in content["capacitors"].items():
         lines.append(f"| {cap} | {units} units of {spec.unit_w_um:g} x {spec.unit_l_um:g} um, "
-                     f"{units * unit_c[0] * 1e12:.1f} pF at {model.devices.corners[0].name} |")
+                     f"{units * unit_c[cap] * 1e12:.1f} pF at {model.devices.corners[0].name} |")
     lines.append(f"| Array | {content['array_rows']} rows |")
     for name, size in content["switches"].items():
         lines.append(f"| {name} | {size['fingers']} x {size['kind']} {size['w_um']:g} x {size['l_um']:g} um |")
@@ -153,7 +153,7 @@ def write_report(spec, spec_name, space, result, found, content, stress, faults)
     header = "| Row | Limit | " + " | ".join(corners) + " |"
     lines += ["## Predicted limit rows", "",
               "Vout rows hold a design margin on top of the limit, the leakage row half its limit, and the area "
-              "a share of its limit while the logic strip and top-level wiring are estimates.", "",
+              "a share of its limit, because the search takes the logic strip's outline and the lower channel as estimates.", "",
               header, "|" + "---|" * (2 + len(corners))]
     for (ratio, vin, iload), rows_here in optimise._load_rows(spec).items():
         point = found.get(("load", ratio, vin, iload))
@@ -273,7 +273,7 @@ def write_report(spec, spec_name, space, result, found, content, stress, faults)
 
     # start-up energy
     lines += ["## Start-up energy of the flying capacitors", "", "| Ratio | VIN | Energy |", "|---|---|---|"]
-    caps = {cap: units * unit_c[0] for cap, units in content["capacitors"].items()}
+    caps = {cap: units * unit_c[cap] for cap, units in content["capacitors"].items()}
     for ratio, flow in model.flows.items():
         vin = spec.vin_max.get(ratio, spec.vin_min)
         lines.append(f"| {ratio} | {vin:g} V | {flow.startup_energy(caps, vin) * 1e12:.2f} pJ |")

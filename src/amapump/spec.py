@@ -10,8 +10,8 @@ from .corners import Corner, KitError, locked_corners, read_limits
 from .design import LOGIC_KEYS, DesignError
 
 TOP_KEYS = {"name", "kit", "topology", "limits", "devices", "rows", "design_points", "operating",
-            "ratings", "unit_capacitor", "dead_time_ns", "boost_capacitor_sides_um", "boost_wiring_ff",
-            "driver", "control", "layout", "logic", "load_points_a", "clock_hz", "bounds", "search"}
+            "ratings", "unit_capacitor", "dead_time_ns", "boost_capacitor_sides_um",
+            "driver", "control_table", "bench", "layout", "logic", "load_points_a", "clock_hz", "bounds", "search"}
 PREDICTIONS = {"vout", "efficiency", "disabled_leakage", "reach", "area", "none"}
 
 
@@ -33,6 +33,7 @@ class Row:
     margin_v: float = 0.0
     share_of_limit: float = 1.0
     reason: str = ""
+    corners: tuple = ()        # names of the sizing corners the row binds at; every corner where empty
 
     @property
     def limit(self):
@@ -57,6 +58,7 @@ class Spec:
     topology: str
     limits_path: Path
     devices_path: Path
+    control_table_path: Path
     corners: tuple             # Corner, as locked
     rows: tuple                # Row
     design_points: tuple       # DesignPoint
@@ -71,9 +73,8 @@ class Spec:
     unit_l_um: float
     dead_time_s: float
     boost_sides_um: tuple
-    boost_wiring_f: float
     driver: dict
-    control: dict
+    storage_f: float           # the load bench's storage capacitor on VOUT
     layout: dict
     logic: dict
     load_points_a: tuple
@@ -126,6 +127,12 @@ def _pair(where, value, kind=_number):
     if low > high:
         raise SpecError(f"{where} runs from {low} down to {high}")
     return low, high
+
+
+def _corner_names(where, value):
+    if not isinstance(value, list) or not all(isinstance(name, str) and name for name in value):
+        raise SpecError(f"{where} must be a list of corner names, not {value!r}")
+    return tuple(value)
 
 
 def _limit_rows(path, limits, wanted):
@@ -185,7 +192,8 @@ def load(path):
             at=dict(entry.get("at", {})), stretch=bool(entry.get("stretch", False)),
             margin_v=_number(f"{path}: rows.{name}.margin_v", plan.get("margin_v", 0.0), 0.0),
             share_of_limit=_number(f"{path}: rows.{name}.share_of_limit", plan.get("share_of_limit", 1.0), 0.0, 1.0),
-            reason=str(plan.get("reason", ""))))
+            reason=str(plan.get("reason", "")), corners=_corner_names(f"{path}: rows.{name}.corners",
+                                                                      plan.get("corners", []))))
         if plan["predict"] == "none" and not rows[-1].reason:
             raise SpecError(f"{path}: rows.{name} is not predicted and gives no reason")
 
@@ -211,14 +219,14 @@ def load(path):
     _need(f"{path}: driver", driver, {"nfet", "pfet", "fanout"})
     for side in ("nfet", "pfet"):
         _need(f"{path}: driver.{side}", driver[side], {"kind", "w_um", "l_um"})
-    control = data["control"]
-    _need(f"{path}: control", control, {"logic_gates", "wiring_ff_per_gate", "phase_bus_ff", "clock_input_gates"})
     logic = data["logic"]
     # the strip's own keys go into the sizing file; the check limits stay here
     logic_keys = LOGIC_KEYS | {"dead_time_min_ns", "leakage_budget_na"}
     _need(f"{path}: logic", logic, logic_keys)
     for key in sorted(logic_keys):
         _number(f"{path}: logic.{key}", logic[key], 0.0)
+    bench = data["bench"]
+    _need(f"{path}: bench", bench, {"storage_f"})
     layout = data["layout"]
     _need(f"{path}: layout", layout, {"logic_fixed_um", "boost_spacing_um", "channel_um", "gap_um", "margin_um"})
     clock = data["clock_hz"]
@@ -243,6 +251,7 @@ def load(path):
     return Spec(
         path=path, name=str(data["name"]), kit=str(data["kit"]), topology=str(data["topology"]),
         limits_path=limits_path, devices_path=(base / data["devices"]).resolve(),
+        control_table_path=(base / str(data["control_table"])).resolve(),
         corners=corners, rows=tuple(rows), design_points=tuple(points),
         vin_min=_number(f"{path}: operating.vin_min", operating["vin_min"], 0.0), vin_max=vin_max,
         vout_max=_number(f"{path}: operating.vout_max", operating["vout_max"], 0.0),
@@ -254,8 +263,8 @@ def load(path):
         unit_l_um=_number(f"{path}: unit_capacitor.l_um", unit["l_um"], 1.0),
         dead_time_s=_number(f"{path}: dead_time_ns", data["dead_time_ns"], 0.0) * 1e-9,
         boost_sides_um=sides,
-        boost_wiring_f=_number(f"{path}: boost_wiring_ff", data["boost_wiring_ff"], 0.0) * 1e-15,
-        driver=driver, control=control, layout=layout, logic=logic, load_points_a=loads,
+        driver=driver, storage_f=_number(f"{path}: bench.storage_f", bench["storage_f"], 0.0, 1e-6),
+        layout=layout, logic=logic, load_points_a=loads,
         clock_min_hz=clock_min, clock_max_hz=clock_max, clock_step_hz=clock_step,
         bounds={"array_rows": _pair(f"{path}: bounds.array_rows", bounds["array_rows"], _integer),
                 "columns": _pair(f"{path}: bounds.columns", bounds["columns"], _integer),

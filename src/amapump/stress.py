@@ -12,12 +12,14 @@ from pathlib import Path
 import numpy as np
 
 from . import deadtime
-from .bench_compare import SPICE_INIT, STORAGE_F
+from .bench_compare import SPICE_INIT
 from .bench_parameters import BenchParameterError, load_clock
 from .chargeflow import analyse
 from .corners import KitError, locked_corners, model_lines
 from .design import DesignError
 from .logic import RATIO_CODES
+
+STORAGE_F = 20e-12             # the load bench's CSTORE, which a test holds to the specification's
 
 KIT_PREFIX = "sky130_fd_pr__"
 RATED_KINDS = re.compile(r"^[np]fet_01v8(_lvt|_hvt)?$")     # the 1.8 V devices that ratings.oxide_v covers

@@ -51,6 +51,7 @@ class TopPlan:
     shapes: tuple              # (layer, x0, y0, x1, y1)
     ports: tuple               # (name, metal, x0, y0, x1, y1)
     tracks: tuple              # (net, y) of the channel's tracks, then the lower channel's
+    gate_wires: tuple = ()     # (gate, um) of each gate's wire from the logic strip's exit to its riser
 
     @property
     def area_um2(self):
@@ -194,6 +195,7 @@ def plan_top(design):
     gap_left = strip_x + strip.box[2]
 
     # UPPER EXITS: gates over the switch strip to their risers, nodes up to their tracks
+    gate_wires = {}
     for net, x, _, top in upper:
         x += logic_x
         top += logic_y
@@ -201,6 +203,7 @@ def plan_top(design):
         wiring.via3(x, track_y[net])
         if net in gates:
             wiring.gate(track_y[net], x, gate_x[net], riser_y)
+            gate_wires[net] = abs(x - gate_x[net]) + abs(top - track_y[net]) + abs(track_y[net] - riser_y)
 
     # LOWER EXITS: down to the lower channel, then to the gate risers or up the gap to a node
     node_climb = gap_left + 1500
@@ -210,6 +213,7 @@ def plan_top(design):
         wiring.via3(x, low_y[net])
         if net in gates:
             wiring.gate(low_y[net], x, gate_x[net], riser_y)
+            gate_wires[net] = abs(x - gate_x[net]) + abs(logic_y + bottom - low_y[net]) + abs(low_y[net] - riser_y)
         else:
             wiring.track(low_y[net], x, node_climb)
             wiring.via3(node_climb, low_y[net])
@@ -293,7 +297,17 @@ def plan_top(design):
         raise ValueError("the top cell's wiring reaches above the capacitor array")
     tracks = tuple(track_y.items()) + tuple(low_y.items())
     return TopPlan(width, height, pump.area_um2, (array_x, array_y), (strip_x, strip_y), (logic_x, logic_y),
-                   tuple(wiring.shapes), tuple(wiring.ports), tracks)
+                   tuple(wiring.shapes), tuple(wiring.ports), tracks,
+                   tuple((net, length * DBU_UM) for net, length in sorted(gate_wires.items())))
+
+
+def trace_gates(design, plan):
+    """{switch: um} of each gate's wire in the top cell."""
+    lengths = dict(plan.gate_wires)
+    missing = [s.gate for s in design.switches if s.gate not in lengths]
+    if missing:
+        raise ValueError(f"the top cell wires no gate {', '.join(missing)}")
+    return {s.name: lengths[s.gate] for s in design.switches}
 
 
 def floorplan(design, logic=True):

@@ -28,7 +28,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `amapump floorplan designs/indoor_pump.json` | sizing file | each cell's size, from the tiler's own floorplan |
 | `amapump logic-runs designs/indoor_pump.json` | sizing file, specification, `build/extracted` | `build/logic/report.md`: dead time, boosted gates, control current, leakage and design points of the extracted logic strip |
 | `amapump bench --short --corner ss --temp 0` | `signoff/indoor_pump.toml`, the built layout and netlists | `signoff sim` of the load and leak benches at one locked corner, its progress and a table of the figures (`build/bench`) |
-| `amapump mc --runs 40 --seed 11 --vin 0.40` | the same | `signoff sim` of the mc bench's samples, its progress and a table of each sample's vout and reach (`build/mc`) |
+| `amapump mc --runs 40 --seed 11 --vin 0.40` | the same, and the reach voltage of the mismatch row in `signoff/indoor_pump.limits.toml` | `signoff sim` of the mc bench's samples at the row's own corner or at `--corner` (a locked corner, or a process with `--temp`), its progress, a table of each sample's vout and reach, and `build/mc/summary.md` with the least sample, the mean, sigma, the count reaching and the least sample's margin |
+| `amapump settle --corner ss_0` | the same, and the conditions of row vout_ratio3 | `build/settle/report.md`: the load bench's vout from the predicted steady state and from 100 mV above and below it (the bench parameter `start_offset`), three `signoff sim` runs at once; it fails when either offset start ends more than 3 mV from the predicted one (`make settle`, run by hand on the final design) |
 | `amapump drc build/gds/indoor_pump.gds indoor_pump` | a GDS file and a cell | Magic's full DRC rules on the cell, flattened with KLayout, run again after a crash up to four runs; it stands in for signoff's drc while Magic crashes at random there (`make drc-own`, run in CI) |
 | `amapump bench-compare designs/indoor_pump.json` | sizing file, specification, the last sign-off run's load and leak runs, `signoff/pending` | `build/bench-compare/report.md`: Pin, Pout and the leakage at one point against the sizing model and a second simulation |
 | `amapump stress designs/indoor_pump.json` | sizing file, specification, `build/extracted/indoor_pump.spice`, the bench parameter file | `build/stress/report.md`: the worst voltage across every device of the extracted pump in 24 runs of its own (`doc/stress.md`); exits non-zero on any excess that `signoff/pending` does not list by run and device; `--gating-only` leaves out the two printed runs and `--load-corners` and `--light-corners` choose corners, as CI does |
