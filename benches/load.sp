@@ -17,6 +17,7 @@
 .csparam load_amps = {iload}
 .csparam stack_ratio = {ratio}
 .csparam input_volts = {vin}
+.csparam ceiling = {ratio*vin}
 
 * With the trapezoidal rule the logic strip's nodes rang, and with the default reltol the EN
 * synchroniser and RATIO latches lost their state at a clock edge in trial runs at 9 kHz
@@ -51,17 +52,23 @@ let ictrl = (iin/stack_ratio - load_amps - 20e-12*(vlast - vfirst)/span)*1e9
 
 * A run whose output still moves by 10 mV over the window has not settled, or has lost a
 * latch's state, so it prints no figure. vout names the node's vector too, so it is set last.
+* No output lies above the stack's ideal ratio x VIN, so a run that reads one there has run
+* away numerically and prints no figure either.
 if abs(vout_drift) gt 10
   echo "load: VOUT moved by $&vout_drift mV over the window"
 else
-  let vout = vmean
-  print vout
-  print efficiency
-  print pin
-  print pout
-  print pclk
-  print ictrl
-  print vout_drift
+  if vmean gt ceiling
+    echo "load: VOUT of $&vmean V lies above the stack's ideal $&ceiling V, so the run is not physical"
+  else
+    let vout = vmean
+    print vout
+    print efficiency
+    print pin
+    print pout
+    print pclk
+    print ictrl
+    print vout_drift
+  end
 end
 .endc
 .end

@@ -18,6 +18,7 @@
 .csparam finish = {period/2 + (settle + window + 0.25)*period}
 .csparam step = {period/100}
 .csparam target = {vreach}
+.csparam ceiling = {ratio*vin}
 
 * The load bench's reltol of 1e-4 (see there) is 1e-3 here, which more than halves a
 * sample's time: samples 2, 3 and 4 of the sign-off run's seed read within 0.04 mV of their
@@ -36,14 +37,20 @@ let vout_drift = (vlast - vfirst)*1e3
 * A sample whose output still moves by 5 mV over the two periods (the 10 mV over four of the
 * longer window) has not settled, so it prints no figure and fails the row. vout names the
 * node's vector too, so it is set last.
+* No output lies above the stack's ideal ratio x VIN. Five samples at ff_60 (2026-12-23) read
+* 2.3 to 24 V there, a numerical runaway that would otherwise count as reaching.
 if abs(vout_drift) gt 5
   echo "mc: VOUT moved by $&vout_drift mV over the window"
 else
-  let reach = vmean ge target
-  let vout = vmean
-  print vout
-  print reach
-  print vout_drift
+  if vmean gt ceiling
+    echo "mc: VOUT of $&vmean V lies above the stack's ideal $&ceiling V, so the run is not physical"
+  else
+    let reach = vmean ge target
+    let vout = vmean
+    print vout
+    print reach
+    print vout_drift
+  end
 end
 .endc
 .end

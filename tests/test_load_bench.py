@@ -17,7 +17,7 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
 STAND_IN = """* stand-in for the load bench's arithmetic
 VQIN qin 0 PWL(0 0 1m 2)
 VECLK eclk 0 PWL(0 0 1m {eclk_end})
-VVOUT vout 0 PWL(0 1.195 1m 1.205)
+VVOUT vout 0 PWL(0 {vout_start} 1m {vout_end})
 .csparam start = 0.2m
 .csparam stop = 0.8m
 .csparam finish = 1m
@@ -25,24 +25,27 @@ VVOUT vout 0 PWL(0 1.195 1m 1.205)
 .csparam load_amps = 100e-9
 .csparam stack_ratio = 3
 .csparam input_volts = 0.45
+.csparam ceiling = 1.35
 {control}
 .end
 """
 HAND = {"vout": 1.2, "pin": 900.0, "pout": 120.0, "vout_drift": 6.0, "ictrl": 2000 / 3 - 100 - 0.2}
 
 
-def control_block():
-    lines = (ROOT / "benches" / "load.sp").read_text().splitlines()
+def control_block(bench="load.sp"):
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], "the load bench needs one .control block"
+    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], f"{bench} needs one .control block"
     return "\n".join(lines[starts[0]:ends[0] + 1])
 
 
-def run_stand_in(tmp_path, eclk_end):
+def run_stand_in(tmp_path, eclk_end, vout=(1.195, 1.205), bench="load.sp"):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = tmp_path / "stand_in.sp"
-    deck.write_text(STAND_IN.format(eclk_end=eclk_end, control=control_block()))
+    extra = ".csparam target = 1.1\n" if bench == "mc.sp" else ""
+    deck.write_text(STAND_IN.format(eclk_end=eclk_end, vout_start=vout[0], vout_end=vout[1],
+                                    control=extra + control_block(bench)))
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                                 timeout=TIMEOUT_S)
@@ -64,6 +67,14 @@ def test_efficiency_counts_clock_power_only_when_positive(tmp_path, eclk_end, pc
     assert not missing, f"the bench printed no {', '.join(missing)}"
     for name, value in expected.items():
         assert printed[name] == pytest.approx(value, rel=1e-4), name
+
+
+@pytest.mark.parametrize("bench", ["load.sp", "mc.sp"])
+@pytest.mark.parametrize("level, printed", [(1.349, True), (1.351, False)])
+def test_no_figure_above_the_stacks_ideal_output(tmp_path, bench, level, printed):
+    # the stand-in's stack ideally gives 3 x 0.45 V; a run reading more has run away numerically
+    found = run_stand_in(tmp_path, 300, vout=(level, level), bench=bench)
+    assert ("vout" in found) is printed, found
 
 
 def test_the_model_takes_the_benches_storage_capacitor():

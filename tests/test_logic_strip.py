@@ -104,3 +104,27 @@ def test_guard_ring_is_strapped_in_met2_all_round(design, drawn):
     vss = labels(layout, cell, "met2")["VSS"]
     assert len(vss) == 1 and vss[0].x < box.left + RING
     assert not strap.interacting(kdb.Region(kdb.Box(vss[0].x - 1, vss[0].y - 1, vss[0].x + 1, vss[0].y + 1))).is_empty()
+
+
+@pytest.mark.parametrize("below, order", [({"b": {"a"}}, ["a", "b"]), ({"a": {"b"}}, ["b", "a"])])
+def test_a_gate_output_never_runs_beside_its_own_input(below, order):
+    # a NAND's output falls as its input rises, so their coupling would kick the output past the rail
+    spans = {"a": (0, 1000), "b": (0, 1000)}
+    opposite = {"a": {"b"}, "b": {"a"}}
+    assert _assign_tracks(spans, below, opposite=opposite) == [(order[0],), (), (order[1],)]
+    apart = {"a": (0, 1000), "b": (2000, 3000)}
+    assert _assign_tracks(apart, below, opposite=opposite) == [(order[0],), (order[1],)]
+
+
+def test_no_inverting_gate_of_the_strip_runs_beside_its_input(strip):
+    netlist, plan = strip
+    inputs = {}
+    for gate in netlist.gates:
+        if gate.cell in ("inv", "nand", "nor"):
+            for pin, net in gate.pins:
+                if pin != "Y":
+                    inputs.setdefault(gate.net["Y"], set()).add(net)
+    clashes = [(a.net, b.net) for a in plan.tracks for b in plan.tracks
+               if abs(a.y - b.y) == plan.pitch and b.net in inputs.get(a.net, ())
+               and min(a.x1, b.x1) > max(a.x0, b.x0)]
+    assert not clashes

@@ -213,3 +213,24 @@ def test_control_band_refuses_a_figure_it_cannot_read(extracted, predicted):
     from amapump.logicruns import control_verdict
     assert control_verdict(extracted, predicted)[1] is False
 
+
+def test_committed_control_current_is_within_the_band(root):
+    # doc/logic_runs.md is the report of make logic-runs on the committed sizing
+    import re
+
+    from amapump.design import load
+    from amapump.logicruns import control_verdict, corner_table, predicted_control
+    from amapump.spec import load as load_spec
+
+    text = (root / "doc" / "logic_runs.md").read_text()
+    found = re.search(r"^\| Strip supply \(nA\) \| Top-cell gate wiring \(nA\) \| Sum \(nA\) \| Predicted \(nA\) .*\n"
+                      r"^\|[-:|]+\|\n^\| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|", text, re.M)
+    assert found, "doc/logic_runs.md has no control-current table"
+    strip, top, total, predicted = (float(value) * 1e-9 for value in found.groups())
+    assert total == pytest.approx(strip + top, abs=0.11e-9)
+    spec_path = root / "specs" / "indoor_pump.yaml"
+    spec = load_spec(spec_path)
+    design = load(root / "designs" / "indoor_pump.json")
+    model = predicted_control(spec_path, design, corner_table(spec.limits_path)["tt_27"], 3, 0.45, 1.2)
+    assert predicted == pytest.approx(model, abs=0.06e-9), "the report was made on another sizing or model"
+    assert control_verdict(total, model)[1]

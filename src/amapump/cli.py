@@ -7,6 +7,7 @@ import tempfile
 from pathlib import Path
 
 from . import __version__
+from .corners import read_limits
 from .design import DesignError, load
 
 
@@ -214,10 +215,22 @@ def mc(args):
     design = load(args.design)
     benchrun.check_build(".", design)
 
+    # At another corner than the row's own the samples start from that corner's predicted steady
+    # state, because the bench parameter file holds the typical one and the short window can't
+    # make up the difference.
+    at = {"vin": args.vin}
+    if corner and corner != benchrun.sample_corner(args.limits, row):
+        rows = [entry for entry in read_limits(args.limits).get("spec", []) if entry.get("name") == row]
+        conditions = {name: float(value) for name, value in rows[0].get("at", {}).items() if name != "vreach"}
+        conditions["vin"] = args.vin
+        at["start_offset"] = _predicted_shift(design, args.spec, args.limits, corner, conditions)
+        print(f"the model's steady state at {corner} lies {1e3 * at['start_offset']:+.1f} mV from the bench "
+              "parameter file's, and the samples start there")
+
     # a missed yield row still leaves every sample's figures, and the summary is made from them
     out = Path(args.output)
     text = benchrun.simulate(args.config, ["mc"], out, corner=corner, samples=args.runs, seed=args.seed,
-                             at={"vin": args.vin}, progress=print, total=args.runs, misses_ok=True)
+                             at=at, progress=print, total=args.runs, misses_ok=True)
     for line in text.splitlines():
         if line.startswith(("row ", "SIGNOFF", "Not a sign-off")):
             print(line)
@@ -407,6 +420,7 @@ def parser():
     command.add_argument("--seed", type=int, help="another draw of samples than signoff's own")
     command.add_argument("--vin", type=float, default=0.40)
     command.add_argument("--corner", help="a process (tt, ss, ff) or a locked corner's name; the row's own when not given")
+    command.add_argument("--spec", default="specs/indoor_pump.yaml", help="whose model gives another corner's steady state")
     command.add_argument("--temp", type=float, help="with a process, the corner's temperature in C")
     command.add_argument("--design", default="designs/indoor_pump.json")
     command.add_argument("--config", default="signoff/indoor_pump.toml")

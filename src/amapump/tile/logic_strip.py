@@ -170,13 +170,31 @@ def _split(plans):
     return len(plans)
 
 
-def _assign_tracks(spans, below, bus=(), stage=None):
+def _opposites(netlist):
+    """net -> nets that switch the other way at the same moment: each inverting gate's output and inputs."""
+    found = {}
+    for gate in netlist.gates:
+        if gate.cell not in ("inv", "nand", "nor"):
+            continue
+        for pin, net in gate.pins:
+            if pin != "Y":
+                found.setdefault(gate.net["Y"], set()).add(net)
+                found.setdefault(net, set()).add(gate.net["Y"])
+    return found
+
+
+def _assign_tracks(spans, below, bus=(), stage=None, opposite=None):
     """Constrained left-edge track assignment, bottom track first.
 
     spans: net -> (x0, x1); below: net -> nets whose tracks must lie under it.
     The bus nets take neighbouring tracks of their own, in an order that keeps
-    the constraints among them. Returns the nets of each track, bottom up.
+    the constraints among them. opposite: net -> nets that switch the other way
+    at the same moment, which never run beside it on the track below; where
+    every net ready for a track would, the track is left empty. Returns the
+    nets of each track, bottom up.
     """
+    opposite = opposite or {}
+    whole = dict(spans)
     bus = [net for net in bus if net in spans]
     members = set(bus)
     block = "__bus__"
@@ -217,9 +235,12 @@ def _assign_tracks(spans, below, bus=(), stage=None):
                 left.discard(block)
                 here.discard(block)
                 continue
+            under = groups[-1] if groups else ()
             group, end = [], None
             for net in ready:
-                if end is None or spans[net][0] >= end + gap:
+                beside = any(other in opposite.get(net, ()) and whole[other][0] < spans[net][1]
+                             and spans[net][0] < whole[other][1] for other in under)
+                if not beside and (end is None or spans[net][0] >= end + gap):
                     group.append(net)
                     end = spans[net][1]
             groups.append(tuple(group))
@@ -333,7 +354,7 @@ def _plan(netlist, prefix, pitch, gates, plans, split, gaps):
     try:
         rows = {net: {row for _, row, _ in where} for net, where in pins.items()}
         stage = {net: 0 if used == {0} else 2 if used == {1} else 1 for net, used in rows.items()}
-        groups = _assign_tracks(spans, below, netlist.bus, stage)
+        groups = _assign_tracks(spans, below, netlist.bus, stage, _opposites(netlist))
     except RoutingError as error:
         left = set(error.args[1]) if len(error.args) > 1 else set(spans)
         edges = sorted((xu, xl, index) for (up, low), where in column.items()

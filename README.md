@@ -9,9 +9,10 @@ On a fresh machine, from the clone:
 ```
 make setup signoff     # builds every layout and netlist, then runs signoff
 make setup test        # the unit tests
+make extract extract-pump test-extracted   # the tests that read the extracted pump
 ```
 
-`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`), runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and the voltage-stress check of the extracted pump (`make stress`, narrowed as `doc/stress.md` says), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), prints the pending list and the time each step ended. On a clean clone with 2 cores (`taskset -c 0,1`, an empty HOME) it took 1,919 s on 2026-12-23 at commit f949b67, of which the sign-off run took from 87 s to 1,910 s; beside it, the dead-time and leakage check ended at about 730 s, the sizing check at about 795 s and the stress check at about 1,565 s (its log files' times). A run of the same checks at commit 55f7a72 earlier that day, before this machine was restarted, took 3,090 s (the sign-off run from 161 s to 3,079 s) with the same figures; what made it slower was not found, so the hour is judged on the slower figure.
+`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`), runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and the voltage-stress check of the extracted pump (`make stress`, narrowed as `doc/stress.md` says), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), runs the tests that read the extracted pump (`make test-extracted`), prints the pending list and the time each step ended. On a clean clone with 2 cores (`taskset -c 0,1`, an empty HOME) it took 1,919 s on 2026-12-23 at commit f949b67, of which the sign-off run took from 87 s to 1,910 s; beside it, the dead-time and leakage check ended at about 730 s, the sizing check at about 795 s and the stress check at about 1,565 s (its log files' times). A run of the same checks at commit 55f7a72 earlier that day, before this machine was restarted, took 3,090 s (the sign-off run from 161 s to 3,079 s) with the same figures; what made it slower was not found, so the hour is judged on the slower figure.
 
 The project needs these tools on PATH: `signoff` (the machine's sign-off command), Magic, Netgen, ngspice and KLayout, with the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 or newer; `make setup` installs the Python packages into `.venv`.
 
@@ -22,7 +23,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | Command | Reads | Writes |
 |---|---|---|
 | `amapump characterise` | the kit's models, the locked corners, the extracted unit capacitor | `data/devices/sky130.json` |
-| `amapump size specs/indoor_pump.yaml -o build/size` | specification, device tables, locked limits | `pump.json` (a sizing file) and `report.md` |
+| `amapump size specs/indoor_pump.yaml -o build/size` | specification, device tables, control table, locked limits | `pump.json` (a sizing file) and `report.md` |
+| `amapump control-table designs/indoor_pump.json` | sizing file, specification, `build/extracted` (the pump and its two strips) | `data/control/indoor_pump.json`: the drawn logic strip's switched loads per ratio, each gate's wire, the boost cells and the array's plate wiring, which the sizing model takes (`make control-table`; committed, `doc/sizing.md`) |
 | `amapump tile designs/indoor_pump.json -o build/gds` | sizing file | one GDS file per cell |
 | `amapump netlist designs/indoor_pump.json --spec specs/indoor_pump.yaml -o build/spice` | sizing file, and with `--spec` the specification and device tables | one SPICE file per cell, and `indoor_pump_bench.spice`, the benches' clock and predicted steady state |
 | `amapump floorplan designs/indoor_pump.json` | sizing file | each cell's size, from the tiler's own floorplan |
@@ -31,7 +33,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `amapump mc --runs 40 --seed 11 --vin 0.40` | the same, and the reach voltage of the mismatch row in `signoff/indoor_pump.limits.toml` | `signoff sim` of the mc bench's samples at the row's own corner or at `--corner` (a locked corner, or a process with `--temp`), its progress, a table of each sample's vout and reach, and `build/mc/summary.md` with the least sample, the mean, sigma, the count reaching and the least sample's margin |
 | `amapump settle --corner ss_0` | the same, and the conditions of row vout_ratio3 | `build/settle/report.md`: the load bench's vout from the predicted steady state and from 100 mV above and below it (the bench parameter `start_offset`), three `signoff sim` runs at once; it fails when either offset start ends more than 3 mV from the predicted one (`make settle`, run by hand on the final design) |
 | `amapump drc build/gds/indoor_pump.gds indoor_pump` | a GDS file and a cell | Magic's full DRC rules on the cell, flattened with KLayout, run again after a crash up to four runs; it stands in for signoff's drc while Magic crashes at random there (`make drc-own`, run in CI) |
-| `amapump bench-compare designs/indoor_pump.json` | sizing file, specification, the last sign-off run's load and leak runs, `signoff/pending` | `build/bench-compare/report.md`: Pin, Pout and the leakage at one point against the sizing model and a second simulation |
+| `amapump bench-compare designs/indoor_pump.json` | sizing file, specification, the last sign-off run's load and leak runs, `signoff/pending` | `build/bench-compare/report.md`: Pin, Pout and the leakage at one point against the sizing model and a second simulation, and Vout and efficiency at every locked corner at 100 nA and 10 nA against the sizing model (within 10 mV and 2 points) |
 | `amapump stress designs/indoor_pump.json` | sizing file, specification, `build/extracted/indoor_pump.spice`, the bench parameter file | `build/stress/report.md`: the worst voltage across every device of the extracted pump in 24 runs of its own (`doc/stress.md`); exits non-zero on any excess that `signoff/pending` does not list by run and device; `--gating-only` leaves out the two printed runs and `--load-corners` and `--light-corners` choose corners, as CI does |
 
 `make characterise`, `make size`, `make layout`, `make netlist`, `make logic-runs`, `make bench-compare` and `make stress` run them, the last after extracting the whole pump, and `make mc-full` runs `amapump mc` with 500 samples. `amapump bench` and `amapump mc` take their corners, models and seeds from `signoff sim`, and stop with a message on a corner that is not locked, a kit that is not installed or a build that is missing. `make extract` writes the extracted netlists of the logic strip, the switch strip and the array with `signoff extract`, and `make logic-check` runs the dead-time runs at ff_60 with a 1.8 V rail and the leakage run, failing on any miss. `make check-size` sizes the pump afresh and compares the result with the committed sizing byte for byte, as CI does. A sizing takes 4 to 6 minutes on one core (`doc/sizing.md`), and a characterisation about 150 s on six. A design file or specification that is missing, garbled, names a kit that is not installed, or breaks the device grid stops the command with a message and writes nothing.

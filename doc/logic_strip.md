@@ -52,15 +52,15 @@ The planted fault `phase_bus_spacing` widens the first phase-bus wire to 0.1 um 
 
 The dead-time check (`src/amapump/deadtime.py`) counts a switch as conducting once its gate is 0.3 V past its lower terminal (nfet) or under its higher one (pfet), and checks every pair of switches that one ratio puts in phase A only and in phase B only. A RATIO change is judged by the old ratio's pairs up to the middle of the first phase A of the new one, and by the new ratio's after. Each ratio runs from a VIN at which it charges the rail (for example ratio 3 from 0.6 V into 1.8 V), and ratio 2 is left out at a 1.8 V rail, which it can never reach.
 
-The figures below are from `make logic-runs` of 2026-12-22 on the committed strip (`doc/logic_runs.md`, 33 runs, three at a time while other runs shared the machine).
+The figures below are from `make logic-runs` of 2026-12-23 on the committed strip of the resized pump, with the channel rule that keeps an inverting gate's output off its own inputs (`doc/stress.md`), 33 runs four at a time in 18 min 7 s (`doc/logic_runs.md`).
 
 | Corner | Least dead time at a 0.9 / 1.2 / 1.8 V rail (ns) | Least boosted gate-source voltage, VOUT 1.2 V (V) | Leakage with EN low (nA) |
 |---|---|---:|---:|
-| tt_27 | 26.02 / 9.68 / 4.79 | 1.044 (S_top3, VIN 0.45 V, ratio 4) | 0.002 |
-| ss_0 | 137.50 / 11.45 / 4.70 | 1.030 (S_top2, VIN 0.6 V, ratio 3) | 0.001 |
-| ff_60 | 12.35 / 6.43 / 3.96 | 1.014 (S_top3, VIN 0.45 V, ratio 4) | 0.149 |
+| tt_27 | 43.44 / 11.06 / 4.50 | 1.036 (S_top3, VIN 0.45 V, ratio 4) | 0.003 |
+| ss_0 | 298.87 / 15.23 / 5.30 | 1.019 (S_top2, VIN 0.6 V, ratio 3) | 0.002 |
+| ff_60 | 15.89 / 7.24 / 3.69 | 1.000 (S_top3, VIN 0.45 V, ratio 4) | 0.233 |
 
-Every pair is exercised at every corner and rail. The least dead time, 3.96 ns, is at ff_60 with a 1.8 V rail (S_bot3 / S_out3), against the specification's 2 ns and the 3 ns that the redraw was asked to keep. The boosted gates' own stress run, every flying capacitor at 0 V when EN rises at a 1.8 V rail, puts at most 1.80 V across S_top1 (ff_60). The design points at ss_0 give 0.99 of the ideal stage's charging current at ratio2_low_rail and ratio3_bright, and 0.53 at ratio4_dim (VIN 0.35 V, ratio 4). The extracted strip holds 393 fF of signal wiring, 151 fF of it on the phase bus.
+Every pair is exercised at every corner and rail. The least dead time, 3.69 ns, is at ff_60 with a 1.8 V rail (S_bot2 / S_out2), against the specification's 2 ns and the 3 ns that the redraw was asked to keep. The boosted gates' own stress run, every flying capacitor at 0 V when EN rises at a 1.8 V rail, puts at most 1.79 V across S_top1 (ff_60). The design points at ss_0 give 0.99 of the ideal stage's charging current at ratio2_low_rail and ratio3_bright, and 0.71 at ratio4_dim (VIN 0.35 V, ratio 4). The extracted strip holds 449 fF of signal wiring, 151 fF of it on the phase bus.
 
 ### Dead time at a 1.8 V rail
 
@@ -78,17 +78,23 @@ The control current is the logic strip's supply current in the control-current r
 | Attempt 2: the resized pump (pump-back constraint) and the boost's pre-charge nfet, met3 gate tracks, 1.2 um stack nodes | 63.7 | 12.7 | 76.3 | 119 kHz |
 | The stress fixes on top: delay cells read inside the cell, 1.6 um stack nodes, met2 gate tracks in four groups | 69.0 | 12.8 | 81.8 | 119 kHz |
 | Attempt 3: the phase bus ordered so that no net lies beside its own inverse | 68.2 | 12.8 | 81.0 | 119 kHz |
-| The dead-time fix on top, committed: the delay cell's load 1.4 um wide instead of 0.84 um | 69.3 | 12.8 | 82.1 | 119 kHz |
+| The dead-time fix on top: the delay cell's load 1.4 um wide instead of 0.84 um | 69.3 | 12.8 | 82.1 | 119 kHz |
+| The pump resized with the control table (2026-12-23), the same cells with other drivers and another placement | 80.3 | 10.8 | 91.1 | 118 kHz |
+| Committed: the channel rule on top, which moved some tracks and added one | 79.8 | 10.8 | 90.6 | 118 kHz |
 
-Each figure is the control-current run at tt, VIN 0.45 V, ratio 3 and a 1.2 V rail on a fresh `signoff extract` of that build, read over the third period; the top wiring is each switching gate's wiring in the extracted top cell less what the two strips hold, at 1.2 V, or 1.65 V for a boosted gate, times the clock. The builds were made and measured on 2026-12-22. The lowest figure, 76.3 nA, belongs to a build that the stress fixes then changed: it passed every gating run of `make stress` with 5 mV to spare, and the stress fixes cost 5.3 nA of the strip's supply; how that splits among them was not measured. Attempt 3 drew 81.0 nA, 0.8 nA less than the build before it, and the dead-time fix then added 1.1 nA, so the committed pump draws 82.1 nA (the strip's figure from `make logic-runs` above).
+Each figure is the control-current run at tt, VIN 0.45 V, ratio 3 and a 1.2 V rail on a fresh `signoff extract` of that build, read over the third period; the top wiring is each switching gate's wiring in the extracted top cell less what the two strips hold, at 1.2 V, or 1.65 V for a boosted gate, times the clock. The first six builds were made and measured on 2026-12-22 and the last two on 2026-12-23. The lowest figure, 76.3 nA, belongs to a build that the stress fixes then changed: it passed every gating run of `make stress` with 5 mV to spare, and the stress fixes cost 5.3 nA of the strip's supply; how that splits among them was not measured. Attempt 3 drew 81.0 nA, 0.8 nA less than the build before it, and the dead-time fix then added 1.1 nA, so the pump before the resize drew 82.1 nA. The resized pump drew 91.1 nA: its wider switches and its boost capacitor on S_in take more gate charge, and the annealed placement of the new driver cells gave the strip 57 fF more signal wiring. With the channel rule the committed pump draws 90.6 nA (`make logic-runs` above).
 
-What bounds it: the strip's schematic netlist, with the devices and none of the wiring, drew 18.6 nA in the same run before the dead-time fix, which adds about 1 nA of load gate to it. The 24 nets that switch at ratio 3 carry 242 fF of extracted wiring, each coupling counted on both its nets, about 35 nA at 1.2 V and 119 kHz, and about 1.2 fF of each is the pin itself (met1 pad, via1, met2 pad, via2 and the met3 stub to the channel) on about 100 switching pins. With no channel wire at all the strip would still draw about 18.6 + 17 nA, and the top cell's gate wires 12.8 nA more, near 48 nA (49 nA with the wider load). Reaching 50 nA therefore needs fewer switching nets and pins, not shorter wires: a decoder that lets fewer gates switch every period, or drivers placed by their switches, which takes the gate wires out of the top cell but carries the phase nets there instead. Neither fits this issue, and `logic:control_current` stays listed with the best figure.
+### Against the sizing model
 
-The load bench's charge balance at the same point gives 119.7 nA, and `doc/pump.md` says why the two differ. On the first strip and the first sizing (commit 1c78827, rebuilt, extracted and run with `amapump bench --corner tt_27` on 2026-12-23, its load bench then settling for 10 periods and measuring 10) it read 118.65 nA, with Vout 1.2579 V and an efficiency of 42.58 % at tt, against 1.256 V and 42.3 % now. The control current measured directly fell by about 9 nA, but the pump's own figures at tt did not rise with it: the resize for the pump-back constraint, made in the same issue, enlarged C1 to C3 (504 to 546 units) and widened S_bot2, S_bot3, S_in and S_out1, and each boost cell gained a lift and a pre-charge nfet, and all of these add charge drawn from VIN every period. How the 10 nA that the charge balance rose beyond the direct figure split among them was not measured. At VIN 0.40 V, where the mismatch row binds, the least sample rose from 1.1050 to 1.1084 V (`doc/pump.md`).
+The sizing model takes the control charge from the control table (`doc/sizing.md`), which was made from the drawing before the resize. At this point it predicted 86.4 nA for that drawing, against 82.1 nA measured (5.3 % high), and it predicts 95.3 nA for the committed drawing, against 90.6 nA measured (5.2 % high; 91.1 nA before the channel rule). `make logic-runs` holds the two within 10 %, and `tests/test_logicruns.py` holds the committed report to it. In a run of the strip of the drawing before with every wire capacitor taken out (2026-12-23), the strip drew 24.1 nA, so its wiring took 45.2 nA; the table puts the devices at 25.2 nA and the wiring at 49.0 nA, because it counts each coupling on both its nets.
+
+What bounds it: the strip's schematic netlist, with the devices and none of the wiring, drew 18.6 nA in the same run before the dead-time fix, which adds about 1 nA of load gate to it. The 24 nets that switch at ratio 3 carry 242 fF of extracted wiring, each coupling counted on both its nets, about 35 nA at 1.2 V and 119 kHz, and about 1.2 fF of each is the pin itself (met1 pad, via1, met2 pad, via2 and the met3 stub to the channel) on about 100 switching pins. With no channel wire at all the strip would still draw about 18.6 + 17 nA, and the top cell's gate wires 12.8 nA more, near 48 nA (49 nA with the wider load). Reaching 50 nA therefore needs fewer switching nets and pins, not shorter wires: a decoder that lets fewer gates switch every period, or drivers placed by their switches, which takes the gate wires out of the top cell but carries the phase nets there instead. Neither has been drawn, and `logic:control_current` stays listed with the best figure.
+
+On the drawing before the resize the load bench's charge balance at the same point gave 119.7 nA, and `doc/pump.md` says why the two differ. On the first strip and the first sizing (commit 1c78827, rebuilt, extracted and run with `amapump bench --corner tt_27` on 2026-12-23, its load bench then settling for 10 periods and measuring 10) it read 118.65 nA, with Vout 1.2579 V and an efficiency of 42.58 % at tt, against 1.256 V and 42.3 % now. The control current measured directly fell by about 9 nA, but the pump's own figures at tt did not rise with it: the resize for the pump-back constraint, made in the same issue, enlarged C1 to C3 (504 to 546 units) and widened S_bot2, S_bot3, S_in and S_out1, and each boost cell gained a lift and a pre-charge nfet, and all of these add charge drawn from VIN every period. How the 10 nA that the charge balance rose beyond the direct figure split among them was not measured. At VIN 0.40 V, where the mismatch row binds, the least sample rose from 1.1050 to 1.1084 V (`doc/pump.md`).
 
 ## Weaknesses
 
-- The control current misses 50 nA (`logic:control_current` in `signoff/pending`), and the sizing tool still takes the pre-layout estimate.
+- The control current misses 50 nA (`logic:control_current` in `signoff/pending`).
 - A parked switch is held well under VOUT, because MC recharges the capacitor only to about VOUT less a threshold and the share divides it again.
 - The boost cell and the flop are hand-placed for 0.42/0.15 um devices and are not parametric.
 - The worst stress figures come from coupling between wires and depend on the annealed cell order (`doc/stress.md`).

@@ -6,12 +6,12 @@ The top cell `indoor_pump` places the capacitor array over the switch strip and 
 
 | Part | Origin (um) | Size (um) |
 |---|---|---|
-| Capacitor array | (5.00, 71.40) | 252.04 x 305.32 |
-| Switch strip | (5.00, 32.20) | 57.585 x 16.47 |
-| Logic strip | (72.71, 32.325) | 164.72 x 31.50, its box from (-0.125, -0.125) |
-| Whole pump, as drawn | (0, 0) | 257.04 x 376.72 |
+| Capacitor array | (5.00, 73.00) | 252.04 x 305.32 |
+| Switch strip | (5.00, 31.20) | 58.125 x 17.77 |
+| Logic strip | (73.25, 31.325) | 183.67 x 34.10, its box from (-0.125, -0.125) |
+| Whole pump, as drawn | (0, 0) | 257.04 x 378.32 |
 
-The switch strip and the logic strip stand side by side, 10 um apart, on one bottom line, with a routing channel between their tops and the array. A second channel runs under both strips and carries every gate. `plan_pump` in `src/amapump/tile/floorplan.py` places the parts, and it is the same function that the sizing search takes its area from. The search passes its own estimate of the logic strip's size (80 x 25 um plus the boost capacitors) and no lower channel, so it predicted 94,418 um2, while the drawn outline with its 5 um margin on every side is 100,026 um2. The margin on the right and at the top holds no shape, so the drawn pump measures 96,832 um2, the figure that signoff's area row reads.
+The switch strip and the logic strip stand side by side, 10 um apart, on one bottom line, with a routing channel between their tops and the array. A second channel runs under both strips and carries every gate. `plan_pump` in `src/amapump/tile/floorplan.py` places the parts, and it is the same function that the sizing search takes its area from. The search passes its own estimate of the logic strip's size (80 x 25 um plus the boost capacitors) and no lower channel, so it predicted 94,418 um2, while the drawn outline with its 5 um margin on every side is 100,445 um2. The margin on the right and at the top holds no shape, so the drawn pump measures 97,243 um2, the figure that signoff's area row reads. The two strips side by side now take 251.8 um of the array's 252.04 um, so a wider logic strip would set the pump's width.
 
 ## Wiring
 
@@ -24,11 +24,13 @@ The switch strip and the logic strip stand side by side, 10 um apart, on one bot
 
 Every guard ring is strapped to its rail along its length. The switch strip's p+ and n+ rings each carry a met2 strap with a via1 row over their left and right sides, and each strap lands on its met3 bus with two or three via2. The logic strip's ring carries met2 with via1 all round. The row cells' n-wells are tied by their n-taps under the VOUT rail along every row.
 
-The extracted top cell carries 113.3 fF of gate wiring in the top cell itself, beyond what the two strips hold (226.5 fF before the redraw). The seven gates that switch at ratio 3 carry 74.5 fF of it (131.3 fF before), 12.8 nA of control current at 119 kHz with a 1.2 V rail and the boosted gates' 1.65 V swing (`doc/logic_strip.md`).
+The extracted top cell carries 111.7 fF of gate wiring in the top cell itself, beyond what the two strips hold (113.3 fF before the resize, 226.5 fF before the logic strip's redraw). The seven gates that switch at ratio 3 carry 63.7 fF of it, 10.8 nA of control current at 118 kHz with a 1.2 V rail and the boosted gates' 1.65 V swing (`doc/logic_strip.md`).
 
 ## Benches
 
-The load bench (`benches/load.sp`) runs the extracted pump with a 20 pF storage capacitor and iload on VOUT, CLK, EN and RATIO driven at the rail's level, and VIN from an ideal source. It starts VOUT and the flying capacitors from the sizing tool's steady state at tt (written by `amapump netlist` into `build/spice/indoor_pump_bench.spice`), runs 6 clock periods to settle and measures over the next 8 (it settled for 10 and measured 10 until CI ran short of time; the deck gives the difference). It prints the mean Vout, Pin, Pout, the power from the CLK source, the efficiency Pout / (Pin + Pclk) and ictrl. A run whose Vout moves by more than 10 mV over the window prints no figure. The logic strip is supplied from VOUT inside the pump, so ictrl is taken from the charge balance (a third of the input current at ratio 3, less the load). It therefore also counts the plate and boost charge that the stack draws from VIN, and reads high.
+The load bench (`benches/load.sp`) runs the extracted pump with a 20 pF storage capacitor and iload on VOUT, CLK, EN and RATIO driven at the rail's level, and VIN from an ideal source. It starts VOUT and the flying capacitors from the sizing tool's steady state at tt (written by `amapump netlist` into `build/spice/indoor_pump_bench.spice`), runs 6 clock periods to settle and measures over the next 8 (it settled for 10 and measured 10 until CI ran short of time; the deck gives the difference). It prints the mean Vout, Pin, Pout, the power from the CLK source, the efficiency Pout / (Pin + Pclk) with a negative Pclk taken as zero (a source that takes charge back delivers no power to the pump), and ictrl. A run whose Vout moves by more than 10 mV over the window, or whose mean lies above the stack's ideal ratio x VIN, prints no figure, and `tests/test_load_bench.py` runs the deck's own arithmetic on a stand-in for both. The bench parameter `start_offset` (0 in every sign-off run) moves the start, VOUT by that much and each capacitor's top by its share of the model's output resistance.
+
+The settling check (`make settle`, `amapump settle --corner ss_0`, run once on 2026-12-23 on the committed pump, its report copied to `doc/settling.md`) started the load bench at ss_0, VIN 0.45 V, ratio 3 and 100 nA from the model's steady state at ss_0 (11.0 mV below the bench file's typical start) and from 100 mV above and below it. The three ended at 1.248722, 1.248918 and 1.249129 V, within 0.21 mV of the predicted start against the 3 mV asked, in 63 s on three cores. The logic strip is supplied from VOUT inside the pump, so ictrl is taken from the charge balance (a third of the input current at ratio 3, less the load). It therefore also counts the plate and boost charge that the stack draws from VIN, and reads high.
 
 The leak bench (`benches/leak.sp`) holds VOUT at 1.2 V with EN, CLK and RATIO low and VIN at 0, 0.3 and 0.6 V. The flying nodes are set by leakage alone, so the figure is read at the end of a 100 s transient from the operating point, and only if the rail current and the flying nodes held still and the source currents add up.
 

@@ -24,8 +24,8 @@ Every run uses gear integration and a reltol of 1e-4 as in the load bench, and o
 
 | Run | Corners | VIN | Ratio | Rail | Start | Length | Gating |
 |---|---|---|---|---|---|---|---|
-| `load_*` | all five locked | 0.45 V | 3 | 20 pF and 100 nA, as in the load bench | the predicted steady state of `indoor_pump_bench.spice`, EN at a quarter period | 2.5 periods at 119 kHz | yes |
-| `light_*` | all five locked | 0.45 V | 3 | 20 pF and 10 nA, as in the load bench | the predicted steady state at 10 nA, EN at a quarter period | 2.5 periods at 10 kHz | yes |
+| `load_*` | all five locked | 0.45 V | 3 | 20 pF and 100 nA, as in the load bench | the predicted steady state of `indoor_pump_bench.spice`, EN at a quarter period | 2.5 periods at 118 kHz | yes |
+| `light_*` | all five locked | 0.45 V | 3 | 20 pF and 10 nA, as in the load bench | the predicted steady state at 10 nA, EN at a quarter period | 2.5 periods at 9 kHz | yes |
 | `enable_r3_0.6_*` | tt_27, ss_0, ff_60 | 0.6 V | 3 | 1.8 V held | every flying capacitor at 0 V, EN 0.5 us before the first phase A | 2 periods after it | yes |
 | `enable_r4_0.45_*` | tt_27, ss_0, ff_60 | 0.45 V | 4 | 1.8 V held | as above | 2 periods | yes |
 | `enable_r4_0.6_tt_27` | tt_27 | 0.6 V | 4 | 1.8 V held | as above | 2 periods | no, printed |
@@ -33,7 +33,7 @@ Every run uses gear integration and a reltol of 1e-4 as in the load bench, and o
 | `ratio_drifted_tt_27` | tt_27 | 0.45 V | as above | 1.8 V held | C1 and C2 at VIN, the parked C3 with its top at VOUT and its bottom at VSS | 3 periods | no, printed |
 | `leak_*` | tt_27, ss_0, ff_60 | 0.6 V | pins low | 1.8 V held | ngspice's operating point with EN low, then 100 s as in the leak bench's first version | one period at 119 kHz after the 100 s | yes |
 
-To keep `.ci/run` within its hour, CI runs `make stress` with `--gating-only`, which leaves out the two printed runs (`enable_r4_0.6_tt_27` and `ratio_drifted_tt_27`), and with `--load-corners` and `--light-corners` set to tt_27, ss_0 and ff_60, the held-rail runs' corners, which leaves out four 1.2 V runs whose worst figures lie 0.44 V under the rating; together about 8 minutes of one core. `make stress` runs all 24, and the figures below are from it. The load points come from the limits file, the binding rows for `load_*` and the stretch row efficiency_10n for `light_*`, and each clock from the sizing file's `load_clocks` (119 kHz and 10 kHz). The held runs and the leak runs take VIN from `operating: vin_max` and the rail from `operating: vout_max`. Ratio 4 at VIN 0.6 V is outside the rated range, because its stack reaches 2.4 V by design (Operating range in the architecture), so that run is printed and gates nothing. The gating RATIO runs start the parked capacitor with both plates near VOUT, as after a long disable. The printed one starts it charged to the rail, which is the drift of the design review's finding R21 (the parked C3 drifting towards VOUT while its bottom is held at VSS) that holding the parked gate at VOUT prevents.
+To keep `.ci/run` within its hour, CI runs `make stress` with `--gating-only`, which leaves out the two printed runs (`enable_r4_0.6_tt_27` and `ratio_drifted_tt_27`), and with `--load-corners` and `--light-corners` set to tt_27, which leaves out eight 1.2 V runs whose worst figures lie 0.4 V or more under the rating (set to the held-rail runs' three corners until the resize, which took CI to 2,812 s). `make stress` runs all 24, and the figures below are from it. The load points come from the limits file, the binding rows for `load_*` and the stretch row efficiency_10n for `light_*`, and each clock from the sizing file's `load_clocks` (118 kHz and 9 kHz). The held runs and the leak runs take VIN from `operating: vin_max` and the rail from `operating: vout_max`. Ratio 4 at VIN 0.6 V is outside the rated range, because its stack reaches 2.4 V by design (Operating range in the architecture), so that run is printed and gates nothing. The gating RATIO runs start the parked capacitor with both plates near VOUT, as after a long disable. The printed one starts it charged to the rail, which is the drift of the design review's finding R21 (the parked C3 drifting towards VOUT while its bottom is held at VSS) that holding the parked gate at VOUT prevents.
 
 ## Time step of the light-load runs
 
@@ -95,38 +95,42 @@ The dead time at ff_60 with a 1.8 V rail is in `doc/logic_strip.md`.
 
 ## Results
 
-`make stress` on 2026-12-22 on the redrawn strip with the delay stage's 1.4 um load and the committed sizing, three runs at a time on this machine while the other five cores ran `.ci/run` and `make logic-runs`, 19 minutes 55 seconds from the extracted pump to the report. Every gating run passes, and `signoff/pending` holds no `stress:*` row.
+`make stress` on 2026-12-23 on the committed pump (the resize with the control table and the channel rule below), four runs at a time on cores of their own, 7 minutes 11 seconds from the extracted pump to the report. Two gating runs exceed the oxide rating, both on one device, and both stand in `signoff/pending`.
 
 | Run | Corner | Worst device | Pair | Volts | At (us) | Phase |
 |---|---|---|---|---:|---:|---|
-| load_tt_27 | tt_27 | X167, S_top1 (d c1t, g g_top1, s VIN) | gate-body, off | 1.532 | 16.8116 | B +4.9 ns |
-| load_ss_0 | ss_0 | X167 | gate-body, off | 1.512 | 16.8153 | B +8.6 ns |
-| load_ss_60 | ss_60 | X167 | gate-body, off | 1.508 | 16.8130 | B +6.3 ns |
-| load_ff_0 | ff_0 | X167 | gate-body, off | 1.508 | 16.8108 | B +4.1 ns |
-| load_ff_60 | ff_60 | X167 | gate-body, off | 1.501 | 16.8103 | B +3.6 ns |
-| light_tt_27 | tt_27 | X167 | gate-body, off | 1.525 | 200.0050 | B +5.0 ns |
-| light_ss_0 | ss_0 | X167 | gate-body, off | 1.505 | 200.0091 | B +9.1 ns |
-| light_ss_60 | ss_60 | X167 | gate-body, off | 1.501 | 200.0065 | B +6.5 ns |
-| light_ff_0 | ff_0 | X167 | gate-body, off | 1.500 | 200.0042 | B +4.2 ns |
-| light_ff_60 | ff_60 | X167 | gate-body, off | 1.468 | 200.0040 | B +4.0 ns |
-| enable_r3_0.6_tt_27 | tt_27 | X175 (d xlogic_xnor11_p1, g xlogic_pb_b, s xlogic_t_pb_sel_3_p) | drain-source | 1.916 | 2.0028 | A +2.8 ns |
-| enable_r3_0.6_ss_0 | ss_0 | X175 | drain-source | 1.907 | 2.0036 | A +3.6 ns |
-| enable_r3_0.6_ff_60 | ff_60 | X18, S_bot3 (d c3b, g g_bot3, s VSS) | gate-drain | 1.913 | 10.4103 | A +6.9 ns |
-| enable_r4_0.45_tt_27 | tt_27 | X95 (d g_bot3, g xlogic_on_s_bot3_n, s VOUT) | gate-drain | 1.921 | 2.0038 | A +3.8 ns |
-| enable_r4_0.45_ss_0 | ss_0 | X95 | gate-drain | 1.915 | 2.0049 | A +4.9 ns |
-| enable_r4_0.45_ff_60 | ff_60 | X95 | gate-drain | 1.917 | 2.0031 | A +3.1 ns |
-| enable_r4_0.6_tt_27 (printed) | tt_27 | X180, S_out3 (d c3t, g g_out3, s VOUT) | gate-drain | 2.055 | 14.6582 | B +53.2 ns |
-| ratio_tt_27 | tt_27 | X432 (d VOUT, g xlogic_t_en_s_sel_4_b_p, s xlogic_xnor8_p1) | gate-drain | 1.939 | 18.8150 | A +8.3 ns |
-| ratio_ss_0 | ss_0 | X432 | gate-drain | 1.942 | 18.8159 | A +9.2 ns |
-| ratio_ff_60 | ff_60 | X890 (d xlogic_xnor8_p1, g xlogic_pa, s xlogic_on_s_bot3_n) | drain-source | 1.925 | 18.8144 | A +7.7 ns |
-| ratio_drifted_tt_27 (printed) | tt_27 | X432 | gate-drain | 1.938 | 18.8150 | A +8.3 ns |
-| leak_tt_27 | tt_27 | X47 (d VOUT, g EN, s xlogic_r1_b) | gate-drain | 1.800 | after 100 s | disabled |
-| leak_ss_0 | ss_0 | X47 | gate-drain | 1.800 | after 100 s | disabled |
-| leak_ff_60 | ff_60 | X47 | gate-drain | 1.800 | after 100 s | disabled |
+| load_tt_27 | tt_27 | X305 (d VIN, g g_top1, s c1t, b VSS) | gate-body off | 1.550 | 16.9537 | B +4.6 ns |
+| load_ss_0 | ss_0 | X305 | gate-body off | 1.533 | 16.9574 | B +8.2 ns |
+| load_ss_60 | ss_60 | X305 | gate-body off | 1.532 | 16.9553 | B +6.1 ns |
+| load_ff_0 | ff_0 | X305 | gate-body off | 1.529 | 16.9532 | B +4.0 ns |
+| load_ff_60 | ff_60 | X305 | gate-body off | 1.525 | 16.9527 | B +3.6 ns |
+| light_tt_27 | tt_27 | X305 | gate-body off | 1.540 | 222.2273 | B +5.1 ns |
+| light_ss_0 | ss_0 | X305 | gate-body off | 1.521 | 222.2312 | B +9.0 ns |
+| light_ss_60 | ss_60 | X305 | gate-body off | 1.520 | 222.2288 | B +6.6 ns |
+| light_ff_0 | ff_0 | X305 | gate-body off | 1.517 | 222.2264 | B +4.2 ns |
+| light_ff_60 | ff_60 | X305 | gate-body off | 1.500 | 222.2261 | B +3.9 ns |
+| enable_r3_0.6_tt_27 | tt_27 | X929 (d xlogic_xnand9_n1, g xlogic_pa_b, s xlogic_on_s_bot3, b VSS) | drain-source | 1.932 | 2.0129 | A +12.9 ns |
+| enable_r3_0.6_ss_0 | ss_0 | X929 | drain-source | 1.965 | 6.2388 | B +1.5 ns |
+| enable_r3_0.6_ff_60 | ff_60 | X585 (d xlogic_xbst2_x, g xlogic_on_s_top2, s VOUT, b VOUT) | drain-source | 1.917 | 2.0101 | A +10.1 ns |
+| enable_r4_0.45_tt_27 | tt_27 | X585 | drain-source | 1.916 | 2.0129 | A +12.9 ns |
+| enable_r4_0.45_ss_0 | ss_0 | X230 (d xlogic_r0, g xlogic_r0_b, s VOUT, b VOUT) | drain-source | 1.919 | 2.0029 | A +2.9 ns |
+| enable_r4_0.45_ff_60 | ff_60 | X585 | drain-source | 1.924 | 2.0102 | A +10.2 ns |
+| enable_r4_0.6_tt_27 (printed) | tt_27 | X865 (d c3t, g g_out3, s VOUT, b VOUT) | gate-drain | 2.020 | 14.7531 | B +41.3 ns |
+| ratio_tt_27 | tt_27 | X929 | drain-source | 1.934 | 2.0148 | A +14.8 ns |
+| ratio_ss_0 | ss_0 | X929 | drain-source | 1.972 | 6.2388 | B +1.5 ns |
+| ratio_ff_60 | ff_60 | X174 (d VSS, g g_bot2, s c2b, b VSS) | gate-source | 1.914 | 10.4895 | A +14.9 ns |
+| ratio_drifted_tt_27 (printed) | tt_27 | X482 (d c2t, g g_ser2, s c3b, b VOUT) | gate-source | 2.242 | 2.0156 | A +15.6 ns |
+| leak_tt_27 | tt_27 | X231 (d xlogic_xr0_dff1_m2, g EN, s VOUT, b VOUT) | gate-source | 1.800 | after 100 s | disabled |
+| leak_ss_0 | ss_0 | X231 | gate-source | 1.800 | after 100 s | disabled |
+| leak_ff_60 | ff_60 | X231 | gate-source | 1.800 | after 100 s | disabled |
 
-The least margin is 8 mV, at the stack node of a NOR of the decoder (`xlogic_xnor8_p1`) in the RATIO run at ss_0, when the ratio select on the pfet at VOUT falls. The power-stage switches reach at most 1.913 V (S_bot3), 1.912 V (S_bot2 and S_ser1, ratio_tt_27), 1.902 V (S_bot1), 1.900 V (S_ser2), 1.851 V (S_out2), 1.849 V (S_top3) and 1.839 V (S_top2) in the gating runs. The worst junction figure is 2.217 V of reverse bias, from S_top1's boosted gate to the substrate across the drain of its pre-charge nfet (X381), against 3.3 V, and the largest forward bias 0.341 V (X39, ratio_ss_0). The printed run at ratio 4 and VIN 0.6 V, outside the rated range, still puts 2.055 V on S_out3, because its stack reaches 2.4 V by design.
+The two excesses are X929, an nfet of the decoder NAND that makes `on_s_bot3` from `pa_b` and `t_en_s_sel_4_b_n`, 15 and 22 mV over 1.95 V at ss_0 at the start of phase B with a 1.8 V rail. At ratio 3 that NAND's output rests high, held by a unit pfet, and the first driver stages of S_bot1 and S_bot2 (`g_bot1_d0`, `g_bot2_d0`), which rise at that moment, couple to it by 0.98 and 1.55 fF in the channel. As far as that coupling tells, they kick it over VOUT while the stack node below stays at VSS. No probe of it alone was run. The resize gave S_bot1 to S_bot3 two-stage drivers, which brought those nets into the channel.
 
-The same check on the strip with a 0.84 um load, before the dead-time fix, gave the same devices within 3 mV (1.939 V at ratio_ss_0 then). The uic start of every run is not judged, and its worst figure there is 1.999 V (X456, the NAND of `pal_b`, 5 ns into enable_r3_0.6_ff_60), before EN rises.
+The first run of the resized pump, in `.ci/run` of 2026-12-23 at commit 06995fd, found 1.993 to 2.033 V on X712, the lower nfet of the same NAND, in the three RATIO runs. Its output `t_en_s_sel_4_b_n` ran for 117 um on the track beside its own input `sel_4_b` (8.8 fF), which falls as the output rises. The channel router now never puts an inverting gate's output on the track beside one of its own inputs where the two overlap, and leaves a track empty where nothing else fits (`_assign_tracks` in `src/amapump/tile/logic_strip.py`), which cost one track of 0.65 um. X712 is within its rating since, and X929 took the worst figure of those runs.
+
+The power-stage switches stay under 1.92 V in the gating runs (1.914 V on S_bot2 in ratio_ff_60). The printed runs, which gate nothing, rose with the resize: 2.020 V on S_out3 at ratio 4 and VIN 0.6 V (2.055 V before), outside the rated range, and 2.242 V on S_ser2 in the RATIO run with the parked capacitor's plates drifted to VOUT (1.938 V before).
+
+CI runs the gating runs with the load and light-load runs at tt_27 only (`.ci/run`), because the whole check beside the sign-off run took CI close to its hour. The other corners of those runs, which stay 0.4 V or more under the rating above, are covered by this run.
 
 ## Listed misses
 
@@ -144,7 +148,7 @@ The listed figure covers every pair of the rating that the named pair belongs to
 - A row that names a run or a device that was not judged, or a printed run, fails. A row in another form, such as the earlier `stress:RUN`, stops the check.
 - The rows of runs left out with `--only` or `--light-corners` are counted in the output and not checked.
 
-The first strip held 232 listed excesses on 34 devices. The redrawn strip holds none, and the 232 rows were removed.
+The first strip held 232 listed excesses on 34 devices, and the redrawn strip none. The resized pump holds the two rows above.
 
 ## Hand check
 
