@@ -113,6 +113,9 @@ def test_committed_table_loads():
     (lambda data: data["plates"]["C2"].update(top_ratio="0.001"), "must be a number"),
     (lambda data: data["clock_input"].update(wire_f=float("nan")), "must be a number"),
     (lambda data: data.update(generator="hand edit"), "generator"),
+    (lambda data: data.update(node_couplings="none"), "must be a list"),
+    (lambda data: data["node_couplings"].append(["c1t", 1e-15]), "two net names and farads"),
+    (lambda data: data["node_couplings"].append(["c1t", "c2t", "1f"]), "must be a number"),
 ])
 def test_bad_table_fails(tmp_path, change, message):
     with pytest.raises(ControlError, match=message):

@@ -172,3 +172,14 @@ def test_pump_back_points_of_the_specification(spec):
     # ratios 3 and 4 reach the 1.8 V rail at VIN 0.60 and 0.45 V; at 0.45 V only ratio 3 pumps back
     assert pump_back_points(spec, [2, 3, 4]) == [(3, 0.45)]
     assert pump_back_points(replace(spec, vout_max=2.5), [2, 3, 4]) == []
+
+
+def test_model_refuses_a_coupling_to_no_plate(spec, tmp_path):
+    import json
+
+    path = control_table(tmp_path / "odd.json", load_topology("series_parallel"))
+    data = json.loads(path.read_text())
+    data["node_couplings"] = [["c1t", "c9t", 1e-15]]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError, match="no capacitor's plates"):
+        Model(replace(spec, control_table_path=path), load_topology("series_parallel"), Devices(table(), [CORNER]))

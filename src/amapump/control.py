@@ -463,6 +463,13 @@ def load_table(path, topology):
         for key in ("bottom_ratio", "top_ratio", "parallel_ratio"):
             _need(path, f"plates of {cap['name']}", table["plates"][cap["name"]], [key])
             _finite(path, f"plates of {cap['name']} {key}", table["plates"][cap["name"]][key])
+    couplings = table.get("node_couplings")
+    if not isinstance(couplings, list):
+        raise ControlError(f"{path}: node_couplings must be a list")
+    for number, entry in enumerate(couplings):
+        if not (isinstance(entry, list) and len(entry) == 3 and all(isinstance(net, str) for net in entry[:2])):
+            raise ControlError(f"{path}: node coupling {number} must be two net names and farads")
+        _finite(path, f"node coupling {number}", entry[2])
     for key in ("stage_wire_f", "gate_wire_per_finger_f", "gate_wire_per_um_f", "cells"):
         _finite(path, key, table[key])
     _need(path, "clock_input", table["clock_input"], LOAD_KEYS)

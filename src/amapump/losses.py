@@ -246,9 +246,12 @@ class Model:
             np.array([drawn[cap][key] if plates else 0.0 for cap in self.capacitors])
             for key in ("bottom_ratio", "top_ratio", "parallel_ratio"))
         self.unit_c = self.unit_mim[:, None] * (1 + self.plate_parallel[None, :])     # (C, K), the plates' coupling in parallel
-        nodes = {node.upper(): node.upper() for cap in topology["capacitors"] for node in (cap["top"], cap["bottom"])}
-        self.node_couplings = [(nodes[a.upper()], nodes[b.upper()], value if plates else 0.0)
-                               for a, b, value in self.control.get("node_couplings", [])]
+        plate_nodes = {node for cap in topology["capacitors"] for node in (cap["top"], cap["bottom"])}
+        self.node_couplings = []
+        for first, second, farads in self.control["node_couplings"]:
+            if first.upper() not in plate_nodes or second.upper() not in plate_nodes:
+                raise ModelError(f"the control table couples {first} and {second}, which are no capacitor's plates")
+            self.node_couplings.append((first.upper(), second.upper(), farads if plates else 0.0))
         self.driver_n = devices.kind(spec.driver["nfet"]["kind"])
         self.driver_p = devices.kind(spec.driver["pfet"]["kind"])
         self.driver_size = (self._unit_size(self.driver_n, spec.driver["nfet"]),

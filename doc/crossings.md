@@ -1,22 +1,22 @@
 # Crossings
 
-Sign-off judges each row at the corners that the limits file gives it. The mismatch row is sampled at tt_27 only, so its extreme corners are run once outside CI and reported here, on the committed sizing. The load bench's crossings of the plan (VIN 0.30, 0.45 and 0.60 V at each allowed ratio, a 1.0 V rail, mixed capacitor corners) are not run yet (`unbuilt:run:crossings` in `signoff/pending`).
+Sign-off judges each row at the corners that the limits file gives it. The mismatch row is sampled at tt_27 only, so its extreme corners are run once outside CI and reported here, on the committed pump. The load bench's crossings of the plan (VIN 0.30, 0.45 and 0.60 V at each allowed ratio, a 1.0 V rail, mixed capacitor corners) are not run yet (`unbuilt:run:crossings` in `signoff/pending`).
 
 ## Mismatch at ss_0 and ff_60
 
-`amapump mc --runs 40 --corner ss_0` and `--corner ff_60` ran the mc bench's 40 samples through `signoff sim` with signoff's own seeds, at VIN 0.40 V, 100 nA and ratio 3, on the extracted pump of 2026-12-23 (one core each). Each sample starts from the model's steady state at its corner, shifted from the bench parameter file's typical one by `start_offset` (-21.0 mV at ss_0, -9.5 mV at ff_60), because the bench's short window can't make up that difference. A first run of both corners from the typical start left 5 of 40 samples at ss_0 without a figure, and 5 of 40 at ff_60 read 2.3 to 24 V, which no stage can give. The mc and load benches now print no figure above ratio x VIN.
+`amapump mc --runs 40 --corner ss_0` and `--corner ff_60` ran the mc bench's 40 samples through `signoff sim` with signoff's own seeds, at VIN 0.40 V, 100 nA and ratio 3, on the extracted committed pump (2026-12-23, one core each). Each sample starts from the model's steady state at its corner, shifted from the bench parameter file's typical one by `start_offset` (-21.0 mV at ss_0, -9.5 mV at ff_60), because the bench's short window can't make up that difference. A run of the layout before the channel rule from the typical start left 5 of 40 samples at ss_0 without a figure, and 5 of 40 at ff_60 read 2.3 to 24 V, which no stage can give, so the mc and load benches now print no figure above ratio x VIN.
 
 | Figure | ss_0 | ff_60 |
 |---|---:|---:|
-| Samples with a figure | 38 of 40 | 40 of 40 |
-| Least sample | 1.09811 V | 1.10313 V |
-| Mean | 1.09982 V | 1.10369 V |
-| Sigma | 0.65 mV | 0.23 mV |
-| Samples reaching 1.10 V | 16 of 38 | 40 of 40 |
-| Least sample's margin over 1.10 V | -1.9 mV | +3.1 mV |
+| Samples with a figure | 34 of 40 | 40 of 40 |
+| Least sample, leaving out one that fell to 0.523 V | 1.09875 V | 1.10330 V |
+| Mean of the same | 1.10003 V | 1.10383 V |
+| Sigma of the same | 0.45 mV | 0.26 mV |
+| Samples reaching 1.10 V | 16 of 34 | 40 of 40 |
+| Least sample's margin over 1.10 V | -1.2 mV (-577 mV with the fallen one) | +3.3 mV |
 | Predicted by the sizing model | 1.097 V | 1.109 V |
-| Wall time | 9 min 52 s | 8 min 20 s |
+| Wall time | 16 min 13 s | 8 min 50 s |
 
-The ff_60 figures are from `build/mc-ff_60/summary.md` of that run. At ss_0 `amapump mc` stopped on the two samples that printed nothing, before its summary, so that column was computed from the 38 samples' own `vout` lines. Of those two, sample 4 still moved by 11.3 mV over its window, and in sample 20 VOUT fell to 0.56 V, like the latch upsets that the load bench showed at ff with ngspice's default reltol of 1e-3, which the mc bench keeps to stay within CI's hour.
+The ff_60 figures are from `build/mc-ff_60/summary.md` of that run. At ss_0 `amapump mc` stops on the samples that printed nothing, before its summary, so that column was computed from the samples' own `vout` lines. Six samples printed nothing: two ran away numerically to 22.6 and 39.3 V, and four still moved by 6.1 to 46.3 mV over their window. In sample 7 VOUT fell to 0.523 V and held there, like the latch upsets that the load bench showed at ff with ngspice's default reltol of 1e-3, which the mc bench keeps to stay within CI's hour. A first run on the layout before the channel rule gave 38 figures at ss_0, the least 1.09811 V and 16 of them reaching 1.10 V, and 40 at ff_60, the least 1.10313 V.
 
-The row fails at ss_0: 16 of 38 samples reach 1.10 V against the 95 % the row asks, and the least sample lies 1.9 mV under it. The sizing holds the row's margin at tt_27 only and predicts 1.097 V here (`doc/sizing.md`), and the miss is listed (`crossing:mismatch_yield:ss_0`). At ff_60 every sample reaches 1.10 V, with 3.1 mV to spare, 6 mV under the model's prediction.
+The row fails at ss_0: 16 of 34 samples reach 1.10 V against the 95 % the row asks, and the least sane sample lies 1.2 mV under it. The sizing holds the row's margin at tt_27 only and predicts 1.097 V here (`doc/sizing.md`), and the miss is listed (`crossing:mismatch_yield:ss_0`). The ss_0 run also shows that the mc bench's reltol of 1e-3 is not sound at that corner, and this is listed with it. At ff_60 every sample reaches 1.10 V, with 3.3 mV to spare, 6 mV under the model's prediction.

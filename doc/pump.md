@@ -28,9 +28,9 @@ The extracted top cell carries 111.7 fF of gate wiring in the top cell itself, b
 
 ## Benches
 
-The load bench (`benches/load.sp`) runs the extracted pump with a 20 pF storage capacitor and iload on VOUT, CLK, EN and RATIO driven at the rail's level, and VIN from an ideal source. It starts VOUT and the flying capacitors from the sizing tool's steady state at tt (written by `amapump netlist` into `build/spice/indoor_pump_bench.spice`), runs 6 clock periods to settle and measures over the next 8 (it settled for 10 and measured 10 until CI ran short of time; the deck gives the difference). It prints the mean Vout, Pin, Pout, the power from the CLK source, the efficiency Pout / (Pin + Pclk) with a negative Pclk taken as zero (a source that takes charge back delivers no power to the pump), and ictrl. A run whose Vout moves by more than 10 mV over the window, or whose mean lies above the stack's ideal ratio x VIN, prints no figure, and `tests/test_load_bench.py` runs the deck's own arithmetic on a stand-in for both. The bench parameter `start_offset` (0 in every sign-off run) moves the start, VOUT by that much and each capacitor's top by its share of the model's output resistance.
+The load bench (`benches/load.sp`) runs the extracted pump with a 20 pF storage capacitor and iload on VOUT, CLK, EN and RATIO driven at the rail's level, and VIN from an ideal source. It starts VOUT and the flying capacitors from the sizing tool's steady state at tt (written by `amapump netlist` into `build/spice/indoor_pump_bench.spice`), runs 6 clock periods to settle and measures over the next 8 (it settled for 10 and measured 10 until CI ran short of time; the deck gives the difference). It prints the mean Vout, Pin, Pout, the power from the CLK source, the efficiency Pout / (Pin + Pclk) with a negative Pclk taken as zero (a source that takes charge back delivers no power to the pump), and ictrl. A run whose Vout moves by more than 10 mV over the window, or whose mean lies above the stack's ideal ratio x VIN, prints no figure, and `tests/test_load_bench.py` runs the deck's own arithmetic on a stand-in for both. The bench parameter `start_offset` (0 in every sign-off run) moves the start, VOUT by that much and each capacitor's top by its share of the model's output resistance. The logic strip is supplied from VOUT inside the pump, so ictrl is taken from the charge balance (a third of the input current at ratio 3, less the load). It therefore also counts the plate and boost charge that the stack draws from VIN, and reads high.
 
-The settling check (`make settle`, `amapump settle --corner ss_0`, run once on 2026-12-23 on the committed pump, its report copied to `doc/settling.md`) started the load bench at ss_0, VIN 0.45 V, ratio 3 and 100 nA from the model's steady state at ss_0 (11.0 mV below the bench file's typical start) and from 100 mV above and below it. The three ended at 1.248722, 1.248918 and 1.249129 V, within 0.21 mV of the predicted start against the 3 mV asked, in 63 s on three cores. The logic strip is supplied from VOUT inside the pump, so ictrl is taken from the charge balance (a third of the input current at ratio 3, less the load). It therefore also counts the plate and boost charge that the stack draws from VIN, and reads high.
+The settling check (`make settle`, `amapump settle --corner ss_0`, run once on 2026-12-23 on the committed pump, its report copied to `doc/settling.md`) started the load bench at ss_0, VIN 0.45 V, ratio 3 and 100 nA from the model's steady state at ss_0 (11.0 mV below the bench file's typical start) and from 100 mV above and below it. The three ended at 1.248993, 1.249188 and 1.249396 V, within 0.21 mV of the predicted start against the 3 mV asked, in 71 s on three cores.
 
 The leak bench (`benches/leak.sp`) holds VOUT at 1.2 V with EN, CLK and RATIO low and VIN at 0, 0.3 and 0.6 V. The flying nodes are set by leakage alone, so the figure is read at the end of a 100 s transient from the operating point, and only if the rail current and the flying nodes held still and the source currents add up.
 

@@ -4,9 +4,9 @@ The load bench at ss_0 under the conditions of row vout_ratio3 (vin 0.45, iload 
 
 | Start | Offset (mV) | vout (V) | Difference (mV) | Verdict |
 |---|---:|---:|---:|---|
-| below | -100 | 1.248722 | -0.196 | pass |
-| predicted | 0 | 1.248918 |  | pass |
-| above | +100 | 1.249129 | +0.211 | pass |
+| below | -100 | 1.248993 | -0.195 | pass |
+| predicted | 0 | 1.249188 |  | pass |
+| above | +100 | 1.249396 | +0.208 | pass |
 
 Result: PASS
 
