@@ -47,7 +47,7 @@ Findings of the first review
        control charge no sizing within the area holds 20 mV over the
        mismatch row at every corner; the committed one holds 18 mV at
        tt_27, where sign-off samples the row (``size:mismatch_margin``),
-       and the mc bench at ss_0 misses the row by 1.9 mV
+       and the mc bench at ss_0 misses the row by 1.2 mV
        (``crossing:mismatch_yield:ss_0``, ``doc/crossings.md``).
        ``make bench-compare`` holds the predicted Vout within 10 mV and
        the efficiency within 2 points of the load bench at every locked

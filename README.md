@@ -12,7 +12,7 @@ make setup test        # the unit tests
 make extract extract-pump test-extracted   # the tests that read the extracted pump
 ```
 
-`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`), runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and the voltage-stress check of the extracted pump (`make stress`, narrowed as `doc/stress.md` says), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), runs the tests that read the extracted pump (`make test-extracted`), prints the pending list and the time each step ended. On a clean clone with 2 cores (`taskset -c 0,1`, an empty HOME) it took 1,919 s on 2026-12-23 at commit f949b67, of which the sign-off run took from 87 s to 1,910 s; beside it, the dead-time and leakage check ended at about 730 s, the sizing check at about 795 s and the stress check at about 1,565 s (its log files' times). A run of the same checks at commit 55f7a72 earlier that day, before this machine was restarted, took 3,090 s (the sign-off run from 161 s to 3,079 s) with the same figures; what made it slower was not found, so the hour is judged on the slower figure.
+`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`), runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and the voltage-stress check of the extracted pump (`make stress`, narrowed as `doc/stress.md` says), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), runs the tests that read the extracted pump (`make test-extracted`), prints the pending list and the time each step ended. On a clean clone under /work with 2 cores (`taskset -c 0,1`, an empty HOME) it took 2,428 s on 2026-12-23 at commit 8df787f, of which the sign-off run took from 117 s to 2,415 s; beside it, the sizing check ended at about 1,150 s, the dead-time and leakage check at about 1,200 s and the stress check at about 1,880 s (its log files' times). The first run of the resized pump, at commit 06995fd with the stress check's load and light-load runs at three corners, took 2,812 s, and a run at commit 55f7a72 before the resize took 3,090 s against 1,919 s for the same checks later that day, so the hour is judged on the slower figures.
 
 The project needs these tools on PATH: `signoff` (the machine's sign-off command), Magic, Netgen, ngspice and KLayout, with the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 or newer; `make setup` installs the Python packages into `.venv`.
 
@@ -56,10 +56,10 @@ The topology (nodes, capacitors, switches, the phases in which each conducts and
 
 Every rule value the tiler uses is in `src/amapump/tile/rules.py`, under the rule's name in the kit's KLayout deck, or Magic's name where the deck does not check it.
 
-The sign-off run in `.ci/run` of 2026-12-23 (commits 55f7a72 and f949b67, the same figures), on the committed sizing, measured these areas: 96,832 um2 for the whole pump, 105.68 um2 for the unit, 76,953 um2 for the array, 948.42 um2 for the switch strip and 5,188.7 um2 for the logic strip.
+The sign-off run in `.ci/run` of 2026-12-23 at commit 8df787f, on the committed sizing, measured these areas: 97,410 um2 for the whole pump, 105.68 um2 for the unit, 76,953 um2 for the array, 1,032.9 um2 for the switch strip and 6,382.5 um2 for the logic strip.
 
 ## Status
 
-The indoor pump is not signed off: `signoff run` ends SIGNOFF OPEN. In the run of `.ci/run` of 2026-12-23 on a clean clone (2 cores, commit 55f7a72), signoff's drc, lvs and pex passed on all five cells, and every binding row was met at every corner after extraction: vout_ratio3 1.243 V at worst (ff_60, limit 1.20 V), efficiency_ratio3 41.03 % (ff_60, limit 35 %), reverse_leakage 0.428 nA (ff_60 at VIN 0, limit 5 nA), mismatch_yield 1.00 with the least of the 40 samples at 1.1084 V (8.4 mV over 1.10 V), and 96,832 um2 of area. Four of the five planted faults were caught, and `tenth_s_out` escapes as the plan's finding R8 expects. Magic crashes at random in signoff's drc, in about one run in four (`indoor_pump:drc:run` and `indoor_pump:faults:phase_bus_spacing`, 'tool:' rows); `make drc-own` and `tests/test_magic_drc.py` stand in. `make stress` passes every gating run at a 1.8 V rail, the least margin 8 mV (`doc/stress.md`); the least dead time is 3.96 ns at ff_60 with a 1.8 V rail; and the control current, 82.1 nA at tt, misses the 50 nA that the logic strip's redraw asked for (`logic:control_current`, `doc/logic_strip.md`). `signoff/pending` lists every open item, and no release is made while it holds a row.
+The indoor pump is not signed off: `signoff run` ends SIGNOFF OPEN. In the run of `.ci/run` of 2026-12-23 on a clean clone (2 cores, commit 8df787f), signoff's lock, drc, lvs and pex passed on all five cells, and every binding row was met at every corner after extraction: vout_ratio3 1.249 V at worst (ss_0 and ff_60, limit 1.20 V), efficiency_ratio3 39.11 % (ff_60, limit 35 %), reverse_leakage 0.587 nA (ff_60 at VIN 0, limit 5 nA), mismatch_yield 1.00 with the least of the 40 samples at 1.11337 V (13.4 mV over 1.10 V), and 97,410 um2 of area. The sizing model now predicts the extracted pump within 5 mV and 1.6 points at every corner and load (`doc/pump.md`), but with the drawn control charge no sizing within the area keeps the plan's margins (`size:mismatch_margin`, `size:ratio4_dim_net`, `doc/sizing.md`), and the mismatch row fails at ss_0, a corner that sign-off does not sample (`crossing:mismatch_yield:ss_0`, `doc/crossings.md`). Three of the five planted faults were caught; `tenth_s_out` escapes as the plan's finding R8 expects, and Magic crashed in the patched copy's drc of `phase_bus_spacing`. Magic crashes at random in signoff's drc (`indoor_pump:drc:run` and `indoor_pump:faults:phase_bus_spacing`, 'tool:' rows); `make drc-own` and `tests/test_magic_drc.py` stand in. `make stress` finds one decoder nfet 15 and 22 mV over the oxide rating at ss_0 with a 1.8 V rail (two listed `stress:` rows, `doc/stress.md`); the least dead time is 3.69 ns at ff_60 with a 1.8 V rail; and the control current, 90.6 nA at tt, misses the 50 nA that the logic strip's redraw asked for (`logic:control_current`, `doc/logic_strip.md`). `signoff/pending` lists every open item, and no release is made while it holds a row.
 
 `benches/probes/` holds short ngspice probes, run by hand with `ngspice -b` after `make netlist`. The first ones probe the power stage under ideal phase sources and were written for the hand sizing that came before `amapump size` (for example `benches/probes/ratio2_drive.sp`). Four probe one part of the logic strip or the stage alone at its worst corner, as drawn before and after the redraw at a 1.8 V rail: `delay_kick.sp`, `boost_dip.sp`, `stack_node.sp` and `pumpback_dip.sp` (`doc/stress.md`).

@@ -36,63 +36,63 @@ The leak bench (`benches/leak.sp`) holds VOUT at 1.2 V with EN, CLK and RATIO lo
 
 ## Predicted and extracted figures
 
-The predicted figures are those of `amapump size` for the committed sizing (its report, `build/size/report.md`, and the same model at each corner). The extracted figures are from the `signoff run signoff/indoor_pump.toml` inside `.ci/run` on a clean clone of 2026-12-23 (commit 55f7a72, 2 cores), on the committed sizing and the benches as they are now; the run in `.ci/run` at commit f949b67 later that day gave the same figures, the 40 mismatch samples included. The mismatch and planted-fault figures below are from the same run.
+The predicted figures are those of the sizing model for the committed sizing at each locked corner, as `make bench-compare` takes them (the same as `build/size/report.md`). The extracted figures are from the `signoff run signoff/indoor_pump.toml` inside `.ci/run` on a clean clone of 2026-12-23 at commit 8df787f (2 cores), on the committed pump and the benches as they are now. The mismatch and planted-fault figures below are from the same run.
 
-| Corner | Vout at 100 nA, predicted / extracted | Efficiency at 100 nA | Pin at 100 nA (nW) | Efficiency at 10 nA (stretch row) |
-|---|---|---|---|---|
-| tt_27 | 1.278 / 1.256 V | 45.7 / 42.3 % | 279.3 / 297.0 | 49.5 / 46.2 % |
-| ss_0 | 1.270 / 1.244 V | 47.6 / 42.2 % | 266.4 / 294.7 | 51.5 / 46.2 % |
-| ss_60 | 1.269 / 1.244 V | 47.4 / 42.1 % | 267.5 / 295.5 | 51.2 / 46.1 % |
-| ff_0 | 1.271 / 1.247 V | 47.6 / 42.3 % | 266.7 / 295.1 | 50.9 / 45.8 % |
-| ff_60 | 1.267 / 1.243 V | 45.7 / 41.0 % | 277.0 / 302.9 | 38.4 / 35.9 % |
+| Corner | Vout at 100 nA, predicted / extracted | Efficiency at 100 nA | Pin at 100 nA (nW) | Vout at 10 nA | Efficiency at 10 nA (stretch row) |
+|---|---|---|---|---|---|
+| tt_27 | 1.2639 / 1.2598 V | 38.32 / 39.84 % | 328.5 / 316.0 | 1.2553 / 1.2524 V | 44.34 / 45.96 % |
+| ss_0 | 1.2529 / 1.2492 V | 38.95 / 39.87 % | 320.4 / 313.1 | 1.2447 / 1.2420 V | 45.00 / 46.03 % |
+| ss_60 | 1.2528 / 1.2494 V | 38.78 / 39.70 % | 321.8 / 314.5 | 1.2442 / 1.2415 V | 44.78 / 45.77 % |
+| ff_0 | 1.2555 / 1.2515 V | 39.00 / 39.82 % | 320.6 / 314.1 | 1.2444 / 1.2415 V | 44.86 / 45.76 % |
+| ff_60 | 1.2529 / 1.2492 V | 38.05 / 39.11 % | 328.0 / 319.2 | 1.2256 / 1.2209 V | 39.09 / 40.03 % |
 
 | Corner | Reverse leakage at VIN 0 / 0.3 / 0.6 V, predicted (nA) | Extracted (nA) |
 |---|---|---|
-| tt_27 | 0.008 / 0.004 / 0.004 | 0.0083 / 0.0039 / 0.0039 |
-| ss_0 | 0.000 / 0.000 / 0.000 | 0.00028 / 0.00022 / 0.00022 |
-| ss_60 | 0.009 / 0.004 / 0.004 | 0.0120 / 0.0074 / 0.0074 |
-| ff_0 | 0.009 / 0.004 / 0.004 | 0.0098 / 0.0047 / 0.0047 |
-| ff_60 | 0.463 / 0.295 / 0.295 | 0.428 / 0.259 / 0.259 |
+| tt_27 | 0.010 / 0.003 / 0.003 | 0.0106 / 0.0034 / 0.0034 |
+| ss_0 | 0.000 / 0.000 / 0.000 | 0.00041 / 0.00033 / 0.00033 |
+| ss_60 | 0.012 / 0.004 / 0.004 | 0.0160 / 0.0075 / 0.0075 |
+| ff_0 | 0.011 / 0.003 / 0.003 | 0.0130 / 0.0042 / 0.0042 |
+| ff_60 | 0.552 / 0.288 / 0.288 | 0.587 / 0.300 / 0.300 |
 
-Every binding row is met at every corner, and mismatch_yield at tt (below). The worst figures are 1.243 V for vout_ratio3 (ff_60, limit 1.20 V), 41.03 % for efficiency_ratio3 (ff_60, limit 35 %), 0.428 nA for reverse_leakage (ff_60 at VIN 0, limit 5 nA) and 96,832 um2 for the area (limit 100,000 um2).
+Every binding row is met at every corner, and mismatch_yield at tt (below). The worst figures are 1.249 V for vout_ratio3 (ss_0 and ff_60, limit 1.20 V), 39.11 % for efficiency_ratio3 (ff_60, limit 35 %), 0.587 nA for reverse_leakage (ff_60 at VIN 0, limit 5 nA) and 97,410 um2 for the area (limit 100,000 um2).
 
-Vout is 22 to 26 mV and efficiency 3.4 to 5.4 points below the prediction. Most of it is the control current: the drawn logic strip and the top-level gate wiring draw about 2.3 times the tool's estimate (82 nA against 36 nA at tt, `doc/logic_strip.md`), and each extra nA of it costs three nA from VIN at ratio 3. The plate terms go the other way, since the lone unit's ratios that the tool uses (1.45 % bottom, 0.61 % top) are larger than the extracted pump's. The leakage agrees within 10 % where it matters, at ff_60.
+The model now takes the drawn control charge and plate wiring (`doc/sizing.md`). Its Vout lies 2.7 to 4.7 mV over the bench's at every corner and load, and its efficiency 0.8 to 1.6 points under, against bands of 10 mV and 2 points that `make bench-compare` holds. Before the control table the model was 22 to 26 mV and 3.4 to 5.4 points above the bench. The model's Pin is 2 to 4 % high at 100 nA, most of it the control current, which it puts at 95.3 nA against 90.6 nA measured directly at tt (`doc/logic_strip.md`).
 
-The load bench's ictrl, taken from the charge balance (a third of the input current at ratio 3, less the load), reads 119.7 nA at tt, VIN 0.45 V and 100 nA (118.0 to 124.1 nA over the five corners). The control current measured directly at the same point is 82.1 nA: 69.3 nA of the logic strip's supply in the control-current run of `make logic-runs` and 12.8 nA for the top cell's gate wiring at C x V x f. The charge balance counts every charge that the stack draws from VIN beyond ratio times the load, so the 37.6 nA between them is the plate and junction charge of the flying capacitors and switches, swung every period. The sizing model puts that charge at 96 nW of Pin at tt with the lone unit's plate ratios, which is 71 nA in the charge balance's terms (96 nW / 0.45 V / 3), and the extracted bottom plates carry about half the lone unit's ratio (0.78 % against 1.45 % in the extraction of the first array), which gives about 38 nA. The two figures therefore agree to within what the plate estimate can tell.
+The load bench's ictrl, taken from the charge balance (a third of the input current at ratio 3, less the load), reads 133.9 nA at tt, VIN 0.45 V and 100 nA (131.7 to 136.2 nA over the five corners). The 43.3 nA beyond the direct figure is the plate and junction charge of the flying capacitors and switches and the boost charge, all drawn from VIN every period; the model puts the plates and junctions alone at 49 to 55 nW of Pin (36 to 41 nA in these terms).
 
 ## Mismatch
 
-The mc bench (`benches/mc.sp`) is the load bench's short form: the same circuit (`benches/pump_under_load.inc`), 5 periods to settle and 2 measured with a reltol of 1e-3 (it reads about 1 mV below the settled output, and within 0.04 mV of a reltol of 1e-4; see the deck), at VIN 0.40 V, 100 nA and ratio 3. It prints the mean Vout and reach, which is 1 where Vout is at least 1.10 V. signoff runs it over the row's 40 samples with its own fixed seed on the extracted pump at tt_27.
+The mc bench (`benches/mc.sp`) is the load bench's short form: the same circuit (`benches/pump_under_load.inc`), 5 periods to settle and 2 measured with a reltol of 1e-3 (it reads about 1 mV below the settled output, and within 0.04 mV of a reltol of 1e-4; see the deck), at VIN 0.40 V, 100 nA and ratio 3. It prints the mean Vout and reach, which is 1 where Vout is at least 1.10 V, and prints nothing for a sample that still moves by 5 mV over its window or reads above the stack's ideal 3 x VIN. signoff runs it over the row's 40 samples with its own fixed seed on the extracted pump at tt_27.
 
-In that sign-off run every sample reached 1.10 V (reach 1.00 against at least 0.95). Vout lay between 1.10843 and 1.10912 V, with a mean of 1.10882 V and a sigma of 0.17 mV, so the least sample keeps 8.4 mV of margin. The sign-off run of 2026-12-22, on the 0.84 um delay load and the mc bench's earlier window of periods 7 to 10 at a reltol of 1e-4, read 1.10941 to 1.11034 V (mean 1.10987 V, margin 9.4 mV). Of the 1.05 mV by which the mean fell, about 0.7 mV is the shorter window's, which reads lower (`benches/mc.sp`), and the rest is of the size that the wider load's 1.1 nA of control current gives through the pump's output resistance (about 0.4 mV). The margin comes from the nominal design, as the plan's finding R2 expects. It is under half of the 20 mV that the sizing held at this point (1.131 V predicted at tt), because of the control current, and it was 5.0 mV before the redraw.
+In that sign-off run every sample reached 1.10 V (reach 1.00 against at least 0.95). Vout lay between 1.11337 and 1.11409 V, with a mean of 1.11368 V and a sigma of 0.15 mV, so the least sample keeps 13.4 mV of margin, 4.6 mV under the sizing's 1.118 V. The pump before the resize kept 8.4 mV (1.10843 V). The 15 mV that the issue of this resize asked for at tt_27 is missed by 1.6 mV, because the sizing could hold only 18 mV of predicted margin within the area (`doc/sizing.md`, `size:mismatch_margin`). The extreme corners are crossings (`doc/crossings.md`).
 
 ## Planted fault `half_c1`
 
-C1 fills 11 columns of the array's 26 rows, and a band must fill whole columns, so the patch leaves C1 6 columns (156 units, 55 % of its 286) rather than rounding down to 5. The whole pump is rebuilt and extracted from the patched sizing file. In that sign-off run the 40 samples then read 1.0858 to 1.0872 V at VIN 0.40 V, none reaches 1.10 V, and the row fails with reach 0, so the fault is caught. The sizing tool predicts 1.109 V at tt for the same cut, an escape by 9 mV, because it takes the control current at its pre-layout estimate.
+C1 fills 10 columns of the array's 26 rows, and a band must fill whole columns, so the patch leaves C1 5 columns (130 units, exactly half of its 260). The whole pump is rebuilt and extracted from the patched sizing file. In that sign-off run 39 of the 40 samples read 1.08165 to 1.08224 V at VIN 0.40 V and none reaches 1.10 V, and sample 25 printed no figure because its output still moved over the window. The row fails, so the fault is caught. The sizing tool predicts 1.086 V at tt for the same cut.
 
 ## Planted fault `tenth_s_out`
 
-S_out2 is already one finger of 0.42 x 0.5 um, the grid's least width, so the patch cuts it to the grid's weakest size instead, 0.42 x 1.5 um (a third of its W/L). The fault escapes, as the plan's finding R8 predicts: efficiency_ratio3 reads 41.09 to 42.06 % and vout_ratio3 1.236 to 1.250 V over the five corners, against 41.03 to 42.27 % and 1.243 to 1.256 V for the clean pump (sign-off run in `.ci/run` of 2026-12-23 at commit 55f7a72). It stands in `signoff/pending` as a listed miss.
+S_out2 is three fingers of 0.42 x 0.75 um, the grid's least width, so the patch leaves it one finger of the same size (a third of its width) rather than a tenth. The fault escapes, as the plan's finding R8 predicts: efficiency_ratio3 reads 39.33 to 39.93 % and vout_ratio3 1.2459 to 1.2572 V over the five corners, against 39.11 to 39.87 % and 1.2492 to 1.2598 V for the clean pump (sign-off run in `.ci/run` of 2026-12-23 at commit 8df787f). It stands in `signoff/pending` as a listed miss.
 
 ## Second references
 
-`make bench-compare` (run in CI after sign-off; the figures below are from `.ci/run` of 2026-12-23 at commit 55f7a72) reads one point of each figure from the sign-off run and compares it with the sizing model and a second simulation. The second simulation of Pin and Pout is the extracted array and switch strip driven by ideal phase sources and loaded by iload plus the model's control current. That of the leakage is a DC run of the disabled stage plus one of the logic strip alone. The bands catch a factor of 2 and a swapped sign.
+`make bench-compare` (run in CI after sign-off; the figures below are from `.ci/run` of 2026-12-23 at commit 8df787f) reads one point of each figure from the sign-off run and compares it with the sizing model and a second simulation, and compares the predicted Vout and efficiency at every locked corner at 100 nA and 10 nA with the load bench (the table above, within 10 mV and 2 points). The second simulation of Pin and Pout is the extracted array and switch strip driven by ideal phase sources and loaded by iload plus the model's control current. That of the leakage is a DC run of the disabled stage plus one of the logic strip alone. The relative bands catch a factor of 2 and a swapped sign.
 
 | Figure | Bench | Reference | Ratio | Band |
 |---|---|---|---|---|
-| Pin, tt_27, VIN 0.45 V, 100 nA | 297.0 nW | 279.3 nW (model) | 1.063 | 35 % |
-| Pin, same point | 297.0 nW | 224.4 nW (ideal phases) | 1.324 | 35 % |
-| Pout, same point | 125.6 nW | 127.8 nW (model) | 0.983 | 10 % |
-| Pout, same point | 125.6 nW | 128.3 nW (ideal phases) | 0.979 | 10 % |
-| ileak, ff_60, VIN 0 | 0.4279 nA | 0.4209 nA (stage and strip) | 1.017 | 25 % |
+| Pin, tt_27, VIN 0.45 V, 100 nA | 316.0 nW | 328.5 nW (model) | 0.962 | 35 % |
+| Pin, same point | 316.0 nW | 317.9 nW (ideal phases) | 0.994 | 35 % |
+| Pout, same point | 126.0 nW | 126.4 nW (model) | 0.997 | 10 % |
+| Pout, same point | 126.0 nW | 126.4 nW (ideal phases) | 0.997 | 10 % |
+| ileak, ff_60, VIN 0 | 0.5873 nA | 0.5804 nA (stage and strip) | 1.012 | 25 % |
 
-The ideal-phase Pin missed its band before the logic strip's redraw (1.38), because that run carries the model's control current and the first strip drew about 2.5 times as much. Since the redraw it holds, and the row `compare:pin:ideal_phases` was removed from `signoff/pending`, as `bench-compare` asks once a listed miss holds.
+The ideal-phase run now carries the model's control current of 101.0 nA at the load point, and its Pin lies within 0.6 % of the bench's.
 
 ## Known weaknesses
 
-- The control current is the pump's largest gap to its prediction (`logic:control_current` in `signoff/pending`).
-- The sizing search's area model takes the logic strip as 80 x 25 um and no lower channel, so its 90,171 um2 is below the drawn outline.
+- The control current is the largest loss at the binding point (`logic:control_current` in `signoff/pending`), and the sizing could not keep its margins within the area with it (`doc/sizing.md`).
+- The sizing search's area model takes the logic strip as 80 x 25 um and no lower channel, so its 94,418 um2 is below the drawn 97,410 um2.
 - The load bench starts every corner from the tt steady state, and ictrl from the charge balance reads high by the plate and boost charge drawn from VIN.
-- In a 20-period probe of the load bench at ff_60 and 10 nA (2026-12-22, CLK energy read at the middle of phase A), the CLK source's energy in 3 of the 20 periods was about four times that of the others (2,430 to 2,560 against about 594 in ngspice's units). The cause was not found. Which periods fall in the window moves Pclk, and with it the 10 nA efficiency at ff_60 (the stretch row's worst), by up to about 2 points.
-- The mc bench takes a reltol of 1e-3 and a window of two periods to keep CI within its hour; both were checked on four samples at tt only (the deck).
+- In a 20-period probe of the load bench at ff_60 and 10 nA (2026-12-22, CLK energy read at the middle of phase A), the CLK source's energy in 3 of the 20 periods was about four times that of the others (2,430 to 2,560 against about 594 in ngspice's units). The cause was not found. Which periods fall in the window moves Pclk, and with it the 10 nA efficiency at ff_60 (the stretch row's worst), by up to about 2 points, as wide as the band of `make bench-compare`.
+- The mc bench takes a reltol of 1e-3 and a window of two periods to keep CI within its hour. At tt_27 the 40 samples agree, but at ss_0 one sample's output fell to 0.52 V and two ran away numerically (`doc/crossings.md`).
 - Runs of the load bench at 9 kHz and ff lost the state of the EN synchroniser and RATIO latches with ngspice's trapezoidal rule and default tolerances. Gear integration with reltol 1e-4 removes it, and so does a finer time step, so we take it to be numerical. It has not been looked at on the flop itself.
