@@ -21,9 +21,9 @@ Sizes whose model aborts at a corner are dropped and named in the table. The run
 `make control-table` (`amapump control-table`) reads `signoff extract`'s netlists of the pump and of its two strips and writes `data/control/indoor_pump.json`, which is committed with its generator line. It holds what the drawing costs every period:
 
 - for each ratio, the wiring and the device loads of every net of the logic strip that switches at that ratio (clock buffer, non-overlap latch, delay cells and their resistor lanes, the flops' clock nodes, decoder, phase bus), found from the gate-level netlist's levels in each phase. Device loads are counted in the driver's unit nfet and pfet. A gate's charge is taken as W (a L + b), fitted to the device table's sizes, and a junction's as the kit's area, side and gate-edge terms (cjs, cjsws, cjswgs) against the characterised unit's diffusion;
-- each gate's whole wire in the pump, with two fits that move it with the sizing. In the switch strip a gate's wire grows by 0.34 fF a finger, and in the top cell by 0.076 fF for each um that its riser moves from the switch strip's edge facing the logic strip, which is where the switch strip's width sets the track's length;
+- each gate's whole wire in the pump, with two fits that move it with the sizing. In the switch strip a gate's wire grows by 0.34 fF a finger, and in the top cell by 0.076 fF for each um that its riser moves from the switch strip's edge facing the logic strip, which is where the switch strip's width sets the track's length. The array's size sets no control wire in this floorplan, because the gate tracks run under the two strips;
 - the mean wiring of a driver's inner stage (6.8 fF), the boost cells' own nodes and each capacitor top, and CLK's load;
-- each flying capacitor's plate wiring as drawn, against its MIM at typical cap: 0.80, 0.77 and 0.90 % for the bottoms of C1 to C3, 0.09, 0.10 and 0.16 % for the tops, and 4.8 % between the plates. Couplings between the nodes of different capacitors (6 to 24 fF) are kept apart, because they see only the difference of the two swings.
+- each flying capacitor's plate wiring as drawn, against its MIM at typical cap: 0.80, 0.77 and 0.90 % for the bottoms of C1 to C3, 0.09, 0.10 and 0.16 % for the tops, and 4.8 % between the plates. Couplings between the nodes of different capacitors (up to 24 fF) are kept apart, because they see only the difference of the two swings.
 
 The committed table was made from the drawing of the sizing before this one (commit aa2b100), and the committed sizing was found with it. A table made from the committed drawing moves single gate wires by up to 9.5 fF, because the logic strip's annealed placement follows the driver cells, and with it no sizing within the area met the specification (a `make size` run of 2026-12-23). `tests/test_control.py` keeps that comparison as a listed miss. At the control-current point (tt, VIN 0.45 V, ratio 3, a 1.2 V rail) the table gave 86.4 nA for the drawing it was made from, against 82.1 nA measured (69.3 nA of strip supply in `make logic-runs` and 12.8 nA of top-cell gate wiring), 5.3 % high. The figure for the committed drawing is in `doc/logic_strip.md`.
 
