@@ -10,6 +10,7 @@ import numpy as np
 
 from .chargeflow import conduction
 from .design import DesignError, check_kit, pdk_root
+from .devices import spice_number
 
 GENERATOR = "amapump control-table"
 LOGIC_KINDS = {"nfet_01v8": "n", "pfet_01v8_hvt": "p"}
@@ -21,9 +22,6 @@ REFERENCE_CORNER = "tt_27"
 REFERENCE_V = 1.2
 FLOP_CLOCK_NODES = ("ckb",)        # a flop's nodes that follow its clock while its data holds
 BOOST_INNER_NODES = ("x", "pd")
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-               "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f|a)?$", re.I)
 
 
 class ControlError(DesignError):
@@ -55,37 +53,59 @@ class Extracted:
 
 
 def _number(word, where):
-    match = NUMBER.match(word)
-    if not match:
-        raise ControlError(f"{where}: {word!r} is not a number")
-    value = float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+    try:
+        value = spice_number(word)
+    except ValueError:
+        raise ControlError(f"{where}: {word!r} is not a number") from None
     if not math.isfinite(value):
         raise ControlError(f"{where}: {word!r} is not finite")
     return value
 
 
-def read_extracted(path):
-    """Wiring, MOS devices and resistors of a flat netlist that Magic extracted."""
-    path = Path(path)
+def _text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise ControlError(f"{path} is missing; run signoff extract first") from None
     except (OSError, UnicodeDecodeError) as error:
         raise ControlError(f"{path} can't be read: {error}") from None
+
+
+def _card(fields, line, where):
+    """(net, net, farads) of one Cw card."""
+    if len(fields) != 4:
+        raise ControlError(f"{where}: garbled capacitor card {line!r}")
+    return fields[1], fields[2], _number(fields[3], where)
+
+
+def read_wiring(path):
+    """{net: farads} of the Cw cards of an extracted netlist, each coupling counted on both its nets."""
+    found = {}
+    for number, line in enumerate(_text(path).splitlines(), 1):
+        fields = line.split()
+        if fields and fields[0].startswith("Cw"):
+            first, second, value = _card(fields, line, f"{path}:{number}")
+            for net in (first, second):
+                found[net] = found.get(net, 0.0) + value
+    if not found:
+        raise ControlError(f"{path} holds no wiring capacitance")
+    return found
+
+
+def read_extracted(path):
+    """Wiring, MOS devices and resistors of a flat netlist that Magic extracted."""
+    path = Path(path)
     found = Extracted()
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in enumerate(_text(path).splitlines(), 1):
         where = f"{path}:{number}"
         fields = line.split()
         if not fields or fields[0].startswith("*") or fields[0].startswith("."):
             continue
         if fields[0].startswith("Cw"):
-            if len(fields) != 4:
-                raise ControlError(f"{where}: garbled capacitor card {line!r}")
-            value = _number(fields[3], where)
-            for net in fields[1:3]:
+            first, second, value = _card(fields, line, where)
+            for net in (first, second):
                 found.wiring[net] = found.wiring.get(net, 0.0) + value
-            found.couplings.append((*sorted(fields[1:3]), value))
+            found.couplings.append((*sorted((first, second)), value))
             continue
         if not fields[0].startswith("X"):
             continue
@@ -276,6 +296,18 @@ def gate_track_um(design):
     return trace_gates(design, plan_top(design))
 
 
+def gate_wires(design, flat, strip, switches):
+    """{switch: wire_f, switch_strip_f, top_f} of each gate's wire in the pump, the switch strip and the top cell alone."""
+    missing = [s.gate for s in design.switches if s.gate.lower() not in flat]
+    if missing:
+        raise ControlError(f"the extracted pump has no wiring on {', '.join(missing)}")
+    found = {}
+    for s in design.switches:
+        whole, own = flat[s.gate.lower()], switches.get(s.gate, 0.0)
+        found[s.name] = {"wire_f": whole, "switch_strip_f": own, "top_f": whole - own - strip.get(s.gate, 0.0)}
+    return found
+
+
 def build_table(design, extracted_dir, device_table, command):
     """The control table of a sized design, from signoff extract's netlists of the pump and its two strips."""
     from .logic import build
@@ -291,9 +323,7 @@ def build_table(design, extracted_dir, device_table, command):
             "p": (design.driver_unit["pfet"]["w_um"], design.driver_unit["pfet"]["l_um"])}
     units = Units(design.kit, unit, device_table)
     drives = {s["name"]: s.get("drive") for s in design.topology["switches"]}
-    missing = [s.gate for s in design.switches if s.gate.lower() not in flat.wiring]
-    if missing:
-        raise ControlError(f"the extracted pump has no wiring on {', '.join(missing)}")
+    split = gate_wires(design, flat.wiring, strip.wiring, switches.wiring)
 
     ratios = {}
     for ratio in sorted(design.topology["ratios"]):
@@ -317,11 +347,7 @@ def build_table(design, extracted_dir, device_table, command):
     tracks = gate_track_um(design)
     gates = {}
     for s in design.switches:
-        whole = flat.wiring[s.gate.lower()]
-        own = switches.wiring.get(s.gate, 0.0)
-        top = whole - own - strip.wiring.get(s.gate, 0.0)
-        gates[s.name] = {"wire_f": whole, "switch_strip_f": own, "top_f": top, "fingers": s.fingers,
-                         "reach_um": reach[s.name], "track_um": tracks[s.name]}
+        gates[s.name] = dict(split[s.name], fingers=s.fingers, reach_um=reach[s.name], track_um=tracks[s.name])
     per_finger, _, finger_residual = _fit([g["fingers"] for g in gates.values()],
                                           [g["switch_strip_f"] for g in gates.values()])
     per_um, _, track_residual = _fit([g["track_um"] for g in gates.values()], [g["top_f"] for g in gates.values()])

@@ -341,20 +341,11 @@ def execute(design, runs, limits, extracted, folder, jobs=1, progress=print):
 
 def wiring(extracted_netlist):
     """{net: farads} of wiring capacitance on each net of an extracted netlist (Magic's Cw cards)."""
-    found = {}
-    text = Path(extracted_netlist).read_text()
-    for line in text.splitlines():
-        if not line.startswith("Cw"):
-            continue
-        fields = line.split()
-        if len(fields) < 4:
-            raise RunError(f"{extracted_netlist}: garbled capacitor card {line!r}")
-        value = float(fields[3])
-        for net in fields[1:3]:
-            found[net] = found.get(net, 0.0) + value
-    if not found:
-        raise RunError(f"{extracted_netlist} holds no wiring capacitance")
-    return found
+    from .control import ControlError, read_wiring
+    try:
+        return read_wiring(extracted_netlist)
+    except ControlError as error:
+        raise RunError(str(error)) from None
 
 
 def wiring_summary(design, extracted, ratio=3):
@@ -422,22 +413,21 @@ def top_wiring_current(design, extracted_dir, ratio, vin, vout):
     A gate's wiring in the extracted pump less what the two strips' own extractions
     hold on it; a boosted gate swings to VIN + VOUT.
     """
-    from .control import read_extracted
+    from .control import ControlError, gate_wires, read_wiring
     folder = Path(extracted_dir)
-    flat = read_extracted(folder / f"{design.name}.spice").wiring
-    strip = read_extracted(folder / f"{design.cell('logic_strip')}.spice").wiring
-    switches = read_extracted(folder / f"{design.cell('switch_strip')}.spice").wiring
+    try:
+        split = gate_wires(design, read_wiring(folder / f"{design.name}.spice"),
+                           read_wiring(folder / f"{design.cell('logic_strip')}.spice"),
+                           read_wiring(folder / f"{design.cell('switch_strip')}.spice"))
+    except ControlError as error:
+        raise RunError(str(error)) from None
     phases = conduction(design.topology)
     drives = {s["name"]: s.get("drive") for s in design.topology["switches"]}
     total = 0.0
     for switch in design.switches:
-        if phases[switch.name].get(ratio, set()) not in ({"A"}, {"B"}):
-            continue
-        if switch.gate.lower() not in flat:
-            raise RunError(f"the extracted pump has no wiring on {switch.gate}")
-        top = flat[switch.gate.lower()] - strip.get(switch.gate, 0.0) - switches.get(switch.gate, 0.0)
-        swing = vout + vin if drives[switch.name] == "boost" else vout
-        total += top * swing * design.clock_hz
+        if phases[switch.name].get(ratio, set()) in ({"A"}, {"B"}):
+            swing = vout + vin if drives[switch.name] == "boost" else vout
+            total += split[switch.name]["top_f"] * swing * design.clock_hz
     return total
 
 
