@@ -141,8 +141,10 @@ def read_extracted(path):
 # ACTIVITY OF THE STRIP'S NETS
 
 def _flat(net, ports):
-    """The top cell's name of one of the strip's nets."""
-    return net.lower() if net in ports and net.startswith("G_") else net if net in ports else STRIP_PREFIX + net
+    """The top cell's name of one of the strip's nets: a port keeps its name (a gate's in lower case)."""
+    if net not in ports:
+        return STRIP_PREFIX + net
+    return net.lower() if net.startswith("G_") else net
 
 
 def _classes(design, netlist, extracted, ratio):
@@ -326,6 +328,7 @@ def build_table(design, extracted_dir, device_table, command):
     split = gate_wires(design, flat.wiring, strip.wiring, switches.wiring)
 
     ratios = {}
+    stage_nets = set()            # every ratio's, for the wiring of one stage
     for ratio in sorted(design.topology["ratios"]):
         classes = _classes(design, netlist, flat, ratio)
         entry = {}
@@ -334,11 +337,7 @@ def build_table(design, extracted_dir, device_table, command):
                            "nets": len(classes[name])}
         entry["boost_bottom_wire_f"] = _wire(flat, classes["boost_bottom"])
         ratios[str(ratio)] = entry
-
-    # every ratio's stage nets, for the wiring of one stage
-    stage_nets = set()
-    for ratio in design.topology["ratios"]:
-        stage_nets |= _classes(design, netlist, flat, ratio)["stage"]
+        stage_nets |= classes["stage"]
     if not stage_nets:
         raise ControlError("the extracted strip has no driver stage between its decoder and a gate")
 
@@ -428,8 +427,6 @@ def _plates(design, extracted, device_table):
     couplings = [[a, b, value] for (a, b), value in sorted(pairs.items())
                  if a in flying and b in flying and a != b and (a, b) not in partners]
     return found, couplings
-
-
 
 
 # READING IT BACK
