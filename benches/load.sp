@@ -54,20 +54,29 @@ let ictrl = (iin/stack_ratio - load_amps - 20e-12*(vlast - vfirst)/span)*1e9
 * latch's state, so it prints no figure. vout names the node's vector too, so it is set last.
 * No output lies above the stack's ideal ratio x VIN, so a run that reads one there has run
 * away numerically and prints no figure either.
-if abs(vout_drift) gt 10
-  echo "load: VOUT moved by $&vout_drift mV over the window"
+* A transient that ngspice stopped before the window's end measured only part of it, so
+* it prints no figure. In the mc bench, which has the same check, sample 7 of amapump mc
+* --corner ss_0 of 2026-12-23 stopped on a time step too small 1.4 us into the window and
+* printed the mean of that part until the check was added.
+let last = time[length(time) - 1]
+if last lt stop
+  echo "load: the transient stopped at $&last s, before the window's end"
 else
-  if vmean gt ceiling
-    echo "load: VOUT of $&vmean V lies above the stack's ideal $&ceiling V, so the run is not physical"
+  if abs(vout_drift) gt 10
+    echo "load: VOUT moved by $&vout_drift mV over the window"
   else
-    let vout = vmean
-    print vout
-    print efficiency
-    print pin
-    print pout
-    print pclk
-    print ictrl
-    print vout_drift
+    if vmean gt ceiling
+      echo "load: VOUT of $&vmean V lies above the stack's ideal $&ceiling V, so the run is not physical"
+    else
+      let vout = vmean
+      print vout
+      print efficiency
+      print pin
+      print pout
+      print pclk
+      print ictrl
+      print vout_drift
+    end
   end
 end
 .endc

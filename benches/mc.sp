@@ -39,17 +39,25 @@ let vout_drift = (vlast - vfirst)*1e3
 * node's vector too, so it is set last.
 * No output lies above the stack's ideal ratio x VIN. Five samples at ff_60 (2026-12-23) read
 * 2.3 to 24 V there, a numerical runaway that would otherwise count as reaching.
-if abs(vout_drift) gt 5
-  echo "mc: VOUT moved by $&vout_drift mV over the window"
+* A transient that ngspice stopped before the window's end measured only part of it, so
+* it prints no figure: sample 7 of amapump mc --corner ss_0 of 2026-12-23 stopped on a time
+* step too small 1.4 us into the window, and printed its mean until this check was added.
+let last = time[length(time) - 1]
+if last lt stop
+  echo "mc: the transient stopped at $&last s, before the window's end"
 else
-  if vmean gt ceiling
-    echo "mc: VOUT of $&vmean V lies above the stack's ideal $&ceiling V, so the run is not physical"
+  if abs(vout_drift) gt 5
+    echo "mc: VOUT moved by $&vout_drift mV over the window"
   else
-    let reach = vmean ge target
-    let vout = vmean
-    print vout
-    print reach
-    print vout_drift
+    if vmean gt ceiling
+      echo "mc: VOUT of $&vmean V lies above the stack's ideal $&ceiling V, so the run is not physical"
+    else
+      let reach = vmean ge target
+      let vout = vmean
+      print vout
+      print reach
+      print vout_drift
+    end
   end
 end
 .endc

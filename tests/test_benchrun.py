@@ -151,11 +151,27 @@ def test_a_missed_row_fails_unless_asked_for(tmp_path, monkeypatch):
         benchrun.simulate("config.toml", ["mc"], tmp_path / "out", progress=lambda line: None)
 
 
-def test_a_row_not_measured_fails_even_with_misses_allowed(tmp_path, monkeypatch):
+@pytest.mark.parametrize("unvalued_ok", [False, True])
+def test_a_row_not_measured_fails_even_with_misses_allowed(tmp_path, monkeypatch, unvalued_ok):
     fake_signoff(tmp_path, monkeypatch, MISSED.replace(
         "exit 1", "echo 'row vout_ratio3, not measured: the run printed no vout'\nexit 1"))
     with pytest.raises(BenchRunError, match="row vout_ratio3, not measured"):
+        benchrun.simulate("config.toml", ["mc"], tmp_path / "out", progress=lambda line: None, misses_ok=True,
+                          unvalued_ok=unvalued_ok)
+
+
+UNVALUED = MISSED.replace("row mismatch_yield, missed: 0.5 (at least 0.95) at tt_27 vin=0.4, mean of 2 samples",
+                          "row mismatch_yield, not measured: 1 of 2 runs gave no value: at tt_27 vin=0.4 sample 2, "
+                          "no line 'reach = number' was printed")
+
+
+def test_a_row_that_some_runs_gave_no_value_is_read_only_when_asked_for(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, UNVALUED)
+    with pytest.raises(BenchRunError, match="1 of 2 runs gave no value"):
         benchrun.simulate("config.toml", ["mc"], tmp_path / "out", progress=lambda line: None, misses_ok=True)
+    text = benchrun.simulate("config.toml", ["mc"], tmp_path / "out", progress=lambda line: None, misses_ok=True,
+                             unvalued_ok=True)
+    assert benchrun.ROW_UNVALUED.match(text.splitlines()[1])
 
 
 def test_an_unfinished_run_fails_even_with_misses_allowed(tmp_path, monkeypatch):
@@ -234,12 +250,34 @@ def test_the_report_gives_every_figure(tmp_path):
     assert "at ss_0, VIN 0.4 V" in text
 
 
-@pytest.mark.parametrize("log, message", [("sample_unsettled_log.txt", "printed no vout"),
-                                          ("sample_garbled_log.txt", "printed as '1.10.84e")])
-def test_a_sample_with_a_missing_or_garbled_figure_fails(tmp_path, log, message):
+@pytest.mark.parametrize("log, message", [("sample_garbled_log.txt", "printed as '1.10.84e"),
+                                          ("sample_vout_alone_log.txt", "printed vout alone")])
+def test_a_sample_with_a_garbled_or_half_printed_figure_fails(tmp_path, log, message):
     out = samples_folder(tmp_path, ["sample_reaching_log.txt", log])
     with pytest.raises(BenchRunError, match=message):
         benchrun.sample_figures(out, 2)
+
+
+@pytest.mark.parametrize("logs, least, unprinted", [
+    (["sample_unsettled_log.txt", "sample_reaching_log.txt", "sample_high_log.txt"], "sample_2", "sample_1"),
+    (["sample_high_log.txt", "sample_reaching_log.txt", "sample_unsettled_log.txt"], "sample_2", "sample_3"),
+])
+def test_a_sample_without_a_figure_is_named_and_does_not_reach(tmp_path, logs, least, unprinted):
+    summary = benchrun.mc_summary(benchrun.sample_figures(samples_folder(tmp_path, logs), 3), 1.10)
+    assert summary["least_run"].endswith(least)
+    assert summary["least"] == pytest.approx(1.1084)
+    assert summary["unprinted"] == [f"tt_27_vin_0.4_{unprinted}"]
+    assert summary["count"] == 3 and summary["figured"] == 2 and summary["reaching"] == 2
+    text = benchrun.mc_report(summary, "mismatch_yield", "ss_0", 0.40, None)
+    assert "| Samples with a figure | 2 of 3 |" in text
+    assert "| Samples reaching 1.1 V | 2 of 3 |" in text
+    assert f"count as not reaching: tt_27_vin_0.4_{unprinted}." in text
+
+
+def test_a_summary_of_fewer_than_two_figures_fails(tmp_path):
+    out = samples_folder(tmp_path, ["sample_unsettled_log.txt", "sample_reaching_log.txt"])
+    with pytest.raises(BenchRunError, match="1 samples with a figure"):
+        benchrun.mc_summary(benchrun.sample_figures(out, 2), 1.10)
 
 
 def test_a_missing_sample_fails(tmp_path):

@@ -20,7 +20,7 @@ VECLK eclk 0 PWL(0 0 1m {eclk_end})
 VVOUT vout 0 PWL(0 {vout_start} 1m {vout_end})
 .csparam start = 0.2m
 .csparam stop = 0.8m
-.csparam finish = 1m
+.csparam finish = {finish}
 .csparam step = 1u
 .csparam load_amps = 100e-9
 .csparam stack_ratio = 3
@@ -40,11 +40,11 @@ def control_block(bench="load.sp"):
     return "\n".join(lines[starts[0]:ends[0] + 1])
 
 
-def run_stand_in(tmp_path, eclk_end, vout=(1.195, 1.205), bench="load.sp"):
+def run_stand_in(tmp_path, eclk_end, vout=(1.195, 1.205), bench="load.sp", finish="1m", errors_ok=False):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = tmp_path / "stand_in.sp"
     extra = ".csparam target = 1.1\n" if bench == "mc.sp" else ""
-    deck.write_text(STAND_IN.format(eclk_end=eclk_end, vout_start=vout[0], vout_end=vout[1],
+    deck.write_text(STAND_IN.format(eclk_end=eclk_end, vout_start=vout[0], vout_end=vout[1], finish=finish,
                                     control=extra + control_block(bench)))
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
@@ -52,7 +52,8 @@ def run_stand_in(tmp_path, eclk_end, vout=(1.195, 1.205), bench="load.sp"):
     except subprocess.TimeoutExpired:
         pytest.fail(f"ngspice ran past {TIMEOUT_S} s")
     text = result.stdout + result.stderr
-    assert result.returncode == 0 and not re.search(r"^Error", text, re.M | re.I), text
+    assert result.returncode == 0, text
+    assert errors_ok or not re.search(r"^Error", text, re.M | re.I), text
     return {name: float(value) for name, value in FIGURE_LINE.findall(text)}
 
 
@@ -74,6 +75,14 @@ def test_efficiency_counts_clock_power_only_when_positive(tmp_path, eclk_end, pc
 def test_no_figure_above_the_stacks_ideal_output(tmp_path, bench, level, printed):
     # the stand-in's stack ideally gives 3 x 0.45 V; a run reading more has run away numerically
     found = run_stand_in(tmp_path, 300, vout=(level, level), bench=bench)
+    assert ("vout" in found) is printed, found
+
+
+@pytest.mark.parametrize("bench", ["load.sp", "mc.sp"])
+@pytest.mark.parametrize("finish, printed", [("0.81m", True), ("0.79m", False)])
+def test_no_figure_from_a_transient_that_ends_before_the_window(tmp_path, bench, finish, printed):
+    # the window ends at 0.8 ms; a transient that ngspice stopped short of it measured only part of it
+    found = run_stand_in(tmp_path, 300, vout=(1.2, 1.2), bench=bench, finish=finish, errors_ok=not printed)
     assert ("vout" in found) is printed, found
 
 

@@ -16,6 +16,7 @@ POLL_S = 2.0
 FINISHED = re.compile(r"^No\. of Data Rows|^\s*\w+\s*=\s*\S+\s*$", re.M)
 ROW_LINE = re.compile(r"^row \S+, ")
 ROW_MEASURED = re.compile(r"^row \S+, (met|missed)( on the schematic)?: ")
+ROW_UNVALUED = re.compile(r"^row \S+, not measured: \d+ of \d+ runs gave no value: ")
 
 
 class BenchRunError(DesignError):
@@ -66,11 +67,13 @@ def finished_runs(folder):
 
 
 def simulate(config, benches, out, corner=None, samples=None, seed=None, at=None, progress=print, total=None,
-             cores=None, misses_ok=False):
+             cores=None, misses_ok=False, unvalued_ok=False):
     """Run signoff sim and report each finished run as it appears; returns signoff's output.
 
     With misses_ok, a run that ended with every row measured and some missed
-    is returned as well, so that its figures can still be read.
+    is returned as well, so that its figures can still be read. With
+    unvalued_ok as well, so is one whose only unmeasured rows are those where
+    some runs gave no value; the caller must then count those runs itself.
     """
     if shutil.which("signoff") is None:
         raise BenchRunError("signoff is not on PATH")
@@ -101,19 +104,23 @@ def simulate(config, benches, out, corner=None, samples=None, seed=None, at=None
                 seen = done
                 progress(f"{seen} of {total} runs done" if total else f"{seen} runs done")
     text = log.read_text(errors="replace")
-    if process.returncode and not (misses_ok and process.returncode == 1 and only_misses(text)):
+    if process.returncode and not (misses_ok and process.returncode == 1 and only_misses(text, unvalued_ok)):
         last = text.strip().splitlines()[-1] if text.strip() else "no output"
         unmeasured = [line for line in text.splitlines() if ROW_LINE.match(line) and not ROW_MEASURED.match(line)]
         raise BenchRunError(f"signoff sim failed (exit {process.returncode}): {(unmeasured or [last])[0]}")
     return text
 
 
-def only_misses(text):
-    """Whether signoff sim ended after measuring every row, so that its exit status is only a missed row."""
+def only_misses(text, unvalued_ok=False):
+    """Whether signoff sim ended after measuring every row, so that its exit status is only a missed row.
+
+    With unvalued_ok, a row that some runs gave no value for counts as measured.
+    """
     lines = text.splitlines()
     rows = [line for line in lines if ROW_LINE.match(line)]
     ended = any(line.startswith("Not a sign-off.") for line in lines)
-    return ended and bool(rows) and all(ROW_MEASURED.match(line) for line in rows)
+    return ended and bool(rows) and all(ROW_MEASURED.match(line) or (unvalued_ok and ROW_UNVALUED.match(line))
+                                        for line in rows)
 
 
 def missed_rows(text):
@@ -157,13 +164,18 @@ def run_logs(out, bench):
     return [(log.parent.name, log) for log in sorted(Path(out).glob(f"spec/{bench}/*/run.log"))]
 
 
-def printed(log, name):
-    """The value that a run's log prints once under name; a missing, repeated or unreadable one is an error."""
+def printed(log, name, missing_ok=False):
+    """The value that a run's log prints once under name; a missing, repeated or unreadable one is an error.
+
+    With missing_ok, a figure that the run did not print at all gives None.
+    """
     try:
         text = Path(log).read_text(errors="replace")
     except OSError as error:
         raise BenchRunError(f"{log} can't be read: {error.strerror}") from None
     words = [match.group(2) for match in map(FIGURE_LINE.match, text.splitlines()) if match and match.group(1) == name]
+    if not words and missing_ok:
+        return None
     if not words:
         raise BenchRunError(f"{log}: the run printed no {name}")
     if len(words) > 1:
@@ -190,11 +202,19 @@ def reach_row(limits_path, bench="mc"):
     return rows[0].get("name", f"{bench}.reach"), float(vreach)
 
 
+def limits_row(limits_path, row_name):
+    """The [[spec]] table of the limits file that names a row; a missing one is an error."""
+    rows = [row for row in read_limits(limits_path).get("spec", []) if row.get("name") == row_name]
+    if not rows:
+        raise BenchRunError(f"{limits_path} has no row {row_name}")
+    return rows[0]
+
+
 def sample_corner(limits_path, row_name):
     """The corner that signoff draws a row's samples at: the row's own corners, or else the typical one."""
-    rows = [row for row in read_limits(limits_path).get("spec", []) if row.get("name") == row_name]
-    if rows and rows[0].get("corners"):
-        return ",".join(rows[0]["corners"])
+    row = limits_row(limits_path, row_name)
+    if row.get("corners"):
+        return ",".join(row["corners"])
     typical = [corner.name for corner in locked_corners(limits_path) if corner.process == "tt"]
     if not typical:
         raise BenchRunError(f"{limits_path} has no typical corner")
@@ -202,33 +222,48 @@ def sample_corner(limits_path, row_name):
 
 
 def sample_figures(out, expected):
-    """[(run, vout, reach)] of the mc bench's runs under out; every one of the expected samples must print both."""
+    """[(run, vout, reach)] of the mc bench's runs under out, one for each of the expected samples.
+
+    A sample that printed neither figure, as the bench does for one still moving over its
+    window or above the stack's ideal output, gives None for both; a sample that printed
+    one of the two, or either of them garbled, is an error.
+    """
     logs = run_logs(out, "mc")
     if len(logs) != expected:
         raise BenchRunError(f"{out}/spec/mc holds {len(logs)} runs, not the {expected} samples asked for")
-    samples = [(run, printed(log, "vout"), printed(log, "reach")) for run, log in logs]
-    for run, _, reach in samples:
-        if reach not in (0.0, 1.0):
+    samples = []
+    for run, log in logs:
+        vout, reach = printed(log, "vout", missing_ok=True), printed(log, "reach", missing_ok=True)
+        if (vout is None) != (reach is None):
+            raise BenchRunError(f"{log}: the run printed {'reach' if vout is None else 'vout'} alone")
+        if reach is not None and reach not in (0.0, 1.0):
             raise BenchRunError(f"{run}: reach is printed as {reach:g}, not 0 or 1")
+        samples.append((run, vout, reach))
     return samples
 
 
 def mc_summary(samples, vreach):
-    """Least sample, mean, sigma, the count reaching vreach and the least sample's margin over it."""
-    if len(samples) < 2:
-        raise BenchRunError(f"{len(samples)} samples: a summary needs 2 or more")
+    """Least sample, mean, sigma, the count reaching vreach and the least sample's margin over it.
+
+    The figures are those of the samples that printed one; a sample without one is
+    named in `unprinted` and counts as not reaching vreach.
+    """
+    figured = [sample for sample in samples if sample[1] is not None]
+    if len(figured) < 2:
+        raise BenchRunError(f"{len(figured)} samples with a figure: a summary needs 2 or more")
 
     # the bench and the limits file must agree on the reach voltage
-    for run, vout, reach in samples:
+    for run, vout, reach in figured:
         if (vout >= vreach) != (reach == 1.0):
             raise BenchRunError(f"{run}: reach {reach:g} at vout {vout:.6g} V disagrees with vreach {vreach:g} V "
                                 f"of the limits file")
 
-    least_run, least, _ = min(samples, key=lambda sample: sample[1])
-    outputs = [vout for _, vout, _ in samples]
-    return {"count": len(samples), "least_run": least_run, "least": least, "mean": statistics.fmean(outputs),
-            "sigma": statistics.stdev(outputs), "reaching": sum(reach == 1.0 for *_, reach in samples),
-            "vreach": vreach, "margin": least - vreach}
+    least_run, least, _ = min(figured, key=lambda sample: sample[1])
+    outputs = [vout for _, vout, _ in figured]
+    return {"count": len(samples), "figured": len(figured), "least_run": least_run, "least": least,
+            "mean": statistics.fmean(outputs), "sigma": statistics.stdev(outputs),
+            "reaching": sum(reach == 1.0 for *_, reach in figured), "vreach": vreach, "margin": least - vreach,
+            "unprinted": [run for run, vout, _ in samples if vout is None]}
 
 
 def mc_report(summary, row, corner, vin, seed):
@@ -242,6 +277,7 @@ def mc_report(summary, row, corner, vin, seed):
         "",
         "| Figure | Value |",
         "|---|---|",
+        f"| Samples with a figure | {summary['figured']} of {summary['count']} |",
         f"| Least sample | {summary['least']:.5f} V |",
         f"| Least sample's run | {summary['least_run']} |",
         f"| Mean | {summary['mean']:.5f} V |",
@@ -249,4 +285,7 @@ def mc_report(summary, row, corner, vin, seed):
         f"| Samples reaching {summary['vreach']:g} V | {summary['reaching']} of {summary['count']} |",
         f"| Least sample's margin over {summary['vreach']:g} V | {1e3 * summary['margin']:+.2f} mV |",
     ]
+    if summary["unprinted"]:
+        lines += ["", "The least, mean and sigma are of the samples with a figure. These printed none and count as "
+                  "not reaching: " + ", ".join(summary["unprinted"]) + "."]
     return "\n".join(lines) + "\n"

@@ -7,7 +7,6 @@ import tempfile
 from pathlib import Path
 
 from . import __version__
-from .corners import read_limits
 from .design import DesignError, load
 
 
@@ -220,17 +219,18 @@ def mc(args):
     # make up the difference.
     at = {"vin": args.vin}
     if corner and corner != benchrun.sample_corner(args.limits, row):
-        rows = [entry for entry in read_limits(args.limits).get("spec", []) if entry.get("name") == row]
-        conditions = {name: float(value) for name, value in rows[0].get("at", {}).items() if name != "vreach"}
+        entry = benchrun.limits_row(args.limits, row)
+        conditions = {name: float(value) for name, value in entry.get("at", {}).items() if name != "vreach"}
         conditions["vin"] = args.vin
         at["start_offset"] = _predicted_shift(design, args.spec, args.limits, corner, conditions)
         print(f"the model's steady state at {corner} lies {1e3 * at['start_offset']:+.1f} mV from the bench "
               "parameter file's, and the samples start there")
 
-    # a missed yield row still leaves every sample's figures, and the summary is made from them
+    # a missed yield row, or one that some samples gave no figure for, still leaves the other
+    # samples' figures; the summary is made from them and names the samples without one
     out = Path(args.output)
     text = benchrun.simulate(args.config, ["mc"], out, corner=corner, samples=args.runs, seed=args.seed,
-                             at=at, progress=print, total=args.runs, misses_ok=True)
+                             at=at, progress=print, total=args.runs, misses_ok=True, unvalued_ok=True)
     for line in text.splitlines():
         if line.startswith(("row ", "SIGNOFF", "Not a sign-off")):
             print(line)
@@ -241,7 +241,10 @@ def mc(args):
     print(report, end="")
     for path in _write_all(out, {"summary.md": report.encode()}):
         print(f"wrote {path}")
-    return 1 if benchrun.missed_rows(text) else 0
+    if summary["unprinted"]:
+        print(f"{len(summary['unprinted'])} of {summary['count']} samples printed no figure", file=sys.stderr)
+    unvalued = [line for line in text.splitlines() if benchrun.ROW_UNVALUED.match(line)]
+    return 1 if benchrun.missed_rows(text) or unvalued or summary["unprinted"] else 0
 
 
 def _predicted_shift(design, spec_path, limits, corner_name, conditions):

@@ -7,7 +7,6 @@ from pathlib import Path
 
 from . import benchrun
 from .benchrun import BenchRunError
-from .corners import read_limits
 
 STARTS = (("below", -1), ("predicted", 0), ("above", 1))    # name and sign of the offset
 
@@ -22,12 +21,10 @@ class Start:
 
 def row_conditions(limits_path, row_name):
     """The conditions of a load.vout row of the limits file, each one number."""
-    rows = [row for row in read_limits(limits_path).get("spec", []) if row.get("name") == row_name]
-    if not rows:
-        raise BenchRunError(f"{limits_path} has no row {row_name}")
-    if rows[0].get("figure") != "load.vout":
-        raise BenchRunError(f"row {row_name} judges {rows[0].get('figure')}, not load.vout")
-    conditions = rows[0].get("at", {})
+    row = benchrun.limits_row(limits_path, row_name)
+    if row.get("figure") != "load.vout":
+        raise BenchRunError(f"row {row_name} judges {row.get('figure')}, not load.vout")
+    conditions = row.get("at", {})
     for name, value in conditions.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise BenchRunError(f"row {row_name} gives {name} as {value!r}, not one number")

@@ -8,15 +8,15 @@ Sign-off judges each row at the corners that the limits file gives it. The misma
 
 | Figure | ss_0 | ff_60 |
 |---|---:|---:|
-| Samples with a figure | 34 of 40 | 40 of 40 |
-| Least sample, leaving out one that fell to 0.523 V | 1.09875 V | 1.10330 V |
-| Mean of the same | 1.10003 V | 1.10383 V |
-| Sigma of the same | 0.45 mV | 0.26 mV |
-| Samples reaching 1.10 V | 16 of 34 | 40 of 40 |
-| Least sample's margin over 1.10 V | -1.2 mV (-577 mV with the fallen one) | +3.3 mV |
+| Samples with a figure | 33 of 40 | 40 of 40 |
+| Least sample | 1.09875 V | 1.10330 V |
+| Mean of the samples with a figure | 1.10003 V | 1.10383 V |
+| Sigma of the same | 0.446 mV | 0.26 mV |
+| Samples reaching 1.10 V | 16 of 40 | 40 of 40 |
+| Least sample's margin over 1.10 V | -1.25 mV | +3.3 mV |
 | Predicted by the sizing model | 1.097 V | 1.109 V |
-| Wall time | 16 min 13 s | 8 min 50 s |
+| Wall time | 11 min 50 s | 8 min 50 s |
 
-The ff_60 figures are from `build/mc-ff_60/summary.md` of that run. At ss_0 `amapump mc` stops on the samples that printed nothing, before its summary, so that column was computed from the samples' own `vout` lines. Six samples printed nothing: two ran away numerically to 22.6 and 39.3 V, and four still moved by 6.1 to 46.3 mV over their window. In sample 7 VOUT fell to 0.523 V and held there, like the latch upsets that the load bench showed at ff with ngspice's default reltol of 1e-3, which the mc bench keeps to stay within CI's hour. A first run on the layout before the channel rule gave 38 figures at ss_0, the least 1.09811 V and 16 of them reaching 1.10 V, and 40 at ff_60, the least 1.10313 V.
+The figures are from `build/mc-ss_0/summary.md` and `build/mc-ff_60/summary.md`. The ss_0 run was made again later on 2026-12-23 (one core, on the code and benches of the commit that brought that change), after `amapump mc` learned to summarise the samples that printed a figure and to name the others, which count as not reaching; the first run at ss_0 had stopped before its summary, and its figures had been computed from the samples' own `vout` lines. Seven samples printed nothing: two ran away numerically to 22.6 and 39.3 V, four still moved by 6.1 to 46.3 mV over their window, and in sample 7 ngspice stopped on a time step too small at 48.0 us, 1.4 us into the window, after VOUT had fallen to 0.526 V. The mc bench printed a mean of that part of the window (0.523 V) in the first run, which was read there as a collapse of the output; both benches now print no figure from a transient that ends before its window does. The ff_60 run gave a figure for every sample and signoff reported no failed run in it, so no ff_60 sample ended early. A first run on the layout before the channel rule gave 38 figures at ss_0, the least 1.09811 V and 16 of them reaching 1.10 V, and 40 at ff_60, the least 1.10313 V.
 
-The row fails at ss_0: 16 of 34 samples reach 1.10 V against the 95 % the row asks, and the least sane sample lies 1.2 mV under it. The sizing holds the row's margin at tt_27 only and predicts 1.097 V here (`doc/sizing.md`), and the miss is listed (`crossing:mismatch_yield:ss_0`). The ss_0 run also shows that the mc bench's reltol of 1e-3 is not sound at that corner, and this is listed with it. At ff_60 every sample reaches 1.10 V, with 3.3 mV to spare, 6 mV under the model's prediction.
+The row fails at ss_0: 16 of 40 samples reach 1.10 V against the 95 % the row asks, and the least sample lies 1.25 mV under it. The sizing holds the row's margin at tt_27 only and predicts 1.097 V here (`doc/sizing.md`), and the miss is listed (`crossing:mismatch_yield:ss_0`). The ss_0 runs also show that the mc bench's reltol of 1e-3 is not sound at that corner (two runaways and a stopped transient in 40), and this is listed with it. At ff_60 every sample reaches 1.10 V, with 3.3 mV to spare, 6 mV under the model's prediction.

@@ -94,5 +94,5 @@ The ideal-phase run now carries the model's control current of 101.0 nA at the l
 - The sizing search's area model takes the logic strip as 80 x 25 um and no lower channel, so its 94,418 um2 is below the drawn 97,410 um2.
 - The load bench starts every corner from the tt steady state, and ictrl from the charge balance reads high by the plate and boost charge drawn from VIN.
 - In a 20-period probe of the load bench at ff_60 and 10 nA (2026-12-22, CLK energy read at the middle of phase A), the CLK source's energy in 3 of the 20 periods was about four times that of the others (2,430 to 2,560 against about 594 in ngspice's units). The cause was not found. Which periods fall in the window moves Pclk, and with it the 10 nA efficiency at ff_60 (the stretch row's worst), by up to about 2 points, as wide as the band of `make bench-compare`.
-- The mc bench takes a reltol of 1e-3 and a window of two periods to keep CI within its hour. At tt_27 the 40 samples agree, but at ss_0 one sample's output fell to 0.52 V and two ran away numerically (`doc/crossings.md`).
+- The mc bench takes a reltol of 1e-3 and a window of two periods to keep CI within its hour. At tt_27 the 40 samples agree, but at ss_0 two ran away numerically and ngspice stopped one on a time step too small (`doc/crossings.md`).
 - Runs of the load bench at 9 kHz and ff lost the state of the EN synchroniser and RATIO latches with ngspice's trapezoidal rule and default tolerances. Gear integration with reltol 1e-4 removes it, and so does a finer time step, so we take it to be numerical. It has not been looked at on the flop itself.
