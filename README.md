@@ -12,7 +12,7 @@ make setup test        # the unit tests
 make extract extract-pump test-extracted   # the tests that read the extracted pump
 ```
 
-`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`), runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and the voltage-stress check of the extracted pump (`make stress`, narrowed as `doc/stress.md` says), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), runs the tests that read the extracted pump (`make test-extracted`), prints the pending list and the time each step ended. On a clean clone under /work with 2 cores (`taskset -c 0,1`, an empty HOME) it took 2,428 s on 2026-12-23 at commit 8df787f, of which the sign-off run took from 117 s to 2,415 s; beside it, the sizing check ended at about 1,150 s, the dead-time and leakage check at about 1,200 s and the stress check at about 1,880 s (its log files' times). A run at commit 9943831 on two other cores (`taskset -c 2,3`) took 2,077 s, the sign-off run from 85 s to 2,065 s, with the same figures. A run at commit e8cc00f on cores 0 and 1 took 1,916 s, the sign-off run from 77 s to 1,904 s, with the same figures. The first run of the resized pump, at commit 06995fd with the stress check's load and light-load runs at three corners, took 2,812 s, and a run at commit 55f7a72 before the resize took 3,090 s against 1,919 s for the same checks later that day, so the hour is judged on the slower figures.
+`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`), runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and the voltage-stress check of the extracted pump (`make stress`, narrowed as `doc/stress.md` says), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), runs the tests that read the extracted pump (`make test-extracted`), prints the pending list and the time each step ended. On a clean clone under /work with 2 cores (`taskset -c 0,1`, an empty HOME) it took 2,428 s on 2026-12-23 at commit 8df787f, of which the sign-off run took from 117 s to 2,415 s; beside it, the sizing check ended at about 1,150 s, the dead-time and leakage check at about 1,200 s and the stress check at about 1,880 s (its log files' times). A run at commit 9943831 on two other cores (`taskset -c 2,3`) took 2,077 s, the sign-off run from 85 s to 2,065 s, with the same figures. A run at commit e8cc00f on cores 0 and 1 took 1,916 s, the sign-off run from 77 s to 1,904 s, with the same figures. A run at commit 094ae7b on the same cores took 1,896 s, the sign-off run from 83 s to 1,884 s, with the same figures; in it Magic crashed in signoff's drc of the clean pump (`indoor_pump:drc:run`), so the phase_bus_spacing fault could not be judged, and `make drc-own` passed. The first run of the resized pump, at commit 06995fd with the stress check's load and light-load runs at three corners, took 2,812 s, and a run at commit 55f7a72 before the resize took 3,090 s against 1,919 s for the same checks later that day, so the hour is judged on the slower figures.
 
 The project needs these tools on PATH: `signoff` (the machine's sign-off command), Magic, Netgen, ngspice and KLayout, with the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 or newer; `make setup` installs the Python packages into `.venv`.
 
