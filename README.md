@@ -1,6 +1,6 @@
 # amapump
 
-The indoor pump is a fully integrated switched-capacitor step-up converter on SKY130. It takes 0.3 to 0.6 V from an indoor solar cell and charges a 1.2 V storage rail at a ratio of 2, 3 or 4, chosen by two pins. Three flying capacitors built from cap_mim_m3_1 units are charged to VIN in phase A and stacked on VIN in phase B. The switches are finger arrays of nfet_01v8_lvt and pfet_01v8_lvt inside a guard ring. amapump is the tool that sizes the pump and compiles its netlists and layout from one sizing file.
+The indoor pump is a fully integrated switched-capacitor step-up converter on SKY130. It takes 0.3 to 0.6 V from an indoor solar cell and charges a 1.2 V storage rail at a ratio of 2, 3 or 4, chosen by two pins. Three flying capacitors built from cap_mim_m3_1 units are charged to VIN in phase A and stacked on VIN in phase B. The switches are finger arrays of nfet_01v8_lvt and pfet_01v8_lvt inside a guard ring. amapump is the tool that sizes the pump and compiles its netlists and layout from one sizing file. The logic runs from VOUT, so the pump keeps itself running only while the rail stays above its self-sustaining level, about 1.0 V (*Design review of the indoor pump plan*, finding R19). A rail that falls below it under load is not recovered: at ss_0, VIN 0.45 V, ratio 3 and 100 nA, a rail left at 0.9 V fails to climb back and the load drains it. Until the start-up path is built, such a rail must be recharged from outside. At VIN 0.30 V ratio 4's ideal output is 1.2 V, so no ratio charges a 1.2 V rail there.
 
 ## Running it
 
@@ -60,6 +60,6 @@ The sign-off run in `.ci/run` of 2026-12-23 at commit 8df787f, on the committed 
 
 ## Status
 
-The indoor pump is not signed off: `signoff run` ends SIGNOFF OPEN. In the run of `.ci/run` of 2026-12-23 on a clean clone (2 cores, commit 8df787f), signoff's lock, drc, lvs and pex passed on all five cells, and every binding row was met at every corner after extraction: vout_ratio3 1.249 V at worst (ss_0 and ff_60, limit 1.20 V), efficiency_ratio3 39.11 % (ff_60, limit 35 %), reverse_leakage 0.587 nA (ff_60 at VIN 0, limit 5 nA), mismatch_yield 1.00 with the least of the 40 samples at 1.11337 V (13.4 mV over 1.10 V), and 97,410 um2 of area. The sizing model now predicts the extracted pump within 5 mV and 1.6 points at every corner and load (`doc/pump.md`), but with the drawn control charge no sizing within the area keeps the plan's margins (`size:mismatch_margin`, `size:ratio4_dim_net`, `doc/sizing.md`), and the mismatch row fails at ss_0, a corner that sign-off does not sample (`crossing:mismatch_yield:ss_0`, `doc/crossings.md`). Three of the five planted faults were caught; `tenth_s_out` escapes as the plan's finding R8 expects, and Magic crashed in the patched copy's drc of `phase_bus_spacing`. Magic crashes at random in signoff's drc (`indoor_pump:drc:run` and `indoor_pump:faults:phase_bus_spacing`, 'tool:' rows); `make drc-own` and `tests/test_magic_drc.py` stand in. `make stress` finds one decoder nfet 15 and 22 mV over the oxide rating at ss_0 with a 1.8 V rail (two listed `stress:` rows, `doc/stress.md`); the least dead time is 3.69 ns at ff_60 with a 1.8 V rail; and the control current, 90.6 nA at tt, misses the 50 nA that the logic strip's redraw asked for (`logic:control_current`, `doc/logic_strip.md`). `signoff/pending` lists every open item, and no release is made while it holds a row.
+The indoor pump is not signed off: `signoff run` ends SIGNOFF OPEN. In the run of `.ci/run` of 2026-12-23 on a clean clone (2 cores, commit 8df787f), signoff's lock, drc, lvs and pex passed on all five cells, and every binding row was met at every corner after extraction: vout_ratio3 1.249 V at worst (ss_0 and ff_60, limit 1.20 V), efficiency_ratio3 39.11 % (ff_60, limit 35 %), reverse_leakage 0.587 nA (ff_60 at VIN 0, CLK stopped, limit 5 nA), mismatch_yield 1.00 with the least of the 40 samples at 1.11337 V (13.4 mV over 1.10 V), and 97,410 um2 of area. The sizing model now predicts the extracted pump within 5 mV and 1.6 points at every corner and load (`doc/pump.md`), but with the drawn control charge no sizing within the area keeps the plan's margins (`size:mismatch_margin`, `size:ratio4_dim_net`, `doc/sizing.md`), and the mismatch row fails at ss_0, a corner that sign-off does not sample (`crossing:mismatch_yield:ss_0`, `doc/crossings.md`). Three of the five planted faults were caught; `tenth_s_out` escapes as the plan's finding R8 expects, and Magic crashed in the patched copy's drc of `phase_bus_spacing`. Magic crashes at random in signoff's drc (`indoor_pump:drc:run` and `indoor_pump:faults:phase_bus_spacing`, 'tool:' rows); `make drc-own` and `tests/test_magic_drc.py` stand in. `make stress` finds one decoder nfet 15 and 22 mV over the oxide rating at ss_0 with a 1.8 V rail (two listed `stress:` rows, `doc/stress.md`); the least dead time is 3.69 ns at ff_60 with a 1.8 V rail; and the control current, 90.6 nA at tt, misses the 50 nA that the logic strip's redraw asked for (`logic:control_current`, `doc/logic_strip.md`). `signoff/pending` lists every open item, and no release is made while it holds a row.
 
 `benches/probes/` holds short ngspice probes, run by hand with `ngspice -b` after `make netlist`. The first ones probe the power stage under ideal phase sources and were written for the hand sizing that came before `amapump size` (for example `benches/probes/ratio2_drive.sp`). Four probe one part of the logic strip or the stage alone at its worst corner, as drawn before and after the redraw at a 1.8 V rail: `delay_kick.sp`, `boost_dip.sp`, `stack_node.sp` and `pumpback_dip.sp` (`doc/stress.md`).
