@@ -32,7 +32,7 @@ The load bench (`benches/load.sp`) runs the extracted pump with a 20 pF storage 
 
 The settling check (`make settle`, `amapump settle --corner ss_0`, run once on 2026-12-23 on the committed pump, its report copied to `doc/settling.md`) started the load bench at ss_0, VIN 0.45 V, ratio 3 and 100 nA from the model's steady state at ss_0 (11.0 mV below the bench file's typical start) and from 100 mV above and below it. The three ended at 1.248993, 1.249188 and 1.249396 V, within 0.21 mV of the predicted start against the 3 mV asked, in 71 s on three cores.
 
-The leak bench (`benches/leak.sp`) holds VOUT at 1.2 V with EN, CLK and RATIO low and VIN at 0, 0.3 and 0.6 V. The flying nodes are set by leakage alone, so the figure is read at the end of a 100 s transient from the operating point, and only if the rail current and the flying nodes held still and the source currents add up. The reverse-leakage figures hold with CLK stopped while EN is low, as the leak bench holds it. EN gates the phases after the clock inputs, the non-overlap latch and the flops' clock, so a CLK left running with EN low keeps them switching from VOUT, and the disabled pump then draws more than the 5 nA limit from the rail.
+The leak bench (`benches/leak.sp`) holds VOUT at 1.2 V with EN, CLK and RATIO low and VIN at 0, 0.3 and 0.6 V. The flying nodes are set by leakage alone, so the figure is read at the end of a 200 s transient from the operating point, and only if the rail current and the flying nodes held still over its last 100 s and the source currents add up. The reverse-leakage figures hold with CLK stopped while EN is low, as the leak bench holds it. EN gates the phases after the clock inputs, the non-overlap latch and the flops' clock, so a CLK left running with EN low keeps them switching from VOUT, and the disabled pump then draws more than the 5 nA limit from the rail.
 
 ## Predicted and extracted figures
 
