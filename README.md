@@ -12,7 +12,7 @@ make setup test        # the unit tests
 make extract extract-pump test-extracted   # the tests that read the extracted pump
 ```
 
-`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`), runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and the voltage-stress check of the extracted pump (`make stress`, narrowed as `doc/stress.md` says), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), runs the tests that read the extracted pump (`make test-extracted`), prints the pending list and the time each step ended. On a clean clone under /work with 2 cores (`taskset -c 0,1`, an empty HOME) it took 2,428 s on 2026-12-23 at commit 8df787f, of which the sign-off run took from 117 s to 2,415 s; beside it, the sizing check ended at about 1,150 s, the dead-time and leakage check at about 1,200 s and the stress check at about 1,880 s (its log files' times). A run at commit 9943831 on two other cores (`taskset -c 2,3`) took 2,077 s, the sign-off run from 85 s to 2,065 s, with the same figures. A run at commit e8cc00f on cores 0 and 1 took 1,916 s, the sign-off run from 77 s to 1,904 s, with the same figures. A run at commit 094ae7b on the same cores took 1,896 s, the sign-off run from 83 s to 1,884 s, with the same figures; in it Magic crashed in signoff's drc of the clean pump (`indoor_pump:drc:run`), so the phase_bus_spacing fault could not be judged, and `make drc-own` passed. The first run of the resized pump, at commit 06995fd with the stress check's load and light-load runs at three corners, took 2,812 s, and a run at commit 55f7a72 before the resize took 3,090 s against 1,919 s for the same checks later that day, so the hour is judged on the slower figures.
+`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`), runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and the voltage-stress check of the extracted pump (`make stress`, narrowed as `doc/stress.md` says), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), runs the tests that read the extracted pump (`make test-extracted`), prints the pending list and the time each step ended. On a clean clone under /work with 2 cores (`taskset -c 0,1`, an empty HOME) it took 1,896 s at commit 094ae7b on 2026-12-23, the sign-off run from 83 s to 1,884 s, and 2,428 s at commit 8df787f, where the sizing check ended at about 1,150 s, the dead-time and leakage check at about 1,200 s and the stress check at about 1,880 s (its log files' times). At commit 7e1e328 (the same checks; only documents had changed) it took 4,150 s on a later machine, over the hour: the sign-off run went from 178 s to 4,129 s (signoff printed 2,794 s for its spec stage and 1,155 s for its planted faults), the sizing check ended at 1,723 s and the stress check at 2,840 s, and there `make size` took 487 s on one idle core against 276 s on the machine of the earlier runs.
 
 The project needs these tools on PATH: `signoff` (the machine's sign-off command), Magic, Netgen, ngspice and KLayout, with the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 or newer; `make setup` installs the Python packages into `.venv`.
 
@@ -36,7 +36,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `amapump bench-compare designs/indoor_pump.json` | sizing file, specification, the last sign-off run's load and leak runs, `signoff/pending` | `build/bench-compare/report.md`: Pin, Pout and the leakage at one point against the sizing model and a second simulation, and Vout and efficiency at every locked corner at 100 nA and 10 nA against the sizing model (within 10 mV and 2 points) |
 | `amapump stress designs/indoor_pump.json` | sizing file, specification, `build/extracted/indoor_pump.spice`, the bench parameter file | `build/stress/report.md`: the worst voltage across every device of the extracted pump in 24 runs of its own (`doc/stress.md`); exits non-zero on any excess that `signoff/pending` does not list by run and device; `--gating-only` leaves out the two printed runs and `--load-corners` and `--light-corners` choose corners, as CI does |
 
-`make characterise`, `make size`, `make layout`, `make netlist`, `make logic-runs`, `make bench-compare` and `make stress` run them, the last after extracting the whole pump, and `make mc-full` runs `amapump mc` with 500 samples. `amapump bench` and `amapump mc` take their corners, models and seeds from `signoff sim`, and stop with a message on a corner that is not locked, a kit that is not installed or a build that is missing. `make extract` writes the extracted netlists of the logic strip, the switch strip and the array with `signoff extract`, and `make logic-check` runs the dead-time runs at ff_60 with a 1.8 V rail and the leakage run, failing on any miss. `make check-size` sizes the pump afresh and compares the result with the committed sizing byte for byte, as CI does. A sizing takes 4 to 6 minutes on one core (`doc/sizing.md`), and a characterisation about 150 s on six. A design file or specification that is missing, garbled, names a kit that is not installed, or breaks the device grid stops the command with a message and writes nothing.
+`make characterise`, `make size`, `make layout`, `make netlist`, `make logic-runs`, `make bench-compare` and `make stress` run them, the last after extracting the whole pump, and `make mc-full` runs `amapump mc` with 500 samples. `amapump bench` and `amapump mc` take their corners, models and seeds from `signoff sim`, and stop with a message on a corner that is not locked, a kit that is not installed or a build that is missing. `make extract` writes the extracted netlists of the logic strip, the switch strip and the array with `signoff extract`, and `make logic-check` runs the dead-time runs at ff_60 with a 1.8 V rail and the leakage run, failing on any miss. `make check-size` sizes the pump afresh and compares the result with the committed sizing byte for byte, as CI does. A sizing takes 4 to 6 minutes on one core (`doc/sizing.md`), 8 minutes on the later machine, and a characterisation about 150 s on six. A design file or specification that is missing, garbled, names a kit that is not installed, or breaks the device grid stops the command with a message and writes nothing.
 
 ## The sizing file
 
