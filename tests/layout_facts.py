@@ -45,3 +45,10 @@ def check_row_cell_pins(plan):
     stubs = [(x0, x1) for layer, x0, _, x1, y1 in plan.shapes
              if layer == "met3" and y1 == cells.ROW_HEIGHT and x1 - x0 == cells.STUB]
     assert sorted(stubs) == [(x - cells.STUB // 2, x + cells.STUB // 2) for x in xs]
+
+
+def enclosure_misses(outer, inner, distance):
+    """Edge pairs where outer encloses inner by less than distance, plus the parts of inner outside it."""
+    short = outer.enclosing_check(inner, distance)
+    outside = inner - outer
+    return short.count() + outside.count()

@@ -1,10 +1,12 @@
+import klayout.db as kdb
 import pytest
 
 from amapump.netlist import TOP_PORTS
 from amapump.tile import floorplan, plan_pump, plan_top, strip_plan
+from amapump.tile.rules import rule_nm
 from amapump.tile.top import GATE_PITCH, GATE_TRACK, TRACK
 
-from layout_facts import labels
+from layout_facts import enclosure_misses, labels, region
 
 
 @pytest.fixture(scope="module")
@@ -84,3 +86,24 @@ def test_a_negative_lower_channel_fails(design):
 
 def test_the_top_cell_is_drawn_only_with_a_logic_strip(small_design, small_drawn):
     assert small_design.name not in small_drawn
+
+
+def test_enclosure_misses_finds_one_grid_step_short_on_either_side():
+    outer = kdb.Region(kdb.Box(0, 0, 1000, 1000))
+    assert enclosure_misses(outer, kdb.Region(kdb.Box(180, 180, 820, 820)), 180) == 0
+    assert enclosure_misses(outer, kdb.Region(kdb.Box(175, 180, 820, 820)), 180) == 1
+    assert enclosure_misses(outer, kdb.Region(kdb.Box(180, 180, 825, 820)), 180) == 1
+    assert enclosure_misses(outer, kdb.Region(kdb.Box(-10, 180, 820, 820)), 180) > 0
+
+
+# the small design draws no logic strip, so its switch strip holds no hvt pfet
+@pytest.mark.parametrize("which, part, hvt", [("design", None, True), ("small_design", "switch_strip", False)])
+def test_p_implants_keep_their_enclosures(which, part, hvt, request):
+    design = request.getfixturevalue(which)
+    cell = design.cell(part) if part else design.name
+    layout = request.getfixturevalue("drawn" if which == "design" else "small_drawn")[cell]
+    diff, tap, poly, psdm, hvtp = (region(layout, cell, name) for name in ("diff", "tap", "poly", "psdm", "hvtp"))
+    assert enclosure_misses(psdm, (diff + tap) & psdm, rule_nm("psd.5a")) == 0
+    hvt_gates = (diff & poly & psdm).interacting(hvtp)
+    assert (hvt_gates.count() > 0) == hvt
+    assert enclosure_misses(hvtp, hvt_gates, rule_nm("hvtp.3")) == 0

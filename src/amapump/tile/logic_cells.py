@@ -53,6 +53,7 @@ P_EDGE = N_EDGE + CONTACT_TO_DIFF + LICON + CONTACT_TO_PDIFF
 WP_MAX = P_BASE - P_EDGE
 IMPLANT_SPLIT = 2290                        # nsdm below, psdm and hvtp above
 HIGH_SPLIT = ROW_HEIGHT - 610               # psdm below, nsdm above
+HVTP_TOP = P_BASE + rule_nm("hvtp.3")       # past HIGH_SPLIT, short of the n-tap
 WELL_BOTTOM = N_EDGE + rule_nm("difftap.9")
 
 # offsets of the wiring rows from the largest diffusion's inner edge
@@ -185,7 +186,7 @@ def _rows(width, well):
         ("psdm", 0, 0, width, RAIL),
         ("nsdm", 0, RAIL, width, IMPLANT_SPLIT),
         ("psdm", 0, IMPLANT_SPLIT, width, HIGH_SPLIT),
-        ("hvtp", 0, IMPLANT_SPLIT, width, HIGH_SPLIT),
+        ("hvtp", 0, IMPLANT_SPLIT, width, HVTP_TOP),
         ("nsdm", 0, HIGH_SPLIT, width, ROW_HEIGHT),
         ("li", 0, LOW_STRIPE[0], width, LOW_STRIPE[1]),
         ("li", 0, HIGH_STRIPE[0], width, HIGH_STRIPE[1]),
@@ -387,7 +388,7 @@ def _well_span(x0, x1):
     shapes = [
         ("nsdm", x0, RAIL, x1, IMPLANT_SPLIT),
         ("psdm", x0, IMPLANT_SPLIT, x1, HIGH_SPLIT),
-        ("hvtp", x0, IMPLANT_SPLIT, x1, HIGH_SPLIT),
+        ("hvtp", x0, IMPLANT_SPLIT, x1, HVTP_TOP),
         ("nwell", x0, WELL_BOTTOM, x1, ROW_HEIGHT),
         ("tap", x0 + WELL_OVER_TAP, N_TAP[0], x1 - WELL_OVER_TAP, N_TAP[1]),
     ]

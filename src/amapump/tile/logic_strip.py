@@ -441,6 +441,15 @@ def draw_strip(layout, name, plan, prefix):
             trans = kdb.Trans(kdb.Trans.M0, x, plan.rows_y[1] + height)
         canvas.cell.insert(kdb.CellInstArray(index, trans))
 
+    # ROW TAP IMPLANT
+    # A cell's p-tap runs to its side edges and 50 nm from its outer edge, so the
+    # psdm round each row's tap is grown to psd.5a here, where the row ends.
+    grow = rule_nm("psd.5a")
+    row_left, row_right = plan.row_x[0] - grow, plan.row_x[1] + grow
+    lower, upper = plan.rows_y[0], plan.rows_y[1] + height
+    canvas.rect("psdm", row_left, lower + cells.P_TAP[0] - grow, row_right, lower + rail)
+    canvas.rect("psdm", row_left, upper - rail, row_right, upper - cells.P_TAP[0] + grow)
+
     # CHANNEL
     # tracks are drawn at met2's least width and widened only round each via2,
     # which keeps their capacitance to the neighbouring tracks down

@@ -2,7 +2,7 @@
 
 Names are those of the kit's KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc).
 Front-end rules that the deck does not check carry the name that Magic's
-sky130A tech file prints for them. Two that neither deck states carry their
+sky130A tech file prints for them. Those that neither deck states carry their
 name in the kit's rule manual. SOURCE gives the source of each name.
 """
 
@@ -21,12 +21,14 @@ RULES = {
     "psdm.1": 0.38,
     "psdm.2": 0.38,
     "nsd.5a": 0.125,       # implant enclosure of diffusion across a junction
+    "psd.5a": 0.125,       # psdm enclosure of p+ diffusion or tap, except a butting edge
     "lvtn.1a": 0.38,
     "lvtn.2": 0.38,
     "lvtn.3a": 0.36,       # lvt fet to a fet without lvtn
     "lvtn.4b": 0.18,       # lvtn enclosure of the gate
     "hvtp.1": 0.38,
     "hvtp.2": 0.38,
+    "hvtp.3": 0.18,        # hvtp enclosure of a pfet gate
 
     # diffusion and poly
     "difftap.1_a": 0.15,
@@ -113,7 +115,7 @@ MAGIC_ONLY = {
     "licon.8a", "licon.9", "licon.11", "licon.14", "capm.8",
 }
 
-MANUAL_ONLY = {"lvtn.4b", "licon.15"}
+MANUAL_ONLY = {"lvtn.4b", "licon.15", "psd.5a", "hvtp.3"}
 
 SOURCE = {name: ("magic" if name in MAGIC_ONLY else "manual" if name in MANUAL_ONLY else "klayout")
           for name in RULES}

@@ -54,7 +54,7 @@ The topology (nodes, capacitors, switches, the phases in which each conducts and
 | `indoor_pump_switch_strip` | one finger array per switch, nfets in a p+ ring on VSS, pfets in an n+ ring in n-well on VOUT, each ring strapped in met2 along its left and right sides to its met3 bus | VIN VOUT VSS C1T C1B C2T C2B C3T C3B and one gate per switch |
 | `indoor_pump_logic_strip` | clock input and non-overlap latch with two xhigh_po delay cells, EN synchroniser, RATIO latch, decoder, drivers and boost circuits in two rows of row cells, met2 routing channel with the phase bus, p+ guard ring on VSS strapped in met2 all round (`doc/logic_strip.md`) | VOUT VSS CLK EN RATIO1 RATIO0, one gate per switch, and the far terminals C1B C1T C2T C3T of the boosted switches |
 
-Every rule value the tiler uses is in `src/amapump/tile/rules.py`, under the rule's name in the kit's KLayout deck, or Magic's name where the deck does not check it.
+Every rule value the tiler uses is in `src/amapump/tile/rules.py`, under the rule's name in the kit's KLayout deck, in Magic's tech file where the deck does not check it, or in the kit's rule manual where neither does. Signoff's drc does not check two of the manual's rules: its KLayout deck (`sky130A_mr.drc`) states neither psd.5a (psdm round p+ diffusion and tap) nor hvtp.3 (hvtp round an hvt pfet's gate), and Magic reads the implants into device types. `tests/test_top.py` checks both on the drawn pump.
 
 The sign-off run in `.ci/run` of 2026-12-23 at commit 8df787f, on the committed sizing, measured these areas: 97,410 um2 for the whole pump, 105.68 um2 for the unit, 76,953 um2 for the array, 1,032.9 um2 for the switch strip and 6,382.5 um2 for the logic strip.
 

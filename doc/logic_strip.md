@@ -38,7 +38,7 @@ A switch that the ratio parks closed keeps ON high and LIFT low, so its bottom p
 
 The strip is two rows of row cells facing one routing channel, inside a p+ guard ring on VSS with contacts and met1 along its whole length. A met2 ring lies over the ring's met1 on a row of via1 at a 0.6 um pitch all round, and carries the VSS port on the left side. No met2 of the strip crosses the ring, because the channel and the cells keep their met2 inside it and the ports leave in met4.
 
-- Row cells (`src/amapump/tile/logic_cells.py`, `flop_cell.py`) are 5.5 um tall with met1 rails, a p+ tap under VSS and an n+ tap in n-well under VOUT in every cell, so the taps are continuous along each row. The upper row is mirrored so its pins face the channel. The boost cell and the single pfets of the boost circuits keep their own n-well 1.27 um from the row's well. The delay cell's resistor stretch has psdm, no hvtp and no n-well, and keeps 0.525 um from N+ diffusion as Magic asks.
+- Row cells (`src/amapump/tile/logic_cells.py`, `flop_cell.py`) are 5.5 um tall with met1 rails, a p+ tap under VSS and an n+ tap in n-well under VOUT in every cell, so the taps are continuous along each row. The upper row is mirrored so its pins face the channel. The hvtp reaches 0.18 um past the pfets' diffusion, over the n-tap's nsdm, and the strip draws the psdm round each row's p-tap 0.125 um past the row's ends and outer edge, because the cells' tap runs to their edges. The boost cell and the single pfets of the boost circuits keep their own n-well 1.27 um from the row's well. The delay cell's resistor stretch has psdm, no hvtp and no n-well, and keeps 0.525 um from N+ diffusion as Magic asks.
 - The node inside a series stack of a NAND or NOR is drawn as 1.6 um of diffusion, so its junction holds down the kick of the last channel to close (`benches/probes/stack_node.sp`).
 - Every pin leaves its cell as a met3 stub to a met2 track in the channel. Tracks are assigned by a left-edge algorithm that honours the vertical constraints between the rows' stubs. The clock-phase wires (`phase_a`, `phase_b`, `pa`, `pa_b`, `pal`, `pal_b`, `pb`, `pb_b`) run on neighbouring tracks as the phase bus, at the specification's `phase_bus_pitch_um` (0.65 um), which is also the pitch of the rest of the channel. No net of the bus lies beside its own inverse, which would switch the other way at the same moment.
 - The cell order is found by simulated annealing (100,000 moves from a fixed seed) that shortens the nets once folded into the two rows, with the nets that switch every period, the boost capacitors' plates and the ports weighted ten times. The gate ports are drawn towards the strip's left end, nearest the switch strip, and the cells that drive a gate or read a control port sit in the lower row, so every gate leaves downwards.
