@@ -48,7 +48,7 @@ def check_row_cell_pins(plan):
 
 
 def enclosure_misses(outer, inner, distance):
-    """Edge pairs where outer encloses inner by less than distance, plus the parts of inner outside it."""
+    """How many edge pairs of inner lie closer than distance inside outer, plus the parts of inner outside it."""
     short = outer.enclosing_check(inner, distance)
     outside = inner - outer
     return short.count() + outside.count()
