@@ -12,7 +12,7 @@ make setup test        # the unit tests
 make extract extract-pump test-extracted   # the tests that read the extracted pump
 ```
 
-`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`), runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and the voltage-stress check of the extracted pump (`make stress`, narrowed as `doc/stress.md` says), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), runs the tests that read the extracted pump (`make test-extracted`), prints the pending list and the time each step ended. On a clean clone under /work with 2 cores (`taskset -c 0,1`, an empty HOME) it took 2,428 s at commit 8df787f on 2026-12-23, where the sizing check ended at about 1,150 s, the dead-time and leakage check at about 1,200 s and the stress check at about 1,880 s (their report files' times). At commit 7e1e328 (the same checks; only documents had changed) it took 4,150 s on a slower machine, over the hour: the sign-off run went from 178 s to 4,129 s (signoff printed 2,794 s for its spec stage and 1,155 s for its planted faults), the sizing check ended at 1,723 s and the stress check at 2,840 s, and there `make size` took 487 s on one idle core against 276 s on the machine of the earlier run. At commit 26dbe67 on 2026-12-24 it took 2,856 s: the sign-off run went from 112 s to 2,840 s (2,064 s for its spec stage and 662 s for its planted faults), and the sizing check ended at about 1,105 s, the dead-time and leakage check at about 1,128 s and the stress check at about 2,123 s.
+`.ci/run` runs the tests, builds every view from an empty build folder, runs our own Magic DRC of the flat pump (`make drc-own`) and signs off. Beside the sign-off run, on the views just built, it checks the committed sizing (`make check-size`), runs the dead-time and leakage check of the extracted logic strip (`make logic-check`) and the voltage-stress check of the extracted pump (`make stress`, narrowed as `doc/stress.md` says), since the sign-off run ends on one core with the mismatch samples of a planted fault. After it, it compares the sign-off run's load and leak figures with the sizing model and a second simulation (`make bench-compare`), runs the tests that read the extracted pump (`make test-extracted`), prints the pending list and the time each step ended. On a clean clone under /work with 2 cores (`taskset -c 0,1`, an empty HOME) it took 2,428 s at commit 8df787f on 2026-12-23, where the sizing check ended at about 1,150 s, the dead-time and leakage check at about 1,200 s and the stress check at about 1,880 s (their log files' times). At commit 7e1e328 (the same checks; only documents had changed) it took 4,150 s on a slower machine, over the hour: the sign-off run went from 178 s to 4,129 s (signoff printed 2,794 s for its spec stage and 1,155 s for its planted faults), the sizing check ended at 1,723 s and the stress check at 2,840 s, and there `make size` took 487 s on one idle core against 276 s on the machine of the earlier run. At commit 26dbe67 on 2026-12-24 it took 2,856 s: the sign-off run went from 112 s to 2,840 s (2,064 s for its spec stage and 662 s for its planted faults), and the sizing check ended at about 1,105 s, the dead-time and leakage check at about 1,128 s and the stress check at about 2,123 s (their report files' times).
 
 The project needs these tools on PATH: `signoff` (the machine's sign-off command), Magic, Netgen, ngspice and KLayout, with the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 or newer; `make setup` installs the Python packages into `.venv`.
 
