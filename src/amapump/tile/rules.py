@@ -110,12 +110,12 @@ RULES = {
 }
 
 MAGIC_ONLY = {
-    "difftap.8", "difftap.9", "difftap.10", "difftap.11", "nsd.5a", "lvtn.3a",
+    "difftap.8", "difftap.9", "difftap.10", "difftap.11", "nsd.5a", "psd.5a", "lvtn.3a",
     "poly.4", "poly.7", "poly.8", "poly.9", "licon.1c", "licon.5a", "licon.5c", "licon.7", "licon.8",
     "licon.8a", "licon.9", "licon.11", "licon.14", "capm.8",
 }
 
-MANUAL_ONLY = {"lvtn.4b", "licon.15", "psd.5a", "hvtp.3"}
+MANUAL_ONLY = {"lvtn.4b", "licon.15", "hvtp.3"}
 
 SOURCE = {name: ("magic" if name in MAGIC_ONLY else "manual" if name in MANUAL_ONLY else "klayout")
           for name in RULES}
